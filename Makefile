@@ -2,7 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 ROWS := row238 row272
-CELLS := umt_pfal_buf_1 umt_inv_1 umt_tap_1 umt_fill_1
+CELLS := umt_pfal_buf_1 umt_pfal_and2_1 umt_pfal_mux2_1 umt_inv_1 umt_tap_1 umt_fill_1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/umtuck.toml
 SOURCE_CONFIG := signoff/umtuck_row272.toml

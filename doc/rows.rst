@@ -68,8 +68,19 @@ Routing inside a cell
 
 A net whose contacts and pads are not all in one column gets one horizontal li1 run on a track role of its placement: low (0.85 um), pad (1.19 um), high (1.53 um) or pc. Every contact and pad of the net joins the run with a vertical li1 strip at its column. A diffusion contact stacks its licons clear of any other net's run that passes over it, and a run may pass no other net's li1 on its track. A gate pad stands upright (li1 0.17 um wide) unless another net's run passes it on the low or high track, when it lies flat along the pad row.
 
-The power clock is the one signal with met1 inside a cell. Its contacts in the n row carry an mcon on track 0.51 and join on a met1 line there, which is the PC pin, so their li1 stops below the low track and other nets' runs pass over them. The pull-ups' PC contacts join the li1 run above the p diffusion, and that run comes down to the met1 line once, at the PC contact that ends the n row. A placement whose n row has PC contacts but none at either end is refused. A cell whose power clock reaches only the pull-ups (the ECRL and 2N-2N2P buffers) has no met1 line, and its first pull-up PC contact carries an mcon on track 1.87 under a met1 pad of 0.37 by 0.23 um, which is its pin.
+The power clock has met1 inside every cell that has one, and a select net of umt_pfal_mux2_1 has met1 too (see Runs on met1). The power clock's contacts in the n row carry an mcon on track 0.51 and join on a met1 line there, which is the PC pin, so their li1 stops below the low track and other nets' runs pass over them. The pull-ups' PC contacts join the li1 run above the p diffusion, and that run comes down to the met1 line once, at the PC contact that ends the n row. A placement whose n row has PC contacts but none at either end is refused. A cell whose power clock reaches only the pull-ups (the ECRL and 2N-2N2P buffers) has no met1 line, and its first pull-up PC contact carries an mcon on track 1.87 under a met1 pad of 0.37 by 0.23 um, which is its pin.
 
 The met1 line 0.395 to 0.625 um high keeps met1.spacing from a wire on track 0.85, but not from the met1 of a via there, so the router can put no via on track 0.85 along the line. Every other pin reaches track 1.19 or 1.53 as well.
 
 umt_pfal_buf_1 places the nMOS trees at both ends of the n row on PC and the latch in the middle on VGND, with the two pull-ups above the latch. Y crosses the latch on the high track and Y_N on the low track, so the two outputs are mirror images about the pad row with runs of equal length and no poly jumper.
+
+umt_pfal_and2_1 ends its n row with PC on the series tree at the left and puts the parallel tree's PC contact between its two Y_N contacts at the right. A diffusion break gives Y a tree contact of its own beside the latch's, so that each output has two n-row contacts. The break costs one site in row238 (11 rather than 10) and brings the wire mismatch of Y and Y_N from 24.9 % to 13.2 % in the run of ``make extract`` on this layout.
+
+Runs on met1
+------------
+
+A cell whose li1 tracks are all cut can join a gate net on met1. Its placement gives the net the role met1_pad (met1 on track 1.19) or met1_top (met1 on track 1.87). Each gate pad of the net carries an mcon on the pad track, met1 rises from it to the run's track with 0.06 um of enclosure along the run, and the run is 0.23 um high, so that it encloses the mcons. Such a net has no li1 run and its pin is on met1. A met1 run joins gate pads only, and one that passes another net's met1 is refused.
+
+umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks keep those outputs off the latch's contacts. An output's contact that rises to its run must lie outside the other output's run, and with one latch in the middle that holds only in this order. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. S joins its pads on the top track (columns 1 and 23) and S_N on the pad track (columns 7 and 17). S rises in met1 at its pads, so its li1 keeps clear of the power clock's li1 run above the p diffusion.
+
+The met1 runs take three of the router's met1 tracks in part: PC on 0.51 um across the cell, S_N on 1.19 um over the latch and S on 1.87 um across the cell. Tracks 0.85 and 1.53 stay free, and every li1 pin reaches track 1.19 or 1.53 where no met1 run lies.

@@ -26,12 +26,15 @@ proc pin_kind {name} {
     return {input signal}
 }
 
-# Pick the LEF layer that a pin must be on
-proc pin_layer {name} {
+# Pick the LEF layer that a pin must be on, from its name or its label
+proc pin_layer {name label_layer} {
     switch -- $name {
         VPWR - VGND - PC {return met1}
         VPB {return nwell}
         VNB {return pwell}
+    }
+    if {$label_layer eq "metal1"} {
+        return met1
     }
     return li1
 }
@@ -69,14 +72,14 @@ proc lef_pins {path} {
 }
 
 # Check that every port is a pin on its own layer
-proc check_pins {cell path names} {
+proc check_pins {cell path names label_layers} {
     set pins [lef_pins $path]
     foreach name $names {
         if {![dict exists $pins $name]} {
             error "LEF of $cell has no pin $name, because its label lies on no shape of that layer or its net has another port"
         }
         set layers [dict get $pins $name]
-        set expected [pin_layer $name]
+        set expected [pin_layer $name [dict get $label_layers $name]]
         if {$expected in $::well_layers} {
             set found $layers
         } else {
@@ -156,11 +159,13 @@ proc write_views {} {
     if {[llength $labels] == 0} {
         error "cell $cell has no labels"
     }
+    set layer_of [dict create]
     foreach label $labels {
         lassign $label text layer
         if {[lsearch -exact $label_layers $layer] < 0} {
             error "label $text of $cell is on $layer, not on [join $label_layers {, }]"
         }
+        dict set layer_of $text $layer
     }
 
     # Make every label a port
@@ -225,7 +230,7 @@ proc write_views {} {
     if {![file isfile $lef_file]} {
         error "Magic wrote no LEF file $lef_file"
     }
-    check_pins $cell $lef_file $order
+    check_pins $cell $lef_file $order $layer_of
 
     # Add the generator line
     set channel [open $lef_file r]

@@ -88,12 +88,13 @@ def test_pull_up_just_too_narrow_for_the_clock_contact(cell_copy, row238, rules)
 
 
 def test_parallel_tree_reaches_the_latch(root, row238, rules):
-    folder = root / "tests" / "cases" / "umt_pfal_and2_1"
+    folder = root / "cells" / "umt_pfal_and2_1"
     cell = source.load(folder / "umt_pfal_and2_1.spice", folder / "umt_pfal_and2_1.place.toml", row238)
     routing = tracks.plan(cell, row238, rules)
-    assert routing.clock_contacts == [0, 10] and routing.clock_join == 0
-    middle = [feature for feature in routing.features if feature.place == 10 and feature.layer == "li1"][0]
+    assert routing.clock_contacts == [0, 12] and routing.clock_join == 0
+    middle = [feature for feature in routing.features if feature.place == 12 and feature.layer == "li1"][0]
     assert middle.y1 <= row238.low - 0.085 - 0.17 + 1e-9
+    assert (routing.trunks["Y_N"].first, routing.trunks["Y_N"].last) == (7, 14)
 
 
 def test_clock_contacts_need_one_at_a_cell_end(cell_copy, row238, rules):
@@ -131,3 +132,42 @@ def test_every_signal_pin_reaches_a_track_off_the_clock_line(root, row238, rules
         reach = [track for track in (row238.pad, row238.high, 1.87) for rect in rects
                  if rect.y0 <= track - 0.085 + 1e-9 and track + 0.085 <= rect.y1 + 1e-9]
         assert reach, net
+
+
+def load_mux(folder, row):
+    return source.load(folder / "umt_pfal_mux2_1.spice", folder / "umt_pfal_mux2_1.place.toml", row)
+
+
+def test_mux_selects_run_on_met1(root, row238, rules):
+    routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
+    select, select_n = routing.trunks["S"], routing.trunks["S_N"]
+    assert (select.layer, select.y, select.first, select.last) == ("met1", row238.top, 1, 23)
+    assert (select_n.layer, select_n.y, select_n.first, select_n.last) == ("met1", row238.pad, 7, 17)
+    assert sorted(routing.signal_mcons) == [(1, row238.pad), (7, row238.pad), (17, row238.pad), (23, row238.pad)]
+
+    # the S risers lie outside the S_N run, and the li1 runs ignore both
+    risers = [feature for feature in routing.features if feature.net == "S" and feature.layer == "met1"]
+    assert all(feature.rects[0].y1 >= row238.top + 0.115 - 1e-9 for feature in risers)
+    assert not any(trunk.layer == "met1" for trunk in tracks._Planner(
+        load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules).foreign("Y", 12))
+
+
+def test_met1_run_over_a_foreign_riser_is_refused(cell_copy, row238, rules):
+    folder = cell_copy("umt_pfal_mux2_1")
+    place = folder / "umt_pfal_mux2_1.place.toml"
+    place.write_text(place.read_text().replace('S = "met1_top"', 'S = "met1_pad"')
+                     .replace('S_N = "met1_pad"', 'S_N = "met1_top"'))
+    cell = load_mux(folder, row238)
+    routing = tracks.plan(cell, row238, rules)
+    xs = {place: 0.5 * place for place in range(cell.slots)}
+    with pytest.raises(tracks.RoutingError, match="run of S on track 1.19 um passes the run of S_N"):
+        tracks.check_runs(cell, routing, xs, rules)
+
+
+def test_met1_run_on_a_diffusion_net_is_refused(cell_copy, row238, rules):
+    folder = cell_copy(BUFFER)
+    place = folder / f"{BUFFER}.place.toml"
+    place.write_text(place.read_text().replace('Y = "high"', 'Y = "met1_top"'))
+    with pytest.raises(tracks.RoutingError, match="met1 run joins gate pads only") as error:
+        plan_copy(folder, row238, rules)
+    assert error.value.line == place.read_text().splitlines().index('Y = "met1_top"') + 1

@@ -104,3 +104,22 @@ def test_clock_pad_is_the_pin_of_a_cell_without_n_row_clock(root, row238, rules,
     assert result.returncode == 0, result.stderr
     lef, _ = pins(tmp_path, "umt_ecrl_buf_1")
     assert "LAYER met1" in lef.split("PIN PC")[1].split("END PC")[0]
+
+
+def test_mux_selects_are_met1_pins(root, row238, rules, tmp_path):
+    result = run_views(tmp_path, "umt_pfal_mux2_1", drawn("umt_pfal_mux2_1", root, row238, rules, tmp_path))
+    assert result.returncode == 0, result.stderr
+    lef, names = pins(tmp_path, "umt_pfal_mux2_1")
+    assert names == ["A0", "A0_N", "A1", "A1_N", "PC", "S", "S_N", "VGND", "VNB", "VPB", "VPWR", "Y", "Y_N"]
+    for net, layer in (("S", "met1"), ("S_N", "met1"), ("A0", "li1"), ("Y", "li1")):
+        pin = lef.split(f"PIN {net}\n")[1].split(f"END {net}")[0]
+        assert f"LAYER {layer}" in pin, net
+
+
+def test_met1_label_on_a_net_without_met1(root, row238, rules, tmp_path):
+    def relabel(cell):
+        for label in cell.labels:
+            if label.text == "A":
+                label.layer, label.texttype = 68, 5
+    path = drawn("umt_pfal_buf_1", root, row238, rules, tmp_path, edit=relabel)
+    assert_failed(run_views(tmp_path, "umt_pfal_buf_1", path), tmp_path, "umt_pfal_buf_1", "no pin A")

@@ -7,7 +7,7 @@ import gdstk
 
 from umtuck.compact import compact
 from umtuck.layers import LAYERS
-from umtuck.tracks import check_runs, plan
+from umtuck.tracks import check_runs, plan, run_half_height
 
 OVERHANG = 0.19
 UNIT, PRECISION = 1e-6, 1e-9
@@ -164,25 +164,43 @@ def _wires(canvas, cell, routing, xs, template, rules):
         for rect in feature.rects:
             canvas.box("li1", x - rect.half, rect.y0, x + rect.half, rect.y1)
     for trunk in routing.trunks.values():
-        if trunk.first != trunk.last:
+        if trunk.first != trunk.last and trunk.layer == "li1":
             canvas.box("li1", xs[trunk.first] - half, trunk.y - half, xs[trunk.last] + half, trunk.y + half)
     for place, y in routing.supply:
         _vpwr_tie(canvas, template, rules, xs[place])
 
-    # join the power clock's mcons on one met1 shape, its pin
-    clock = [feature for feature in routing.features if feature.layer == "met1"]
-    if clock:
-        mcon = rules.value("mcon.size") / 2
-        y = (clock[0].rects[0].y0 + clock[0].rects[0].y1) / 2
-        for feature in clock:
+    # join each met1 run's mcons, and label the run as its pin
+    mcon = rules.value("mcon.size") / 2
+    height = run_half_height(rules.value)
+    for place, y in routing.signal_mcons:
+        canvas.box("mcon", xs[place] - mcon, y - mcon, xs[place] + mcon, y + mcon)
+    for feature in routing.features:
+        if feature.layer == "met1" and feature.net != routing.clock:
             x = xs[feature.place]
-            canvas.box("mcon", x - mcon, y - mcon, x + mcon, y + mcon)
+            for rect in feature.rects:
+                canvas.box("met1", x - rect.half, rect.y0, x + rect.half, rect.y1)
+    for trunk in routing.trunks.values():
+        if trunk.layer == "met1":
+            run = (xs[trunk.first], trunk.y - height, xs[trunk.last], trunk.y + height)
+            canvas.box("met1", *run)
+            canvas.box("met1.pin", *run)
+            canvas.label("met1.label", trunk.net, (xs[trunk.first] + xs[trunk.last]) / 2, trunk.y)
+
+    # join the power clock's mcons on one met1 shape, its pin
+    clock = [feature for feature in routing.features if feature.layer == "met1" and feature.net == routing.clock]
+    if clock:
+        for place, y in routing.clock_mcons:
+            canvas.box("mcon", xs[place] - mcon, y - mcon, xs[place] + mcon, y + mcon)
+        first = clock[0].rects[0]
         left = min(xs[feature.place] - feature.rects[0].half for feature in clock)
         right = max(xs[feature.place] + feature.rects[0].half for feature in clock)
-        line = (left, clock[0].rects[0].y0, right, clock[0].rects[0].y1)
-        canvas.box("met1", *line)
-        canvas.box("met1.pin", *line)
-        canvas.label("met1.label", routing.clock, xs[clock[0].place], y)
+        shapes = [(left, first.y0, right, first.y1)]
+        shapes += [(xs[feature.place] - rect.half, rect.y0, xs[feature.place] + rect.half, rect.y1)
+                   for feature in clock for rect in feature.rects]
+        for shape in shapes:
+            canvas.box("met1", *shape)
+            canvas.box("met1.pin", *shape)
+        canvas.label("met1.label", routing.clock, xs[clock[0].place], (first.y0 + first.y1) / 2)
 
 
 def _pins(canvas, cell, routing, xs, template, rules):
@@ -190,6 +208,8 @@ def _pins(canvas, cell, routing, xs, template, rules):
     half = rules.value("li.width") / 2
     for net in cell.ports:
         if net in ("VGND", "VNB", "VPB", "VPWR") or net == routing.clock:
+            continue
+        if net in routing.trunks and routing.trunks[net].layer == "met1":
             continue
         spot = _pin_spot(net, routing, xs, template)
         if spot is None:

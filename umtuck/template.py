@@ -10,7 +10,7 @@ EPSILON = 1e-6
 
 REQUIRED = {
     "": ("name", "height", "site", "site_width"),
-    "tracks": ("pitch", "offset", "low", "high"),
+    "tracks": ("pitch", "offset", "low", "high", "top"),
     "rails": ("width",),
     "lines": ("shared", "nwell", "nsdm_top", "psdm_bottom", "hvtp_bottom"),
     "bands": ("pad_track", "edge_to_diffusion"),
@@ -47,6 +47,7 @@ class Template:
     tracks: tuple
     low: float
     high: float
+    top: float
     pad: float
     rail_width: float
     shared: bool
@@ -127,7 +128,7 @@ def load(path, rules):
         raise InputError(path, line("tracks", "offset"),
                          f"tracks at offset {offset:g} um are not symmetric about the row's middle")
     track_list = tuple(round(offset + index * pitch, 6) for index in range(count))
-    for key in ("low", "high"):
+    for key in ("low", "high", "top"):
         if not any(abs(float(tracks[key]) - y) < EPSILON for y in track_list):
             raise InputError(path, line("tracks", key), f"track {key} = {tracks[key]} um is not on the grid")
     for key in ("pc_met1", "pc_met1_p"):
@@ -140,7 +141,7 @@ def load(path, rules):
     template = dict(
         path=str(path), name=data["name"], height=height, site=data["site"],
         site_width=float(data["site_width"]), pitch=pitch, offset=offset, tracks=track_list,
-        low=float(tracks["low"]), high=float(tracks["high"]), pad=pad,
+        low=float(tracks["low"]), high=float(tracks["high"]), top=float(tracks["top"]), pad=pad,
         rail_width=float(data["rails"]["width"]), shared=bool(lines["shared"]),
         nwell=float(lines["nwell"]), nsdm_top=float(lines["nsdm_top"]),
         psdm_bottom=float(lines["psdm_bottom"]), hvtp_bottom=float(lines["hvtp_bottom"]),

@@ -40,6 +40,7 @@ class Trunk:
     y: float
     first: int
     last: int
+    layer: str = "li1"
 
 
 @dataclass
@@ -62,6 +63,8 @@ class Routing:
     clock_contacts: list = field(default_factory=list)
     clock_join: int = -1
     clock_pad: int = -1
+    clock_mcons: list = field(default_factory=list)
+    signal_mcons: list = field(default_factory=list)
 
 
 class RoutingError(InputError):
@@ -69,251 +72,335 @@ class RoutingError(InputError):
 
 
 def roles(template):
-    return {"low": template.low, "pad": template.pad, "high": template.high, "pc": template.pc}
+    """Height and layer of each track role."""
+    return {"low": (template.low, "li1"), "pad": (template.pad, "li1"), "high": (template.high, "li1"),
+            "pc": (template.pc, "li1"), "met1_pad": (template.pad, "met1"), "met1_top": (template.top, "met1")}
 
 
 def plan(cell, template, rules):
     """Give every net its track and every column its vertical li1, or refuse the cell."""
-    value = rules.value
-    licon = value("licon.size")
-    half = value("li.width") / 2
-    space = value("li.spacing")
-    enclose = value("li.licon_enclose")
-    pitch = licon + value("licon.spacing")
-    pad_half = licon / 2 + enclose
-    budget = template.budget
-    routing = Routing()
-    role_y = roles(template)
+    planner = _Planner(cell, template, rules)
+    places, gates = planner.places()
+    planner.clock(places)
+    planner.trunks(places)
+    stacks = planner.contacts()
+    planner.columns(stacks)
+    planner.clock_metal()
+    planner.pads(gates)
+    planner.signal_metal()
+    planner.check_columns()
+    planner.check_tracks()
+    return planner.routing
 
-    # gather each net's places
-    places = {}
-    for kind, row in cell.rows.items():
-        for index, net in enumerate(row.nets):
-            if net and row.contacted[index]:
-                places.setdefault(net, set()).add(2 * index)
-    gates = {}
-    for place in range(1, cell.slots, 2):
-        net = cell.gate_net(place)
-        if net:
-            gates[place] = net
-            places.setdefault(net, set()).add(place)
 
-    # Join the power clock's n-row contacts on met1, so that their li1 stays
-    # below the low track, and tie that line to the li1 run at a cell end.
-    clock = next((net for net, role in cell.tracks.items() if role == "pc"), "")
-    row = cell.rows["n"]
-    clock_contacts = [2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
-    if clock and clock_contacts:
-        if clock_contacts[0] == 0:
-            join = clock_contacts[0]
-        elif clock_contacts[-1] == cell.slots - 1:
-            join = clock_contacts[-1]
-        else:
-            raise RoutingError(cell.placement, cell.line(clock), f"no contact of {clock} in row n lies at a cell "
-                                                                 "end to join its met1 line to the li1 run")
-        routing.clock, routing.clock_contacts, routing.clock_join = clock, clock_contacts, join
-        places[clock] = {place for place in places[clock] if place == join or place not in clock_contacts}
+class _Planner:
+    """The steps of plan, sharing the cell, the row and the li1 rule values."""
 
-    # Give a clock that reaches only the pull-ups a met1 pad on their first
-    # contact, since its li1 run under the VPWR rail cannot be reached.
-    elif clock:
+    def __init__(self, cell, template, rules):
+        self.cell, self.template, self.value = cell, template, rules.value
+        self.licon = self.value("licon.size")
+        self.half = self.value("li.width") / 2
+        self.space = self.value("li.spacing")
+        self.enclose = self.value("li.licon_enclose")
+        self.pitch = self.licon + self.value("licon.spacing")
+        self.routing = Routing()
+
+    def places(self):
+        """Places of each net's contacts and gates, and the gate net of each gate column."""
+        cell = self.cell
+        places = {}
+        for row in cell.rows.values():
+            for index, net in enumerate(row.nets):
+                if net and row.contacted[index]:
+                    places.setdefault(net, set()).add(2 * index)
+        gates = {}
+        for place in range(1, cell.slots, 2):
+            net = cell.gate_net(place)
+            if net:
+                gates[place] = net
+                places.setdefault(net, set()).add(place)
+        return places, gates
+
+    def clock(self, places):
+        """Choose how the power clock's contacts join its met1 pin."""
+        cell, routing = self.cell, self.routing
+        clock = next((net for net, role in cell.tracks.items() if role == "pc"), "")
+        if not clock:
+            return
+        routing.clock = clock
+        row = cell.rows["n"]
+        contacts = [2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
+
+        # Join the power clock's n-row contacts on met1, so that their li1 stays
+        # below the low track, and tie that line to the li1 run at a cell end.
+        if contacts:
+            if contacts[0] == 0:
+                join = contacts[0]
+            elif contacts[-1] == cell.slots - 1:
+                join = contacts[-1]
+            else:
+                raise RoutingError(cell.placement, cell.line(clock), f"no contact of {clock} in row n lies at a "
+                                                                     "cell end to join its met1 line to the li1 run")
+            routing.clock_contacts, routing.clock_join = contacts, join
+            places[clock] = {place for place in places[clock] if place == join or place not in contacts}
+            return
+
+        # Give a clock that reaches only the pull-ups a met1 pad on their first
+        # contact, since its li1 run under the VPWR rail cannot be reached.
         row = cell.rows["p"]
         pull_ups = [2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
         if not pull_ups:
             raise RoutingError(cell.placement, cell.line(clock), f"{clock} has no diffusion contact")
-        routing.clock, routing.clock_pad = clock, pull_ups[0]
+        routing.clock_pad = pull_ups[0]
 
-    # lay a trunk for every net with a track
-    for net, role in cell.tracks.items():
-        if net not in places:
-            raise RoutingError(cell.placement, cell.line(net), f"net {net} has a track but no contact or gate")
-        spots = places[net]
-        routing.trunks[net] = Trunk(net=net, y=role_y[role], first=min(spots), last=max(spots))
+    def trunks(self, places):
+        """Lay a run for every net with a track."""
+        cell, role_y = self.cell, roles(self.template)
+        for net, role in cell.tracks.items():
+            if net not in places or not places[net]:
+                raise RoutingError(cell.placement, cell.line(net), f"net {net} has a track but no contact or gate")
+            spots = places[net]
+            y, layer = role_y[role]
+            if layer == "met1" and any(place % 2 == 0 for place in spots):
+                raise RoutingError(cell.placement, cell.line(net), f"net {net} has a diffusion contact, but a met1 "
+                                                                   "run joins gate pads only")
+            self.routing.trunks[net] = Trunk(net=net, y=y, first=min(spots), last=max(spots), layer=layer)
 
-    def foreign(net, place):
-        return [trunk for trunk in routing.trunks.values()
-                if trunk.net != net and trunk.first <= place <= trunk.last]
+    def foreign(self, net, place):
+        """Other nets' li1 runs that pass a place."""
+        return [trunk for trunk in self.routing.trunks.values()
+                if trunk.net != net and trunk.layer == "li1" and trunk.first <= place <= trunk.last]
 
-    def refuse(net, place, low, high, what):
-        for trunk in foreign(net, place):
-            if trunk.y + half + space > low + EPSILON and trunk.y - half - space < high - EPSILON:
-                raise RoutingError(cell.placement, cell.line(trunk.net),
+    def refuse(self, net, place, low, high, what):
+        for trunk in self.foreign(net, place):
+            if trunk.y + self.half + self.space > low + EPSILON and trunk.y - self.half - self.space < high - EPSILON:
+                raise RoutingError(self.cell.placement, self.cell.line(trunk.net),
                                    f"{what} of {net} at place {place} meets the run of {trunk.net} on track "
                                    f"{trunk.y:g} um")
 
-    def width_at(row, index):
-        widths = [cell.devices[row.devices[i]].w for i in (index - 1, index)
-                  if 0 <= i < len(row.devices) and row.devices[i]]
-        return max(widths)
+    def contacts(self):
+        """Stack licons in each diffusion contact, clear of runs that pass over it."""
+        cell, template, routing, value = self.cell, self.template, self.routing, self.value
+        budget = template.budget
+        stacks = {}
+        for kind, row in cell.rows.items():
+            for index, net in enumerate(row.nets):
+                if not net or not row.contacted[index]:
+                    continue
+                place = 2 * index
+                width = _width_at(cell, row, index)
+                if kind == "n":
+                    bottom, top = budget.n_bottom, budget.n_bottom + width
+                else:
+                    bottom, top = budget.p_bottom, budget.p_bottom + width
+                low = bottom + value("licon.diff_enclose_one")
+                high = top - value("licon.diff_enclose_one")
+                targets, trunk = self._targets(kind, index, net)
+                if kind == "n" and net != "VGND":
+                    low = max(low, self.half + self.space + self.enclose)
+                low, high = self._clear_of_runs(net, place, targets, low, high)
+                count = math.floor((high - low - self.licon) / self.pitch + EPSILON) + 1
+                if count < 1:
+                    device = max((cell.devices[row.devices[i]] for i in (index - 1, index)
+                                  if 0 <= i < len(row.devices) and row.devices[i]), key=lambda item: item.w)
+                    raise RoutingError(cell.spice, device.line,
+                                       f"no room for a contact on {net} beside {device.name} (W={device.w:g} um): "
+                                       f"the licon must lie within {low:.3f} to {high:.3f} um")
+                if kind == "p" and (net == "VPWR" or (trunk and trunk.y > high)):
+                    licons = [round(high - self.licon - step * self.pitch, 6) for step in range(count)][::-1]
+                else:
+                    licons = [round(low + step * self.pitch, 6) for step in range(count)]
+                stacks[(kind, place)] = (net, licons, targets, (bottom, top))
+                routing.contacts.append(Contact(place=place, row=kind, net=net, licons=licons,
+                                                diffusion=(bottom, top)))
+        return stacks
 
-    # stack licons in each diffusion contact
-    stacks = {}
-    for kind, row in cell.rows.items():
-        for index, net in enumerate(row.nets):
-            if not net or not row.contacted[index]:
-                continue
-            place = 2 * index
-            width = width_at(row, index)
-            if kind == "n":
-                bottom, top = budget.n_bottom, budget.n_bottom + width
-            else:
-                bottom, top = budget.p_bottom, budget.p_bottom + width
-            low = bottom + value("licon.diff_enclose_one")
-            high = top - value("licon.diff_enclose_one")
-            trunk = routing.trunks.get(net)
-            if kind == "n" and place in routing.clock_contacts and place != routing.clock_join:
-                trunk = None
-            targets = []
-            if kind == "n" and place in routing.clock_contacts:
-                targets.append(template.pc_met1)
-            if kind == "p" and place == routing.clock_pad:
-                targets.append(template.pc_met1_p)
-            if net == "VGND":
-                targets.append(0.0)
-            if net == "VPWR":
-                targets.append(template.vpwr_contact)
-            if trunk:
-                targets.append(trunk.y)
-            other = cell.rows["p" if kind == "n" else "n"]
-            if other.nets[index] == net and other.contacted[index]:
-                targets.append(budget.p_bottom if kind == "n" else budget.n_top)
-            if kind == "n" and net != "VGND":
-                low = max(low, value("li.width") / 2 + space + enclose)
-            # keep clear of runs that pass over the contact
-            for passing in foreign(net, place):
-                lower = passing.y - half - space - enclose
-                upper = passing.y + half + space + enclose
-                above = [y for y in targets if y > passing.y]
-                below = [y for y in targets if y < passing.y]
-                if passing.y > (low + high) / 2 and not above:
-                    high = min(high, lower)
-                elif passing.y < (low + high) / 2 and not below:
-                    low = max(low, upper)
-            count = math.floor((high - low - licon) / pitch + EPSILON) + 1
-            if count < 1:
-                device = max((cell.devices[row.devices[i]] for i in (index - 1, index)
-                              if 0 <= i < len(row.devices) and row.devices[i]), key=lambda item: item.w)
-                raise RoutingError(cell.spice, device.line,
-                                   f"no room for a contact on {net} beside {device.name} (W={device.w:g} um): "
-                                   f"the licon must lie within {low:.3f} to {high:.3f} um")
-            if kind == "p" and (net == "VPWR" or (trunk and trunk.y > high)):
-                licons = [round(high - licon - step * pitch, 6) for step in range(count)][::-1]
-            else:
-                licons = [round(low + step * pitch, 6) for step in range(count)]
-            stacks[(kind, place)] = (net, licons, targets, (bottom, top))
-            routing.contacts.append(Contact(place=place, row=kind, net=net, licons=licons,
-                                            diffusion=(bottom, top)))
-
-    # join each column's contacts into one li1 feature per net
-    columns = {}
-    for (kind, place), (net, licons, targets, _) in stacks.items():
-        column = columns.setdefault((place, net), {"low": [], "high": []})
-        column["low"].append(licons[0] - enclose)
-        column["high"].append(licons[-1] + licon + enclose)
-        for target in targets:
-            if target == 0.0:
-                column["low"].append(-half)
-            elif net == "VPWR" and abs(target - template.vpwr_contact) < EPSILON:
-                column["high"].append(target + value("mcon.size") / 2)
-            elif net == routing.clock and target in (template.pc_met1, template.pc_met1_p):
-                column["low"].append(target - value("mcon.size") / 2)
-                column["high"].append(target + value("mcon.size") / 2)
-            elif net in routing.trunks and abs(target - routing.trunks[net].y) < EPSILON:
-                column["low"].append(target - half)
-                column["high"].append(target + half)
-        if net == "VPWR":
-            routing.supply.append((place, template.vpwr_contact))
-    for (place, net), column in sorted(columns.items()):
-        low, high = min(column["low"]), max(column["high"])
-        refuse(net, place, low, high, "contact li1")
-        routing.features.append(Feature(place=place, net=net, layer="li1", kind="contact",
-                                        rects=[Rect(half, low, high)]))
-
-    # enclose each clock mcon in met1, long enough for met1.area where it stands alone
-    mcon = value("mcon.size") / 2
-    height = 2 * (mcon + value("met1.mcon_enclose"))
-    alone = max(mcon + value("met1.mcon_enclose_one"), value("met1.area") / height / 2)
-    alone = math.ceil(alone / 0.005 - EPSILON) * 0.005
-    joined = mcon + value("met1.mcon_enclose_one")
-    spots = [(place, template.pc_met1) for place in routing.clock_contacts]
-    if routing.clock_pad >= 0:
-        spots.append((routing.clock_pad, template.pc_met1_p))
-    for place, y in spots:
-        reach = Rect(alone if len(spots) == 1 else joined, y - height / 2, y + height / 2)
-        routing.features.append(Feature(place=place, net=clock, layer="met1", kind="clock", rects=[reach]))
-
-    # pad every gate column on the pad row
-    pad_low, pad_high = template.pad - licon / 2, template.pad + licon / 2
-    poly_half_pad = licon / 2 + value("licon.poly_enclose")
-    along = value("licon.poly_enclose_one")
-    poly_pad = Rect(poly_half_pad, pad_low - along, pad_high + along)
-    tall_low, tall_high = pad_low - enclose, pad_high + enclose
-    for place, net in gates.items():
-        index = place // 2
-
-        # Stand the pad's li1 upright, which is narrower, unless another
-        # net's run passes close above or below it.
-        crossed = any(trunk.y + half + space > tall_low + EPSILON and trunk.y - half - space < tall_high - EPSILON
-                      for trunk in foreign(net, place))
-        rects = [Rect(pad_half, pad_low, pad_high) if crossed else Rect(half, tall_low, tall_high)]
+    def _targets(self, kind, index, net):
+        """Heights that a contact's li1 must reach, and the run it joins."""
+        cell, template, routing = self.cell, self.template, self.routing
+        place = 2 * index
         trunk = routing.trunks.get(net)
-        if trunk and abs(trunk.y - template.pad) > EPSILON:
-            low, high = sorted((template.pad, trunk.y))
-            rects.append(Rect(half, low - half, high + half))
-        low = min(rect.y0 for rect in rects)
-        high = max(rect.y1 for rect in rects)
-        refuse(net, place, low, high, "gate pad")
-        routing.features.append(Feature(place=place, net=net, layer="li1", kind="pad", rects=rects))
-        routing.pads[place] = net
+        if kind == "n" and place in routing.clock_contacts and place != routing.clock_join:
+            trunk = None
+        targets = []
+        if kind == "n" and place in routing.clock_contacts:
+            targets.append(template.pc_met1)
+        if kind == "p" and place == routing.clock_pad:
+            targets.append(template.pc_met1_p)
+        if net == "VGND":
+            targets.append(0.0)
+        if net == "VPWR":
+            targets.append(template.vpwr_contact)
+        if trunk:
+            targets.append(trunk.y)
+        other = cell.rows["p" if kind == "n" else "n"]
+        if other.nets[index] == net and other.contacted[index]:
+            targets.append(template.budget.p_bottom if kind == "n" else template.budget.n_top)
+        return targets, trunk
 
-        # run the gate poly through its devices to the pad
-        n_device = cell.rows["n"].devices[index]
-        p_device = cell.rows["p"].devices[index]
-        length = cell.devices[n_device or p_device].l
-        extend = value("poly.extend_diff")
-        y0 = budget.n_bottom - extend if n_device else poly_pad.y0
-        y1 = budget.p_bottom + cell.devices[p_device].w + extend if p_device else poly_pad.y1
-        routing.features.append(Feature(place=place, net=net, layer="poly", kind="gate",
-                                        rects=[Rect(length / 2, y0, y1), poly_pad]))
+    def _clear_of_runs(self, net, place, targets, low, high):
+        """Shrink a contact's licon range away from runs that pass over it."""
+        for passing in self.foreign(net, place):
+            lower = passing.y - self.half - self.space - self.enclose
+            upper = passing.y + self.half + self.space + self.enclose
+            above = [y for y in targets if y > passing.y]
+            below = [y for y in targets if y < passing.y]
+            if passing.y > (low + high) / 2 and not above:
+                high = min(high, lower)
+            elif passing.y < (low + high) / 2 and not below:
+                low = max(low, upper)
+        return low, high
 
-    # check that each column's li1 pieces keep apart
-    for first in routing.features:
-        for second in routing.features:
-            if first is second or first.place != second.place or first.layer != second.layer:
-                continue
-            if first.net != second.net and first.y0 < second.y1 + space - EPSILON and \
-                    second.y0 < first.y1 + space - EPSILON:
-                raise RoutingError(cell.placement, cell.line(first.net),
-                                   f"{first.net} and {second.net} meet in column {first.place}")
+    def columns(self, stacks):
+        """Join each column's contacts into one li1 feature per net."""
+        template, routing, value = self.template, self.routing, self.value
+        columns = {}
+        for (kind, place), (net, licons, targets, _) in stacks.items():
+            column = columns.setdefault((place, net), {"low": [], "high": []})
+            column["low"].append(licons[0] - self.enclose)
+            column["high"].append(licons[-1] + self.licon + self.enclose)
+            for target in targets:
+                if target == 0.0:
+                    column["low"].append(-self.half)
+                elif net == "VPWR" and abs(target - template.vpwr_contact) < EPSILON:
+                    column["high"].append(target + value("mcon.size") / 2)
+                elif net == routing.clock and target in (template.pc_met1, template.pc_met1_p):
+                    column["low"].append(target - value("mcon.size") / 2)
+                    column["high"].append(target + value("mcon.size") / 2)
+                elif net in routing.trunks and abs(target - routing.trunks[net].y) < EPSILON:
+                    column["low"].append(target - self.half)
+                    column["high"].append(target + self.half)
+            if net == "VPWR":
+                routing.supply.append((place, template.vpwr_contact))
+        for (place, net), column in sorted(columns.items()):
+            low, high = min(column["low"]), max(column["high"])
+            self.refuse(net, place, low, high, "contact li1")
+            routing.features.append(Feature(place=place, net=net, layer="li1", kind="contact",
+                                            rects=[Rect(self.half, low, high)]))
 
-    # refuse two runs on one track that overlap
-    trunks = list(routing.trunks.values())
-    for index, first in enumerate(trunks):
-        for second in trunks[index + 1:]:
-            if abs(first.y - second.y) < 2 * half + space - EPSILON and \
-                    first.first <= second.last and second.first <= first.last and \
-                    (first.first != first.last and second.first != second.last):
-                raise RoutingError(cell.placement, cell.line(second.net),
-                                   f"runs of {first.net} and {second.net} share track {first.y:g} um")
-    return routing
+    def clock_metal(self):
+        """Enclose each clock mcon in met1, long enough for met1.area where it stands alone."""
+        template, routing, value = self.template, self.routing, self.value
+        mcon = value("mcon.size") / 2
+        height = 2 * (mcon + value("met1.mcon_enclose"))
+        alone = max(mcon + value("met1.mcon_enclose_one"), value("met1.area") / height / 2)
+        alone = math.ceil(alone / 0.005 - EPSILON) * 0.005
+        joined = mcon + value("met1.mcon_enclose_one")
+        spots = [(place, template.pc_met1) for place in routing.clock_contacts]
+        if routing.clock_pad >= 0:
+            spots.append((routing.clock_pad, template.pc_met1_p))
+        for place, y in spots:
+            reach = Rect(alone if len(spots) == 1 else joined, y - height / 2, y + height / 2)
+            routing.clock_mcons.append((place, y))
+            routing.features.append(Feature(place=place, net=routing.clock, layer="met1", kind="clock",
+                                            rects=[reach]))
+
+    def pads(self, gates):
+        """Pad every gate column on the pad row and run its poly through its devices."""
+        cell, template, routing, value = self.cell, self.template, self.routing, self.value
+        budget = template.budget
+        half, space, licon = self.half, self.space, self.licon
+        pad_half = licon / 2 + self.enclose
+        pad_low, pad_high = template.pad - licon / 2, template.pad + licon / 2
+        poly_half_pad = licon / 2 + value("licon.poly_enclose")
+        along = value("licon.poly_enclose_one")
+        poly_pad = Rect(poly_half_pad, pad_low - along, pad_high + along)
+        tall_low, tall_high = pad_low - self.enclose, pad_high + self.enclose
+        for place, net in gates.items():
+            index = place // 2
+
+            # Stand the pad's li1 upright, which is narrower, unless another
+            # net's run passes close above or below it.
+            crossed = any(trunk.y + half + space > tall_low + EPSILON and trunk.y - half - space < tall_high - EPSILON
+                          for trunk in self.foreign(net, place))
+            rects = [Rect(pad_half, pad_low, pad_high) if crossed else Rect(half, tall_low, tall_high)]
+            trunk = routing.trunks.get(net)
+            if trunk and trunk.layer == "met1":
+                routing.signal_mcons.append((place, template.pad))
+            elif trunk and abs(trunk.y - template.pad) > EPSILON:
+                low, high = sorted((template.pad, trunk.y))
+                rects.append(Rect(half, low - half, high + half))
+            low = min(rect.y0 for rect in rects)
+            high = max(rect.y1 for rect in rects)
+            self.refuse(net, place, low, high, "gate pad")
+            routing.features.append(Feature(place=place, net=net, layer="li1", kind="pad", rects=rects))
+            routing.pads[place] = net
+
+            # run the gate poly through its devices to the pad
+            n_device = cell.rows["n"].devices[index]
+            p_device = cell.rows["p"].devices[index]
+            length = cell.devices[n_device or p_device].l
+            extend = value("poly.extend_diff")
+            y0 = budget.n_bottom - extend if n_device else poly_pad.y0
+            y1 = budget.p_bottom + cell.devices[p_device].w + extend if p_device else poly_pad.y1
+            routing.features.append(Feature(place=place, net=net, layer="poly", kind="gate",
+                                            rects=[Rect(length / 2, y0, y1), poly_pad]))
+
+    def signal_metal(self):
+        """Rise in met1 from each pad's mcon to its net's met1 run."""
+        height = run_half_height(self.value)
+        reach = self.value("mcon.size") / 2 + self.value("met1.mcon_enclose_one")
+        for place, y in self.routing.signal_mcons:
+            net = self.routing.pads[place]
+            low, high = sorted((y, self.routing.trunks[net].y))
+            self.routing.features.append(Feature(place=place, net=net, layer="met1", kind="run",
+                                                 rects=[Rect(reach, low - height, high + height)]))
+
+    def check_columns(self):
+        """Refuse two nets whose li1 meets in one column."""
+        space = self.space
+        for first in self.routing.features:
+            for second in self.routing.features:
+                if first is second or first.place != second.place or first.layer != second.layer:
+                    continue
+                if first.net != second.net and first.y0 < second.y1 + space - EPSILON and \
+                        second.y0 < first.y1 + space - EPSILON:
+                    raise RoutingError(self.cell.placement, self.cell.line(first.net),
+                                       f"{first.net} and {second.net} meet in column {first.place}")
+
+    def check_tracks(self):
+        """Refuse two runs on one track that overlap."""
+        trunks = list(self.routing.trunks.values())
+        for index, first in enumerate(trunks):
+            for second in trunks[index + 1:]:
+                if first.layer == second.layer and abs(first.y - second.y) < 2 * self.half + self.space - EPSILON and \
+                        first.first <= second.last and second.first <= first.last and \
+                        (first.first != first.last and second.first != second.last):
+                    raise RoutingError(self.cell.placement, self.cell.line(second.net),
+                                       f"runs of {first.net} and {second.net} share track {first.y:g} um")
+
+
+def _width_at(cell, row, index):
+    """Widest device beside a diffusion contact."""
+    widths = [cell.devices[row.devices[i]].w for i in (index - 1, index)
+              if 0 <= i < len(row.devices) and row.devices[i]]
+    return max(widths)
 
 
 def check_runs(cell, routing, xs, rules):
-    """Refuse any run that passes another net's li1 on its own track, once columns have x."""
-    half = rules.value("li.width") / 2
-    space = rules.value("li.spacing")
+    """Refuse any run that passes another net's shape on its own track and layer, once columns have x."""
+    value = rules.value
+    space = {"li1": value("li.spacing"), "met1": value("met1.spacing")}
+    width = {"li1": value("li.width") / 2, "met1": run_half_height(value)}
+    end = {"li1": value("li.width") / 2, "met1": value("mcon.size") / 2 + value("met1.mcon_enclose_one")}
     for trunk in routing.trunks.values():
         if trunk.first == trunk.last:
             continue
-        left, right = xs[trunk.first] - half, xs[trunk.last] + half
+        left, right = xs[trunk.first] - end[trunk.layer], xs[trunk.last] + end[trunk.layer]
+        half, gap = width[trunk.layer], space[trunk.layer]
         for feature in routing.features:
-            if feature.layer != "li1" or feature.net == trunk.net:
+            if feature.layer != trunk.layer or feature.net == trunk.net:
                 continue
             for rect in feature.rects:
-                near_y = rect.y0 < trunk.y + half + space - EPSILON and rect.y1 > trunk.y - half - space + EPSILON
+                near_y = rect.y0 < trunk.y + half + gap - EPSILON and rect.y1 > trunk.y - half - gap + EPSILON
                 x0, x1 = xs[feature.place] - rect.half, xs[feature.place] + rect.half
-                near_x = x0 < right + space - EPSILON and x1 > left - space + EPSILON
+                near_x = x0 < right + gap - EPSILON and x1 > left - gap + EPSILON
                 if near_y and near_x:
                     raise RoutingError(cell.placement, cell.line(trunk.net),
                                        f"run of {trunk.net} on track {trunk.y:g} um passes the {feature.kind} "
                                        f"of {feature.net} at x = {xs[feature.place]:g} um")
+
+
+def run_half_height(value):
+    """Half the height of a met1 run, which encloses its mcons."""
+    return value("mcon.size") / 2 + value("met1.mcon_enclose")

@@ -10,6 +10,7 @@ pitch = 0.37
 offset = 0.185
 low = 0.925
 high = 1.665
+top = 2.035
 
 [rails]
 width = 0.48

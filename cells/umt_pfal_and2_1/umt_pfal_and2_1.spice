@@ -1,5 +1,6 @@
-* umt_pfal_and2_1 trial subcircuit for the router's tests
-* Y tree: A and B in series from PC. Y_N tree: A_N and B_N in parallel from PC.
+* umt_pfal_and2_1 source subcircuit
+* PFAL AND, Y = A & B. The Y tree has A and B in series from PC, the Y_N tree
+* A_N and B_N in parallel from PC.
 .subckt umt_pfal_and2_1 A A_N B B_N PC VGND VNB VPB VPWR Y Y_N
 XMP1 Y Y_N PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
 XMP2 Y_N Y PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
