@@ -14,9 +14,9 @@ def plan_copy(folder, row, rules):
 
 def test_buffer_tracks(root, row238, rules):
     routing = plan_copy(root / "cells" / BUFFER, row238, rules)
-    assert routing.trunks["Y"].y == 1.53 and routing.trunks["Y_N"].y == 0.85
-    assert routing.trunks["PC"].y == 2.13
-    assert (routing.trunks["PC"].first, routing.trunks["PC"].last) == (0, 4)
+    (y,), (y_n,), (clock,) = routing.trunks["Y"], routing.trunks["Y_N"], routing.trunks["PC"]
+    assert y.y == 1.53 and y_n.y == 0.85 and clock.y == 2.13
+    assert (clock.first, clock.last) == (0, 4)
     assert routing.clock_contacts == [0, 8] and routing.clock_join == 0
 
 
@@ -39,7 +39,7 @@ def test_both_latch_runs_on_one_track_are_refused(cell_copy, row238, rules):
 
 def test_latch_runs_mirror_each_other(root, row238, rules):
     routing = plan_copy(root / "cells" / BUFFER, row238, rules)
-    y, y_n = routing.trunks["Y"], routing.trunks["Y_N"]
+    (y,), (y_n,) = routing.trunks["Y"], routing.trunks["Y_N"]
     assert y.last - y.first == y_n.last - y_n.first
     assert y.y - row238.pad == pytest.approx(row238.pad - y_n.y)
 
@@ -58,7 +58,7 @@ def test_check_runs_refuses_a_run_over_a_foreign_strap(root, row238, rules):
     routing = tracks.plan(cell, row238, rules)
     xs = {place: 0.4 * place for place in range(9)}
     tracks.check_runs(cell, routing, xs, rules)
-    routing.trunks["Y"].last = 6
+    routing.trunks["Y"][0].last = 6
     with pytest.raises(tracks.RoutingError, match="passes the contact of Y_N") as error:
         tracks.check_runs(cell, routing, xs, rules)
     assert error.value.line > 0
@@ -91,22 +91,60 @@ def test_parallel_tree_reaches_the_latch(root, row238, rules):
     folder = root / "cells" / "umt_pfal_and2_1"
     cell = source.load(folder / "umt_pfal_and2_1.spice", folder / "umt_pfal_and2_1.place.toml", row238)
     routing = tracks.plan(cell, row238, rules)
-    assert routing.clock_contacts == [0, 12] and routing.clock_join == 0
+    assert routing.clock_contacts == [4, 12] and routing.clock_join == -1
     middle = [feature for feature in routing.features if feature.place == 12 and feature.layer == "li1"][0]
     assert middle.y1 <= row238.low - 0.085 - 0.17 + 1e-9
-    assert (routing.trunks["Y_N"].first, routing.trunks["Y_N"].last) == (7, 14)
+    assert [(run.first, run.last) for run in routing.trunks["Y_N"]] == [(7, 14)]
 
 
-def test_clock_contacts_need_one_at_a_cell_end(cell_copy, row238, rules):
+def test_clock_line_straps_up_to_the_pull_ups(root, row238, rules):
+    # no PC contact ends the and2's n row, so met1 climbs from the line to the pad
+    folder = root / "cells" / "umt_pfal_and2_1"
+    cell = source.load(folder / "umt_pfal_and2_1.spice", folder / "umt_pfal_and2_1.place.toml", row238)
+    routing = tracks.plan(cell, row238, rules)
+    assert routing.clock_pad == 8 and sorted(routing.clock_mcons) == [(4, 0.51), (8, 1.87), (12, 0.51)]
+    strap = [feature for feature in routing.features if feature.layer == "met1" and feature.place == 8][0]
+    assert strap.rects[0].y0 == pytest.approx(0.395) and strap.rects[0].y1 == pytest.approx(1.985)
+    assert strap.rects[0].y1 <= row238.height - row238.rail_width / 2 - rules.value("met1.spacing") + 1e-9
+    # the pull-up contact's li1 stops at its licons, since no li1 run remains
+    contact = [item for item in routing.contacts if item.net == "PC" and item.row == "p"][0]
+    li1 = [feature for feature in routing.features if feature.layer == "li1" and feature.place == 8
+           and feature.net == "PC"][0]
+    assert li1.y1 == pytest.approx(contact.licons[-1] + 0.17 + 0.08)
+
+
+def test_clock_with_no_pull_up_and_no_end_contact_is_refused(cell_copy, row238, rules):
     folder = cell_copy(BUFFER)
     place = folder / f"{BUFFER}.place.toml"
+    spice = folder / f"{BUFFER}.spice"
+    spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
+                                                                                          "XMP2 Y_N Y VPWR"))
     place.write_text(place.read_text()
                      .replace('n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]',
                               'n = ["Y", "XMN3", "PC", "XMN4", "Y_N", "XMN2", "VGND", "XMN1", "Y"]')
                      .replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                              'p = ["",   "",     "",  "",     "Y_N",  "XMP2", "PC",  "XMP1", "Y"]'))
-    with pytest.raises(tracks.RoutingError, match="no contact of PC in row n lies at a cell end"):
+                              'p = ["",   "",     "",  "",     "Y_N",  "XMP2", "VPWR", "XMP1", "Y"]'))
+    with pytest.raises(tracks.RoutingError, match="PC has no contact in row p and none in row n at a cell end"):
         plan_copy(folder, row238, rules)
+
+
+def test_split_output_runs_meet_at_a_shared_column(root, row238, rules):
+    routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
+    assert [(run.y, run.first, run.last) for run in routing.trunks["Y"]] == [(0.85, 4, 10), (1.53, 10, 13)]
+    strap = [feature for feature in routing.features if feature.net == "Y" and feature.place == 10][0]
+    assert strap.y0 <= 0.85 - 0.085 + 1e-9 and strap.y1 >= 1.53 + 0.085 - 1e-9
+
+
+def test_a_place_no_run_reaches_is_refused(cell_copy, row238, rules):
+    folder = cell_copy("umt_pfal_mux2_1")
+    place = folder / "umt_pfal_mux2_1.place.toml"
+    place.write_text(place.read_text().replace('Y = [["low", 4, 10], ["high", 10, 13]]',
+                                               'Y = [["low", 4, 10], ["high", 10, 11]]'))
+    with pytest.raises(tracks.RoutingError, match="ends at place 10 or 11, where Y has no contact or gate"):
+        tracks.plan(load_mux(folder, row238), row238, rules)
+    place.write_text(place.read_text().replace('["high", 10, 11]', '["high", 4, 10]'))
+    with pytest.raises(tracks.RoutingError, match="no run of Y reaches place 13"):
+        tracks.plan(load_mux(folder, row238), row238, rules)
 
 
 def test_clock_on_pull_ups_only_gets_a_met1_pad(root, row238, rules):
@@ -140,7 +178,7 @@ def load_mux(folder, row):
 
 def test_mux_selects_run_on_met1(root, row238, rules):
     routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
-    select, select_n = routing.trunks["S"], routing.trunks["S_N"]
+    (select,), (select_n,) = routing.trunks["S"], routing.trunks["S_N"]
     assert (select.layer, select.y, select.first, select.last) == ("met1", row238.top, 1, 23)
     assert (select_n.layer, select_n.y, select_n.first, select_n.last) == ("met1", row238.pad, 7, 17)
     assert sorted(routing.signal_mcons) == [(1, row238.pad), (7, row238.pad), (17, row238.pad), (23, row238.pad)]

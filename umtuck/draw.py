@@ -7,7 +7,7 @@ import gdstk
 
 from umtuck.compact import compact
 from umtuck.layers import LAYERS
-from umtuck.tracks import check_runs, plan, run_half_height
+from umtuck.tracks import all_runs, check_runs, plan, run_half_height
 
 OVERHANG = 0.19
 UNIT, PRECISION = 1e-6, 1e-9
@@ -163,7 +163,7 @@ def _wires(canvas, cell, routing, xs, template, rules):
         x = xs[feature.place]
         for rect in feature.rects:
             canvas.box("li1", x - rect.half, rect.y0, x + rect.half, rect.y1)
-    for trunk in routing.trunks.values():
+    for trunk in all_runs(routing):
         if trunk.first != trunk.last and trunk.layer == "li1":
             canvas.box("li1", xs[trunk.first] - half, trunk.y - half, xs[trunk.last] + half, trunk.y + half)
     for place, y in routing.supply:
@@ -179,7 +179,7 @@ def _wires(canvas, cell, routing, xs, template, rules):
             x = xs[feature.place]
             for rect in feature.rects:
                 canvas.box("met1", x - rect.half, rect.y0, x + rect.half, rect.y1)
-    for trunk in routing.trunks.values():
+    for trunk in all_runs(routing):
         if trunk.layer == "met1":
             run = (xs[trunk.first], trunk.y - height, xs[trunk.last], trunk.y + height)
             canvas.box("met1", *run)
@@ -209,7 +209,7 @@ def _pins(canvas, cell, routing, xs, template, rules):
     for net in cell.ports:
         if net in ("VGND", "VNB", "VPB", "VPWR") or net == routing.clock:
             continue
-        if net in routing.trunks and routing.trunks[net].layer == "met1":
+        if any(run.layer == "met1" for run in routing.trunks.get(net, [])):
             continue
         spot = _pin_spot(net, routing, xs, template)
         if spot is None:

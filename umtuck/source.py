@@ -29,6 +29,15 @@ class Device:
     line: int
 
 
+@dataclass(frozen=True)
+class Segment:
+    """One run of a net: a track role, and its end places or None for the net's whole span."""
+
+    role: str
+    first: int | None = None
+    last: int | None = None
+
+
 @dataclass
 class Row:
     """One diffusion row: nets at even places, devices at odd places."""
@@ -225,10 +234,8 @@ def load(spice_path, place_path, template=None):
     tracks = data.get("tracks", {})
     if not isinstance(tracks, dict):
         raise InputError(place_path, line_of(text, "tracks"), "[tracks] must map nets to track roles")
-    for net, role in tracks.items():
-        if role not in ROLES:
-            raise InputError(place_path, line_of(text, f"{net} ="), f"net {net} has unknown track role {role!r}")
-    cell = Cell(name=name, ports=ports, devices=devices, rows=built, tracks=dict(tracks),
+    segments = {net: _segments(place_path, text, net, value) for net, value in tracks.items()}
+    cell = Cell(name=name, ports=ports, devices=devices, rows=built, tracks=segments,
                 spice=str(spice_path), placement=str(place_path), text=text)
     for net in sorted(_nets_needing_tracks(cell)):
         if net not in tracks:
@@ -243,6 +250,29 @@ def load(spice_path, place_path, template=None):
                                  f"{device.name} W={device.w:g} um does not fit {template.name} "
                                  f"({device.kind}MOS at most {limit:g} um); a device is never folded")
     return cell
+
+
+def _segments(path, text, net, value):
+    """A net's runs: one role for its whole span, or [role, first place, last place] each."""
+    line = line_of(text, f"{net} =")
+    if isinstance(value, str):
+        value = [[value, None, None]]
+    if not isinstance(value, list) or not value:
+        raise InputError(path, line, f"net {net} needs a track role or a list of [role, first, last]")
+    segments = []
+    for item in value:
+        good = isinstance(item, list) and len(item) == 3 and isinstance(item[0], str) and (
+            item[1:] == [None, None] or all(isinstance(place, int) and not isinstance(place, bool) and place >= 0
+                                            for place in item[1:]) and item[1] < item[2])
+        if not good:
+            raise InputError(path, line, f"net {net} has a run {item!r} that is not [role, first, last] with "
+                                         "first before last")
+        if item[0] not in ROLES:
+            raise InputError(path, line, f"net {net} has unknown track role {item[0]!r}")
+        segments.append(Segment(role=item[0], first=item[1], last=item[2]))
+    if len(segments) > 1 and any(segment.first is None for segment in segments):
+        raise InputError(path, line, f"net {net} has several runs, so each must give its first and last place")
+    return segments
 
 
 def _nets_needing_tracks(cell):

@@ -124,51 +124,67 @@ class _Planner:
     def clock(self, places):
         """Choose how the power clock's contacts join its met1 pin."""
         cell, routing = self.cell, self.routing
-        clock = next((net for net, role in cell.tracks.items() if role == "pc"), "")
+        clock = next((net for net, segments in cell.tracks.items()
+                      if any(segment.role == "pc" for segment in segments)), "")
         if not clock:
             return
         routing.clock = clock
         row = cell.rows["n"]
         contacts = [2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
 
+        row = cell.rows["p"]
+        pull_ups = [2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
+
         # Join the power clock's n-row contacts on met1, so that their li1 stays
         # below the low track, and tie that line to the li1 run at a cell end.
-        if contacts:
-            if contacts[0] == 0:
-                join = contacts[0]
-            elif contacts[-1] == cell.slots - 1:
-                join = contacts[-1]
-            else:
-                raise RoutingError(cell.placement, cell.line(clock), f"no contact of {clock} in row n lies at a "
-                                                                     "cell end to join its met1 line to the li1 run")
+        if contacts and (contacts[0] == 0 or contacts[-1] == cell.slots - 1):
+            join = contacts[0] if contacts[0] == 0 else contacts[-1]
             routing.clock_contacts, routing.clock_join = contacts, join
             places[clock] = {place for place in places[clock] if place == join or place not in contacts}
             return
 
-        # Give a clock that reaches only the pull-ups a met1 pad on their first
-        # contact, since its li1 run under the VPWR rail cannot be reached.
-        row = cell.rows["p"]
-        pull_ups = [2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
+        # Give the first pull-up contact a met1 pad, since the li1 run under the
+        # VPWR rail cannot be reached, and strap the n-row line up to that pad
+        # where no n-row contact ends the row.
         if not pull_ups:
-            raise RoutingError(cell.placement, cell.line(clock), f"{clock} has no diffusion contact")
+            raise RoutingError(cell.placement, cell.line(clock), f"{clock} has no contact in row p" +
+                               (" and none in row n at a cell end" if contacts else ""))
         routing.clock_pad = pull_ups[0]
+        if contacts:
+            routing.clock_contacts = contacts
+            places[clock] = {place for place in places[clock] if place not in contacts}
 
     def trunks(self, places):
-        """Lay a run for every net with a track."""
+        """Lay the runs of every net with a track."""
         cell, role_y = self.cell, roles(self.template)
-        for net, role in cell.tracks.items():
+        for net, segments in cell.tracks.items():
             if net not in places or not places[net]:
                 raise RoutingError(cell.placement, cell.line(net), f"net {net} has a track but no contact or gate")
             spots = places[net]
-            y, layer = role_y[role]
-            if layer == "met1" and any(place % 2 == 0 for place in spots):
-                raise RoutingError(cell.placement, cell.line(net), f"net {net} has a diffusion contact, but a met1 "
-                                                                   "run joins gate pads only")
-            self.routing.trunks[net] = Trunk(net=net, y=y, first=min(spots), last=max(spots), layer=layer)
+            runs = []
+            for segment in segments:
+                y, layer = role_y[segment.role]
+                if layer == "met1" and any(place % 2 == 0 for place in spots):
+                    raise RoutingError(cell.placement, cell.line(net), f"net {net} has a diffusion contact, but a "
+                                                                       "met1 run joins gate pads only")
+                first = min(spots) if segment.first is None else segment.first
+                last = max(spots) if segment.last is None else segment.last
+                if first not in spots or last not in spots:
+                    raise RoutingError(cell.placement, cell.line(net), f"a run of {net} ends at place {first} or "
+                                                                       f"{last}, where {net} has no contact or gate")
+                runs.append(Trunk(net=net, y=y, first=first, last=last, layer=layer))
+            for place in sorted(spots):
+                if not any(run.first <= place <= run.last for run in runs):
+                    raise RoutingError(cell.placement, cell.line(net), f"no run of {net} reaches place {place}")
+            self.routing.trunks[net] = runs
+
+    def runs(self, net, place=None):
+        """Runs of a net, or those that pass a place."""
+        return [run for run in self.routing.trunks.get(net, []) if place is None or run.first <= place <= run.last]
 
     def foreign(self, net, place):
         """Other nets' li1 runs that pass a place."""
-        return [trunk for trunk in self.routing.trunks.values()
+        return [trunk for trunk in all_runs(self.routing)
                 if trunk.net != net and trunk.layer == "li1" and trunk.first <= place <= trunk.last]
 
     def refuse(self, net, place, low, high, what):
@@ -195,7 +211,7 @@ class _Planner:
                     bottom, top = budget.p_bottom, budget.p_bottom + width
                 low = bottom + value("licon.diff_enclose_one")
                 high = top - value("licon.diff_enclose_one")
-                targets, trunk = self._targets(kind, index, net)
+                targets, runs = self._targets(kind, index, net)
                 if kind == "n" and net != "VGND":
                     low = max(low, self.half + self.space + self.enclose)
                 low, high = self._clear_of_runs(net, place, targets, low, high)
@@ -206,7 +222,7 @@ class _Planner:
                     raise RoutingError(cell.spice, device.line,
                                        f"no room for a contact on {net} beside {device.name} (W={device.w:g} um): "
                                        f"the licon must lie within {low:.3f} to {high:.3f} um")
-                if kind == "p" and (net == "VPWR" or (trunk and trunk.y > high)):
+                if kind == "p" and (net == "VPWR" or any(run.y > high for run in runs)):
                     licons = [round(high - self.licon - step * self.pitch, 6) for step in range(count)][::-1]
                 else:
                     licons = [round(low + step * self.pitch, 6) for step in range(count)]
@@ -216,12 +232,16 @@ class _Planner:
         return stacks
 
     def _targets(self, kind, index, net):
-        """Heights that a contact's li1 must reach, and the run it joins."""
+        """Heights that a contact's li1 must reach, and the runs it joins."""
         cell, template, routing = self.cell, self.template, self.routing
         place = 2 * index
-        trunk = routing.trunks.get(net)
+        runs = self.runs(net, place)
         if kind == "n" and place in routing.clock_contacts and place != routing.clock_join:
-            trunk = None
+            runs = []
+
+        # leave out a clock run of one place, which its met1 pad replaces
+        if net == routing.clock and routing.clock_pad >= 0:
+            runs = [run for run in runs if run.first != run.last]
         targets = []
         if kind == "n" and place in routing.clock_contacts:
             targets.append(template.pc_met1)
@@ -231,12 +251,11 @@ class _Planner:
             targets.append(0.0)
         if net == "VPWR":
             targets.append(template.vpwr_contact)
-        if trunk:
-            targets.append(trunk.y)
+        targets += [run.y for run in runs]
         other = cell.rows["p" if kind == "n" else "n"]
         if other.nets[index] == net and other.contacted[index]:
             targets.append(template.budget.p_bottom if kind == "n" else template.budget.n_top)
-        return targets, trunk
+        return targets, runs
 
     def _clear_of_runs(self, net, place, targets, low, high):
         """Shrink a contact's licon range away from runs that pass over it."""
@@ -267,7 +286,7 @@ class _Planner:
                 elif net == routing.clock and target in (template.pc_met1, template.pc_met1_p):
                     column["low"].append(target - value("mcon.size") / 2)
                     column["high"].append(target + value("mcon.size") / 2)
-                elif net in routing.trunks and abs(target - routing.trunks[net].y) < EPSILON:
+                elif any(abs(target - run.y) < EPSILON for run in self.runs(net, place)):
                     column["low"].append(target - self.half)
                     column["high"].append(target + self.half)
             if net == "VPWR":
@@ -291,6 +310,8 @@ class _Planner:
             spots.append((routing.clock_pad, template.pc_met1_p))
         for place, y in spots:
             reach = Rect(alone if len(spots) == 1 else joined, y - height / 2, y + height / 2)
+            if place == routing.clock_pad and routing.clock_contacts:
+                reach = Rect(joined, template.pc_met1 - height / 2, y + height / 2)
             routing.clock_mcons.append((place, y))
             routing.features.append(Feature(place=place, net=routing.clock, layer="met1", kind="clock",
                                             rects=[reach]))
@@ -314,11 +335,12 @@ class _Planner:
             crossed = any(trunk.y + half + space > tall_low + EPSILON and trunk.y - half - space < tall_high - EPSILON
                           for trunk in self.foreign(net, place))
             rects = [Rect(pad_half, pad_low, pad_high) if crossed else Rect(half, tall_low, tall_high)]
-            trunk = routing.trunks.get(net)
-            if trunk and trunk.layer == "met1":
+            runs = self.runs(net, place)
+            if any(run.layer == "met1" for run in runs):
                 routing.signal_mcons.append((place, template.pad))
-            elif trunk and abs(trunk.y - template.pad) > EPSILON:
-                low, high = sorted((template.pad, trunk.y))
+            heights = [run.y for run in runs if run.layer == "li1" and abs(run.y - template.pad) > EPSILON]
+            if heights:
+                low, high = min(heights + [template.pad]), max(heights + [template.pad])
                 rects.append(Rect(half, low - half, high + half))
             low = min(rect.y0 for rect in rects)
             high = max(rect.y1 for rect in rects)
@@ -342,7 +364,8 @@ class _Planner:
         reach = self.value("mcon.size") / 2 + self.value("met1.mcon_enclose_one")
         for place, y in self.routing.signal_mcons:
             net = self.routing.pads[place]
-            low, high = sorted((y, self.routing.trunks[net].y))
+            run = next(run for run in self.runs(net, place) if run.layer == "met1")
+            low, high = sorted((y, run.y))
             self.routing.features.append(Feature(place=place, net=net, layer="met1", kind="run",
                                                  rects=[Rect(reach, low - height, high + height)]))
 
@@ -360,10 +383,10 @@ class _Planner:
 
     def check_tracks(self):
         """Refuse two runs on one track that overlap."""
-        trunks = list(self.routing.trunks.values())
+        trunks = all_runs(self.routing)
         for index, first in enumerate(trunks):
             for second in trunks[index + 1:]:
-                if first.layer == second.layer and abs(first.y - second.y) < 2 * self.half + self.space - EPSILON and \
+                if first.net != second.net and first.layer == second.layer and abs(first.y - second.y) < 2 * self.half + self.space - EPSILON and \
                         first.first <= second.last and second.first <= first.last and \
                         (first.first != first.last and second.first != second.last):
                     raise RoutingError(self.cell.placement, self.cell.line(second.net),
@@ -383,7 +406,7 @@ def check_runs(cell, routing, xs, rules):
     space = {"li1": value("li.spacing"), "met1": value("met1.spacing")}
     width = {"li1": value("li.width") / 2, "met1": run_half_height(value)}
     end = {"li1": value("li.width") / 2, "met1": value("mcon.size") / 2 + value("met1.mcon_enclose_one")}
-    for trunk in routing.trunks.values():
+    for trunk in all_runs(routing):
         if trunk.first == trunk.last:
             continue
         left, right = xs[trunk.first] - end[trunk.layer], xs[trunk.last] + end[trunk.layer]
@@ -399,6 +422,11 @@ def check_runs(cell, routing, xs, rules):
                     raise RoutingError(cell.placement, cell.line(trunk.net),
                                        f"run of {trunk.net} on track {trunk.y:g} um passes the {feature.kind} "
                                        f"of {feature.net} at x = {xs[feature.place]:g} um")
+
+
+def all_runs(routing):
+    """Every run of every net."""
+    return [run for runs in routing.trunks.values() for run in runs]
 
 
 def run_half_height(value):
