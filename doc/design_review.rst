@@ -29,7 +29,7 @@ Review of the plan
      - Y and Y_N drawn as full mirror images short where the latch crosses.
      - blocks the mission
      - Drawn otherwise than the plan: Y crosses on the high track and Y_N on the low track, both in li1, so the two are mirror images about the pad row with runs of equal length and need neither a poly crossing nor a dummy run.
-     - signoff lvs on umt_pfal_buf_1 in both rows; tests/test_tracks.py (runs of equal length); the balance spec row is pending (spec:balance)
+     - signoff lvs on umt_pfal_buf_1, umt_pfal_and2_1 and umt_pfal_mux2_1 in both rows; tests/test_tracks.py (runs of equal length, split runs that meet at the latch's contact); the balance spec rows balance_pfal_* of both signoff configurations, which ``signoff run`` judges at tt and ss (0.80 %, 0.85 % and 0.47 % in row238)
    * - R4
      - With pipelined inputs the buffer repeats its old value at ramps of 4 ns and less at ss.
      - breaks a requirement
@@ -54,7 +54,7 @@ Review of the plan
      - A swap of S and S_N in the mux's placement changes no connectivity, so the named fault would not be caught.
      - breaks a requirement
      - The fault is a patch to umtuck/draw.py, caught by lvs; vectors from both previous output states.
-     - not built: pending fault:mux-select-swap and cell:umt_pfal_mux2_1
+     - the fault mux_select_swap (tests/faults/mux_select_swap.patch, which exchanges the labels of the mux's S and S_N met1 runs), caught by lvs in the faults check of ``signoff run signoff/umtuck.toml``; the vectors from both previous output states are pending (umtuck:logic)
    * - R9
      - The residual loss hides any 1/T term, so the hand check against 2RC/T CV^2 misses.
      - breaks a requirement
@@ -69,7 +69,7 @@ Review of the plan
      - The wire-only balance ignores device capacitance of series against parallel trees.
      - costs a later redesign
      - Per-vector charge in the spread report; a dummy device is allowed in a source subcircuit.
-     - not built: pending spread and spec:balance
+     - The wire row is built: balance_pfal_* spec rows in both configurations, and tests/test_balance.py. The and2 and mux meet it by placement, with no dummy device. Device capacitance is not in that row, and the spread report that covers it is pending (spread).
    * - R12
      - The CI budget left out extraction, the block's simulation and installs.
      - breaks a requirement

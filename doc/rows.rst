@@ -66,21 +66,28 @@ The pMOS bodies are on VPB, and umt_tap_1 ties the nwell to VPWR through an n ta
 Routing inside a cell
 ---------------------
 
-A net whose contacts and pads are not all in one column gets one horizontal li1 run on a track role of its placement: low (0.85 um), pad (1.19 um), high (1.53 um) or pc. Every contact and pad of the net joins the run with a vertical li1 strip at its column. A diffusion contact stacks its licons clear of any other net's run that passes over it, and a run may pass no other net's li1 on its track. A gate pad stands upright (li1 0.17 um wide) unless another net's run passes it on the low or high track, when it lies flat along the pad row.
+A net whose contacts and pads are not all in one column gets a horizontal li1 run on a track role of its placement: low (0.85 um), pad (1.19 um), high (1.53 um) or pc. Every contact and pad of the net joins the run with a vertical li1 strip at its column. A diffusion contact stacks its licons clear of any other net's run that passes over it, and a run may pass no other net's li1 on its track. A gate pad stands upright (li1 0.17 um wide) unless another net's run passes it on the low or high track, when it lies flat along the pad row.
 
-The power clock has met1 inside every cell that has one, and a select net of umt_pfal_mux2_1 has met1 too (see Runs on met1). The power clock's contacts in the n row carry an mcon on track 0.51 and join on a met1 line there, which is the PC pin, so their li1 stops below the low track and other nets' runs pass over them. The pull-ups' PC contacts join the li1 run above the p diffusion, and that run comes down to the met1 line once, at the PC contact that ends the n row. A placement whose n row has PC contacts but none at either end is refused. A cell whose power clock reaches only the pull-ups (the ECRL and 2N-2N2P buffers) has no met1 line, and its first pull-up PC contact carries an mcon on track 1.87 under a met1 pad of 0.37 by 0.23 um, which is its pin.
+The power clock has met1 inside every cell that has one, and a select net of umt_pfal_mux2_1 has met1 too (see Runs on met1). The power clock's contacts in the n row carry an mcon on track 0.51 and join on a met1 line there, which is the PC pin, so their li1 stops below the low track and other nets' runs pass over them. The pull-ups' PC contacts join the li1 run above the p diffusion, and that run comes down to the met1 line once, at the PC contact that ends the n row. Where no PC contact ends the n row, the line is strapped to the pull-ups instead (below). A cell whose power clock reaches only the pull-ups (the ECRL and 2N-2N2P buffers) has no met1 line, and its first pull-up PC contact carries an mcon on track 1.87 under a met1 pad of 0.37 by 0.23 um, which is its pin.
 
 The met1 line 0.395 to 0.625 um high keeps met1.spacing from a wire on track 0.85, but not from the met1 of a via there, so the router can put no via on track 0.85 along the line. Every other pin reaches track 1.19 or 1.53 as well.
 
 umt_pfal_buf_1 places the nMOS trees at both ends of the n row on PC and the latch in the middle on VGND, with the two pull-ups above the latch. Y crosses the latch on the high track and Y_N on the low track, so the two outputs are mirror images about the pad row with runs of equal length and no poly jumper.
 
-umt_pfal_and2_1 ends its n row with PC on the series tree at the left and puts the parallel tree's PC contact between its two Y_N contacts at the right. A diffusion break gives Y a tree contact of its own beside the latch's, so that each output has two n-row contacts. The break costs one site in row238 (11 rather than 10) and brings the wire mismatch of Y and Y_N from 24.9 % to 13.2 % in the run of ``make extract`` on this layout.
+umt_pfal_and2_1 turns its series tree so that Y ends the row on the left, and a diffusion break parts the tree's PC contact from the latch's Y contact. The parallel tree puts a PC contact between its two Y_N contacts, and Y_N ends the row on the right. Each output so has a contact at a cell end and one at the latch. No PC contact ends the n row, so the power clock joins its pull-ups through a strap.
+
+Where no PC contact ends the n row, the met1 line on track 0.51 is strapped up in met1 to an mcon on track 1.87 over the first pull-up PC contact. The strap is 0.29 um wide and reaches 1.985 um, which keeps met1.spacing from the VPWR rail. The pull-ups' li1 then stops at their licons, with no li1 run above the p diffusion. The strap closes met1 tracks 0.85, 1.19 and 1.53 across its own width, and the router sees it as part of the PC pin.
+
+Runs in pieces
+--------------
+
+A net's run may change track at a column where its li1 already spans both tracks, such as an output's contact at the latch, which reaches from the n row to the p row. The placement then gives the net a list of runs, each with its role and its first and last place, for example ``Y = [["low", 0, 6], ["high", 6, 9]]``. Every place of the net must lie on one of its runs, and a run must end at a place of the net. The and2 and the mux use this, so that each output reaches its outer contact on the low track and only the latch crossing uses the high track. The two outputs' outer contacts then rise equally far, which keeps their wire capacitance within 1 % (see "Output balance").
 
 Runs on met1
 ------------
 
 A cell whose li1 tracks are all cut can join a gate net on met1. Its placement gives the net the role met1_pad (met1 on track 1.19) or met1_top (met1 on track 1.87). Each gate pad of the net carries an mcon on the pad track, met1 rises from it to the run's track with 0.06 um of enclosure along the run, and the run is 0.23 um high, so that it encloses the mcons. Such a net has no li1 run and its pin is on met1. A met1 run joins gate pads only, and one that passes another net's met1 is refused.
 
-umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks keep those outputs off the latch's contacts. An output's contact that rises to its run must lie outside the other output's run, and with one latch in the middle that holds only in this order. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. S joins its pads on the top track (columns 1 and 23) and S_N on the pad track (columns 7 and 17). S rises in met1 at its pads, so its li1 keeps clear of the power clock's li1 run above the p diffusion.
+umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. S joins its pads on the top track (columns 1 and 23) and S_N on the pad track (columns 7 and 17). S rises in met1 at its pads, so its li1 keeps clear of the power clock's li1 run above the p diffusion. The PC contacts at the row's ends join the clock's li1 run, since a strap at the latch would cut both select runs.
 
 The met1 runs take three of the router's met1 tracks in part: PC on 0.51 um across the cell, S_N on 1.19 um over the latch and S on 1.87 um across the cell. Tracks 0.85 and 1.53 stay free, and every li1 pin reaches track 1.19 or 1.53 where no met1 run lies.

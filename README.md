@@ -20,6 +20,8 @@ make check
 
 `make check` runs pytest, builds the library, runs the project's own rule script on every drawn GDS, compares each cell's area in the dense row with its source, extracts both rows with `signoff extract` (into `build/ROW/extracted/`) and runs `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells). It prints each step's time and then the pending list. `make views` copies the built LEFs to `lef/ROW/` for commit.
 
+Within `signoff run`, each dual-rail cell's output balance is a spec row that runs `python -m umtuck.balance` on the cell's extracted netlist ("Output balance" in `doc/balance.rst`), and the row238 configuration plants the faults in `tests/faults/` in a copy of the project and checks that each is caught.
+
 ## Sign-off
 
 The project's sign-off is `signoff`, a tested command installed on the machine (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that list also holds every cell, spec row and fault that is not built yet. CI fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
@@ -28,12 +30,12 @@ The project's sign-off is `signoff`, a tested command installed on the machine (
 
 | folder | contents |
 |---|---|
-| umtuck/ | the package: templates, rules, source, compactor, tracks, drawing |
+| umtuck/ | the package: templates, rules, source, compactor, tracks, drawing, balance |
 | magic/ | Magic Tcl that writes the .mag and LEF of a drawn GDS |
 | templates/, rules/ | row templates, the rule table and the KLayout script for rules the kit's decks don't code |
 | cells/ | source subcircuits and placements |
 | benches/ | SPICE benches |
 | lef/ | committed LEF views, one folder a row |
 | signoff/ | the sign-off configurations of both rows, their locked limits and the pending list |
-| doc/ | the guide to the rows as drawn, and the design review |
-| tests/ | pytest; tests/cases holds inputs written here |
+| doc/ | the guide to the rows as drawn, the output balance, and the design review |
+| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
