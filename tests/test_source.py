@@ -95,3 +95,25 @@ def test_garbled_subcircuit(cell_copy, row238, tmp_path, rules):
 def test_missing_files(tmp_path, row238):
     with pytest.raises(InputError, match="missing"):
         source.load(tmp_path / "none.spice", tmp_path / "none.place.toml", row238)
+
+
+@pytest.mark.parametrize("value, words", [
+    ('[["low", 6, 0]]', "first before last"),
+    ('[["low", 0, 6], ["sideways", 6, 9]]', "unknown track role 'sideways'"),
+    ('"sideways"', "unknown track role 'sideways'"),
+    ('["low", "high"]', "not \\[role, first, last\\]"),
+    ('[["low", 0, 6], ["high"]]', "not \\[role, first, last\\]"),
+    ('[]', "needs a track role or a list"),
+    ('7', "needs a track role or a list"),
+])
+def test_bad_runs_are_refused(cell_copy, row238, tmp_path, rules, value, words):
+    folder = cell_copy("umt_pfal_and2_1")
+    place = folder / "umt_pfal_and2_1.place.toml"
+    place.write_text(place.read_text().replace('Y = [["low", 0, 6], ["high", 6, 9]]', f"Y = {value}"))
+    expect_fault(folder, row238, words, tmp_path, rules)
+
+
+def test_runs_in_pieces_load(root, row238):
+    cell = load(root / "cells" / "umt_pfal_and2_1", row238)
+    assert cell.tracks["Y"] == [source.Segment("low", 0, 6), source.Segment("high", 6, 9)]
+    assert cell.tracks["Y_N"] == [source.Segment("low")]

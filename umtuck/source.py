@@ -256,22 +256,22 @@ def _segments(path, text, net, value):
     """A net's runs: one role for its whole span, or [role, first place, last place] each."""
     line = line_of(text, f"{net} =")
     if isinstance(value, str):
-        value = [[value, None, None]]
+        if value not in ROLES:
+            raise InputError(path, line, f"net {net} has unknown track role {value!r}")
+        return [Segment(role=value)]
     if not isinstance(value, list) or not value:
         raise InputError(path, line, f"net {net} needs a track role or a list of [role, first, last]")
     segments = []
     for item in value:
-        good = isinstance(item, list) and len(item) == 3 and isinstance(item[0], str) and (
-            item[1:] == [None, None] or all(isinstance(place, int) and not isinstance(place, bool) and place >= 0
-                                            for place in item[1:]) and item[1] < item[2])
+        good = isinstance(item, list) and len(item) == 3 and isinstance(item[0], str) and all(
+            isinstance(place, int) and not isinstance(place, bool) and place >= 0 for place in item[1:]) and \
+            item[1] < item[2]
         if not good:
             raise InputError(path, line, f"net {net} has a run {item!r} that is not [role, first, last] with "
                                          "first before last")
         if item[0] not in ROLES:
             raise InputError(path, line, f"net {net} has unknown track role {item[0]!r}")
         segments.append(Segment(role=item[0], first=item[1], last=item[2]))
-    if len(segments) > 1 and any(segment.first is None for segment in segments):
-        raise InputError(path, line, f"net {net} has several runs, so each must give its first and last place")
     return segments
 
 

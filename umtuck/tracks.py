@@ -129,11 +129,8 @@ class _Planner:
         if not clock:
             return
         routing.clock = clock
-        row = cell.rows["n"]
-        contacts = [2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
-
-        row = cell.rows["p"]
-        pull_ups = [2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
+        contacts, pull_ups = ([2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
+                              for row in (cell.rows["n"], cell.rows["p"]))
 
         # Join the power clock's n-row contacts on met1, so that their li1 stays
         # below the low track, and tie that line to the li1 run at a cell end.
@@ -178,9 +175,9 @@ class _Planner:
                     raise RoutingError(cell.placement, cell.line(net), f"no run of {net} reaches place {place}")
             self.routing.trunks[net] = runs
 
-    def runs(self, net, place=None):
-        """Runs of a net, or those that pass a place."""
-        return [run for run in self.routing.trunks.get(net, []) if place is None or run.first <= place <= run.last]
+    def runs(self, net, place):
+        """Runs of a net that pass a place."""
+        return [run for run in self.routing.trunks.get(net, []) if run.first <= place <= run.last]
 
     def foreign(self, net, place):
         """Other nets' li1 runs that pass a place."""
