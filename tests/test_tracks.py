@@ -20,13 +20,17 @@ def test_buffer_tracks(root, row238, rules):
     assert routing.clock_contacts == [0, 8] and routing.clock_join == 0
 
 
-def test_run_past_a_foreign_pad_is_refused(cell_copy, row238, rules):
+@pytest.mark.parametrize("role, words", [
+    ("pad", "gate pad of Y_N at place 3 meets the run of Y"),
+    ("met1_top", "met1 run joins gate pads only"),
+])
+def test_output_role_is_refused(cell_copy, row238, rules, role, words):
     folder = cell_copy(BUFFER)
     place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text().replace('Y = "high"', 'Y = "pad"'))
-    with pytest.raises(tracks.RoutingError, match="gate pad of Y_N at place 3 meets the run of Y") as error:
+    place.write_text(place.read_text().replace('Y = "high"', f'Y = "{role}"'))
+    with pytest.raises(tracks.RoutingError, match=words) as error:
         plan_copy(folder, row238, rules)
-    assert error.value.line == place.read_text().splitlines().index('Y = "pad"') + 1
+    assert error.value.line == place.read_text().splitlines().index(f'Y = "{role}"') + 1
 
 
 def test_both_latch_runs_on_one_track_are_refused(cell_copy, row238, rules):
@@ -200,12 +204,3 @@ def test_met1_run_over_a_foreign_riser_is_refused(cell_copy, row238, rules):
     xs = {place: 0.5 * place for place in range(cell.slots)}
     with pytest.raises(tracks.RoutingError, match="run of S on track 1.19 um passes the run of S_N"):
         tracks.check_runs(cell, routing, xs, rules)
-
-
-def test_met1_run_on_a_diffusion_net_is_refused(cell_copy, row238, rules):
-    folder = cell_copy(BUFFER)
-    place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text().replace('Y = "high"', 'Y = "met1_top"'))
-    with pytest.raises(tracks.RoutingError, match="met1 run joins gate pads only") as error:
-        plan_copy(folder, row238, rules)
-    assert error.value.line == place.read_text().splitlines().index('Y = "met1_top"') + 1
