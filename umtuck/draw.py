@@ -168,8 +168,12 @@ def _wires(canvas, cell, routing, xs, template, rules):
             canvas.box("li1", xs[trunk.first] - half, trunk.y - half, xs[trunk.last] + half, trunk.y + half)
     for place, y in routing.supply:
         _vpwr_tie(canvas, template, rules, xs[place])
+    _met1_runs(canvas, routing, xs, rules)
+    _clock_pin(canvas, routing, xs, rules)
 
-    # join each met1 run's mcons, and label the run as its pin
+
+def _met1_runs(canvas, routing, xs, rules):
+    """Met1 runs of gate nets, each with its risers and its pin label."""
     mcon = rules.value("mcon.size") / 2
     height = run_half_height(rules.value)
     for place, y in routing.signal_mcons:
@@ -186,7 +190,10 @@ def _wires(canvas, cell, routing, xs, template, rules):
             canvas.box("met1.pin", *run)
             canvas.label("met1.label", trunk.net, (xs[trunk.first] + xs[trunk.last]) / 2, trunk.y)
 
-    # join the power clock's mcons on one met1 shape, its pin
+
+def _clock_pin(canvas, routing, xs, rules):
+    """The power clock's mcons joined on one met1 shape, its pin."""
+    mcon = rules.value("mcon.size") / 2
     clock = [feature for feature in routing.features if feature.layer == "met1" and feature.net == routing.clock]
     if clock:
         for place, y in routing.clock_mcons:
