@@ -13,7 +13,7 @@ define timed
 	echo "== step $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 endef
 
-.PHONY: library draw views-magic views check test own-rules area extract signoff pending clean
+.PHONY: library draw views-magic views check test own-rules area access extract signoff pending clean
 
 library: draw views-magic
 
@@ -61,6 +61,12 @@ own-rules:
 area: | $(PYTHON)
 	$(PYTHON) -m umtuck.area --dense build/row238/lef --source build/row272/lef $(CELLS)
 
+# find a via landing on every li1 pin
+access: | $(PYTHON)
+	@for row in $(ROWS); do \
+	  $(PYTHON) -m umtuck.access --template templates/$$row.toml $(foreach cell,$(CELLS),build/$$row/lef/$(cell).lef) || exit 1; \
+	done
+
 # keep each row's netlists apart, since signoff extract writes one folder
 extract:
 	rm -rf build/extracted
@@ -84,6 +90,7 @@ check:
 	$(call timed,library,$(MAKE) --no-print-directory library)
 	$(call timed,own-rules,$(MAKE) --no-print-directory own-rules)
 	$(call timed,area,$(MAKE) --no-print-directory area)
+	$(call timed,access,$(MAKE) --no-print-directory access)
 	$(call timed,extract,$(MAKE) --no-print-directory extract)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending

@@ -184,23 +184,23 @@ def test_mux_selects_run_on_met1(root, row238, rules):
     routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
     (select,), (select_n,) = routing.trunks["S"], routing.trunks["S_N"]
     assert (select.layer, select.y, select.first, select.last) == ("met1", row238.top, 1, 23)
-    assert (select_n.layer, select_n.y, select_n.first, select_n.last) == ("met1", row238.pad, 7, 17)
+    assert (select_n.layer, select_n.y, select_n.first, select_n.last) == ("met1", row238.high, 7, 17)
     assert sorted(routing.signal_mcons) == [(1, row238.pad), (7, row238.pad), (17, row238.pad), (23, row238.pad)]
 
-    # the S risers lie outside the S_N run, and the li1 runs ignore both
-    risers = [feature for feature in routing.features if feature.net == "S" and feature.layer == "met1"]
-    assert all(feature.rects[0].y1 >= row238.top + 0.115 - 1e-9 for feature in risers)
-    assert not any(trunk.layer == "met1" for trunk in tracks._Planner(
-        load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules).foreign("Y", 12))
+    # each riser lands on its pad's mcon and meets its run, a wire of least width
+    for net, y in (("S", row238.top), ("S_N", row238.high)):
+        for feature in (item for item in routing.features if item.net == net and item.layer == "met1"):
+            assert feature.rects[0].y0 == pytest.approx(row238.pad - 0.115)
+            assert feature.rects[0].y1 == pytest.approx(y + 0.07)
 
 
 def test_met1_run_over_a_foreign_riser_is_refused(cell_copy, row238, rules):
     folder = cell_copy("umt_pfal_mux2_1")
     place = folder / "umt_pfal_mux2_1.place.toml"
     place.write_text(place.read_text().replace('S = "met1_top"', 'S = "met1_pad"')
-                     .replace('S_N = "met1_pad"', 'S_N = "met1_top"'))
+                     .replace('S_N = "met1_high"', 'S_N = "met1_top"'))
     cell = load_mux(folder, row238)
     routing = tracks.plan(cell, row238, rules)
     xs = {place: 0.5 * place for place in range(cell.slots)}
-    with pytest.raises(tracks.RoutingError, match="run of S on track 1.19 um passes the run of S_N"):
+    with pytest.raises(tracks.RoutingError, match="run of S on track 1.19 um passes the riser of S_N"):
         tracks.check_runs(cell, routing, xs, rules)

@@ -74,7 +74,8 @@ class RoutingError(InputError):
 def roles(template):
     """Height and layer of each track role."""
     return {"low": (template.low, "li1"), "pad": (template.pad, "li1"), "high": (template.high, "li1"),
-            "pc": (template.pc, "li1"), "met1_pad": (template.pad, "met1"), "met1_top": (template.top, "met1")}
+            "pc": (template.pc, "li1"), "met1_pad": (template.pad, "met1"), "met1_high": (template.high, "met1"),
+            "met1_top": (template.top, "met1")}
 
 
 def plan(cell, template, rules):
@@ -357,14 +358,15 @@ class _Planner:
 
     def signal_metal(self):
         """Rise in met1 from each pad's mcon to its net's met1 run."""
-        height = run_half_height(self.value)
+        landing = self.value("mcon.size") / 2 + self.value("met1.mcon_enclose")
         reach = self.value("mcon.size") / 2 + self.value("met1.mcon_enclose_one")
+        height = run_half_height(self.value)
         for place, y in self.routing.signal_mcons:
             net = self.routing.pads[place]
             run = next(run for run in self.runs(net, place) if run.layer == "met1")
-            low, high = sorted((y, run.y))
-            self.routing.features.append(Feature(place=place, net=net, layer="met1", kind="run",
-                                                 rects=[Rect(reach, low - height, high + height)]))
+            low, high = min(y - landing, run.y - height), max(y + landing, run.y + height)
+            self.routing.features.append(Feature(place=place, net=net, layer="met1", kind="riser",
+                                                 rects=[Rect(reach, low, high)]))
 
     def check_columns(self):
         """Refuse two nets whose li1 meets in one column."""
@@ -427,5 +429,5 @@ def all_runs(routing):
 
 
 def run_half_height(value):
-    """Half the height of a met1 run, which encloses its mcons."""
-    return value("mcon.size") / 2 + value("met1.mcon_enclose")
+    """Half the height of a met1 run, a wire of least width whose mcons sit in its risers."""
+    return value("met1.width") / 2

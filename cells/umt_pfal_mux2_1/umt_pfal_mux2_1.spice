@@ -1,6 +1,6 @@
 * umt_pfal_mux2_1 source subcircuit
-* PFAL 2:1 mux, Y = S ? A1 : A0. Each tree has an S branch and an S_N branch
-* in series with the data device, and the two S devices share a PC contact.
+* PFAL 2:1 mux, Y = S ? A1 : A0. Each tree has an S branch and an S_N branch,
+* each a select device in series with a data device.
 .subckt umt_pfal_mux2_1 A0 A0_N A1 A1_N PC S S_N VGND VNB VPB VPWR Y Y_N
 XMP1 Y Y_N PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
 XMP2 Y_N Y PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
