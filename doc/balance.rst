@@ -52,10 +52,10 @@ These figures come from ``make extract`` and the balance command on the layouts 
      - 1.0220, 1.0101
      - 1.16 %
    * - umt_pfal_mux2_1
-     - 1.0805, 1.0754
-     - 0.47 %
-     - 1.1335, 1.1345
-     - 0.09 %
+     - 1.0534, 1.0476
+     - 0.55 %
+     - 1.0956, 1.0960
+     - 0.03 %
 
 The and2 and the mux reach these figures through their placements (see "Rows and cells as drawn"). Each output has two n-row contacts, both outer contacts join the low track, and only the latch crossing uses the high track. Earlier placements of the same cells gave 24.9 % (and2, series tree sharing the latch's Y contact) and 9.3 % (mux, Y on the high track along its whole run).
 
@@ -67,6 +67,6 @@ The row238 buffer's figure was summed by hand from its extracted netlist. Y has 
 Limits of the figure
 --------------------
 
-The 5 % row catches a Y_N route 0.68 um longer, the length that a jog of one li1 pitch out and back adds. The planted fault ``y_n_route_longer`` does this, and the faults check of signoff sees the buffer's row fail at 8.36 %. It does not catch a route one pitch (0.34 um) longer, the planted fault ``y_n_route_one_pitch``, which leaves the buffer at 3.25 % and is a listed miss in ``signoff/pending``. Both patches were also applied to a copy of the project outside CI and all three cells of row238 extracted: the longer route gave 8.36 %, 5.86 % and 7.46 % (buffer, and2, mux), and the one-pitch route 3.25 %, 2.62 % and 3.61 %.
+The 5 % row catches a Y_N route 0.68 um longer, the length that a jog of one li1 pitch out and back adds. The planted fault ``y_n_route_longer`` does this, and the faults check of signoff sees the buffer's row fail at 8.36 %. It does not catch a route one pitch (0.34 um) longer, the planted fault ``y_n_route_one_pitch``, which leaves the buffer at 3.25 % and is a listed miss in ``signoff/pending``. Both patches were also applied to a copy of the project outside CI and all three cells of row238 extracted: the longer route gave 8.36 %, 5.86 % and 7.51 % (buffer, and2, mux), and the one-pitch route 3.25 %, 2.62 % and 3.60 %.
 
-The figure does not count the charge that the power clock supplies through its own coupling to an output, nor device capacitance. The first is the clock-charge figure of "umtuck architecture, Balance and spread", and the second is the spread report. Neither is built yet, and both stand in ``signoff/pending``.
+The figure does not count the charge that the power clock supplies through its own coupling to an output, nor device capacitance, nor the load that an input pair puts on the gate driving it. The first is the clock-charge figure of "umtuck architecture, Balance and spread", which the same netlists put at 17.7 % for the buffer, 3.2 % for the and2 and 10.9 % for the mux in row238. The second is the spread report. Neither is built yet, and both stand in ``signoff/pending``. The third is finding E3 of the design review.

@@ -185,3 +185,55 @@ The change described in "Rows and cells as drawn" had a design review of its own
      - minor
      - The guide states the keep-out, the line is the PC pin in the LEF so the router sees it, and every other pin reaches track 1.19 or 1.53.
      - tests/test_tracks.py (each signal pin of umt_pfal_buf_1 reaches track 1.19, 1.53 or 1.87)
+
+Review of the and2 and mux layouts
+----------------------------------
+
+The layouts of umt_pfal_and2_1 and umt_pfal_mux2_1, with met1 runs for the mux's select nets, runs in pieces and the clock strap ("Rows and cells as drawn"), had two reviews by reviewers who read only the specification, the plan and that guide, and ran the kit's DRC deck, Magic, OpenROAD and ngspice on copies of the built cells. The first (E) reviewed the cells while they changed under it, the second (F) the final drawing before the fix of E1. Findings that both made are listed once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1, F1
+     - Over the mux's latch the PC line, S_N (0.23 um high on track 1.19) and S left 0.45 um gaps in met1, and a via landing needs 0.51 um. OpenROAD stopped with DRT-0073, no access point for Y or Y_N, in both rows and every orientation.
+     - blocks the mission
+     - S_N runs on track 1.53 as a 0.14 um wire, with its landings on the pad track, so Y and Y_N take a via on track 1.19 over the latch.
+     - the access step of ``make check`` (umtuck.access on every cell LEF of both rows) and tests/test_access.py, which keeps the earlier mux LEF in tests/fixtures as a case with no access; OpenROAD pin_access, run outside CI on two muxes and two and2s in R0, MY, MX and R180 in both rows, found an access point on every pin
+   * - E2
+     - The guide said that tracks 0.85 and 1.53 stay free across the mux, but S's risers cut track 1.53.
+     - costs a later redesign
+     - The guide now lists the tracks that each cell leaves to the router.
+     - "Rows and cells as drawn", Runs on met1
+   * - E3, F3
+     - The mux's select pair loads its driver unequally: 1.82 fF of wire on S against 1.07 fF on S_N in row238 (41 %), most of it S's run 0.155 um below the VPWR rail. A buffer driving S and S_N would see its outputs' wire load differ by about 30 %. With S as a 0.14 um wire (after the fix of E1) it is 1.80 against 1.13 fF (37 %). No figure of the plan looks at an input pair's whole load.
+     - breaks a requirement
+     - None yet. The nested select runs follow from the latch-centred order that the outputs need. The figure is on the pending list as a listed miss.
+     - pending row miss:mux-select-load
+   * - E4, F2
+     - The clock-charge figure of the plan fails on the mux (10.7 % in row238, 10.3 % in row272, and 10.9 % and 10.7 % after the fix of E1), because the power clock's li1 run lies over Y's half of the latch only. The wire figure (0.55 %) does not see it.
+     - breaks a requirement
+     - Not in this change. The clock-charge row is built with its own issue. Running the li1 run over the whole latch and down at both ends is the reviewers' proposal, and alone it gave 7.5 % in their extraction.
+     - pending row spec:balance-clock-charge
+   * - E5, F5
+     - The plan's input figure (PC's coupling to an input against its complement) fails on a few aF in every cell, for example A of the buffer (50.2 against 10.5 aF) and A0 of the mux (58 %).
+     - costs a later redesign
+     - Not in this change. The reviewers propose an absolute floor in aF beside the ratio.
+     - pending row spec:balance-inputs
+   * - F4
+     - With pipelined inputs at ss (1.60 V, 100 C, 20 fF) the extracted and2 works from a 13 ns ramp (12 ns fails) and the mux from 14 ns (13 ns fails), past the 10 ns limit. The mux's schematic already fails at 10 ns.
+     - costs a later redesign
+     - Not in this change. The data-change bench and the sizing of the trees are their own issue.
+     - pending row spec:data-change
+   * - E6, F6
+     - The guide described an earlier and2, said that every strap leaves tracks free and that both rows balance within 1 %, and the mux subcircuit's comment named a shared PC contact that the drawing does not have.
+     - minor
+     - Guide and comment corrected.
+     - "Rows and cells as drawn"; cells/umt_pfal_mux2_1/umt_pfal_mux2_1.spice
+
+Both reviews found nothing in these: the kit's KLayout deck on the cells and on abutted, flipped and mirrored rows of them in both rows, with kit cells beside them in row272; Magic's DRC (only the latch-up rules, with no tap in the test rows); the strap's enclosures and its spacing to the rail and to its mirror; a transient at tt of both cells in both rows, which evaluated every step right; the and2's pin access and a routed block of and2 cells. Neither found an arrangement of the mux that needs no met1.

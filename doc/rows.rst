@@ -76,18 +76,20 @@ umt_pfal_buf_1 places the nMOS trees at both ends of the n row on PC and the lat
 
 umt_pfal_and2_1 turns its series tree so that Y ends the row on the left, and a diffusion break parts the tree's PC contact from the latch's Y contact. The parallel tree puts a PC contact between its two Y_N contacts, and Y_N ends the row on the right. Each output so has a contact at a cell end and one at the latch. No PC contact ends the n row, so the power clock joins its pull-ups through a strap.
 
-Where no PC contact ends the n row, the met1 line on track 0.51 is strapped up in met1 to an mcon on track 1.87 over the first pull-up PC contact. The strap is 0.29 um wide and reaches 1.985 um, which keeps met1.spacing from the VPWR rail. The pull-ups' li1 then stops at their licons, with no li1 run above the p diffusion. The strap closes met1 tracks 0.85, 1.19 and 1.53 across its own width, and the router sees it as part of the PC pin.
+Where no PC contact ends the n row, the met1 line on track 0.51 is strapped up in met1 to an mcon on track 1.87 over the first pull-up PC contact. The strap is 0.29 um wide and reaches 1.985 um, which keeps met1.spacing from the VPWR rail. The pull-ups' li1 then stops at their licons, with no li1 run above the p diffusion. The strap closes every met1 track between the rails across its own width, and the router sees it as part of the PC pin.
 
 Runs in pieces
 --------------
 
-A net's run may change track at a column where its li1 already spans both tracks, such as an output's contact at the latch, which reaches from the n row to the p row. The placement then gives the net a list of runs, each with its role and its first and last place, for example ``Y = [["low", 0, 6], ["high", 6, 9]]``. Every place of the net must lie on one of its runs, and a run must end at a place of the net. The and2 and the mux use this, so that each output reaches its outer contact on the low track and only the latch crossing uses the high track. The two outputs' outer contacts then rise equally far, which keeps their wire capacitance within 1 % (see "Output balance").
+A net's run may change track at a column where its li1 already spans both tracks, such as an output's contact at the latch, which reaches from the n row to the p row. The placement then gives the net a list of runs, each with its role and its first and last place, for example ``Y = [["low", 0, 6], ["high", 6, 9]]``. Every place of the net must lie on one of its runs, and a run must end at a place of the net. The and2 and the mux use this, so that each output reaches its outer contact on the low track and only the latch crossing uses the high track. The two outputs' outer contacts then rise equally far, which keeps their wire capacitance within 1.2 % in both rows (see "Output balance").
 
 Runs on met1
 ------------
 
-A cell whose li1 tracks are all cut can join a gate net on met1. Its placement gives the net the role met1_pad (met1 on track 1.19) or met1_top (met1 on track 1.87). Each gate pad of the net carries an mcon on the pad track, met1 rises from it to the run's track with 0.06 um of enclosure along the run, and the run is 0.23 um high, so that it encloses the mcons. Such a net has no li1 run and its pin is on met1. A met1 run joins gate pads only, and one that passes another net's met1 is refused.
+A cell whose li1 tracks are all cut can join a gate net on met1. Its placement gives the net the role met1_pad, met1_high or met1_top, for met1 on track 1.19, 1.53 or 1.87. Each gate pad of the net carries an mcon on the pad track under a met1 landing of 0.29 by 0.23 um, met1 rises from it to the run's track, and the run is a 0.14 um wire. Such a net has no li1 run and its pin is on met1. A met1 run joins gate pads only, and one that passes another net's met1 is refused.
 
-umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. S joins its pads on the top track (columns 1 and 23) and S_N on the pad track (columns 7 and 17). S rises in met1 at its pads, so its li1 keeps clear of the power clock's li1 run above the p diffusion. The PC contacts at the row's ends join the clock's li1 run, since a strap at the latch would cut both select runs.
+The router reaches an li1 pin through an mcon whose met1 landing (L1M1_PR, 0.29 by 0.23 um, or turned) keeps 0.14 um from every other met1 of the cell. Over an li1 pin on a track, the met1 above and below must so leave a gap of at least 0.51 um. ``make check`` runs ``umtuck.access`` on every cell LEF of both rows, which finds such landings on the met1 tracks and fails a cell whose li1 pin has none.
 
-The met1 runs take three of the router's met1 tracks in part: PC on 0.51 um across the cell, S_N on 1.19 um over the latch and S on 1.87 um across the cell. Tracks 0.85 and 1.53 stay free, and every li1 pin reaches track 1.19 or 1.53 where no met1 run lies.
+umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. S joins its pads on the top track (columns 1 and 23) and S_N on the high track (columns 7 and 17). S's risers lie outside S_N's run, and S rises in met1 at its pads, so its li1 keeps clear of the power clock's li1 run above the p diffusion. The PC contacts at the row's ends join the clock's li1 run, since a strap at the latch would cut both select runs.
+
+Over the latch the PC line and S_N leave a met1 gap of 0.835 um, from 0.625 to 1.46 um, so Y and Y_N each take a via on track 1.19 there. An earlier drawing put S_N 0.23 um high on track 1.19 and left only 0.45 um gaps, and OpenROAD found no access point for Y or Y_N (review finding E1). Across the mux the router keeps track 0.85 (with no via along the PC line) and track 1.19 between the select risers. Track 1.53 is closed over the latch by S_N and at both ends by S's risers, and track 1.87 by S. A block must therefore take most wires across these cells on met2 and above.
