@@ -204,7 +204,7 @@ The layouts of umt_pfal_and2_1 and umt_pfal_mux2_1, with met1 runs for the mux's
      - Over the mux's latch the PC line, S_N (0.23 um high on track 1.19) and S left 0.45 um gaps in met1, and a via landing needs 0.51 um. OpenROAD stopped with DRT-0073, no access point for Y or Y_N, in both rows and every orientation.
      - blocks the mission
      - S_N runs on track 1.53 as a 0.14 um wire, with its landings on the pad track, so Y and Y_N take a via on track 1.19 over the latch.
-     - the access step of ``make check`` (umtuck.access on every cell LEF of both rows) and tests/test_access.py, which keeps the earlier mux LEF in tests/fixtures as a case with no access; OpenROAD pin_access, run outside CI on two muxes and two and2s in R0, MY, MX and R180 in both rows, found an access point on every pin
+     - the access step of ``make check`` (umtuck.access on every cell LEF of both rows) and tests/test_access.py, which keeps the earlier mux LEF in tests/fixtures as a case with no access; OpenROAD pin_access, run outside CI on four muxes and four and2s, one of each in R0, MY, MX and R180, in both rows, found an access point on every pin
    * - E2
      - The guide said that tracks 0.85 and 1.53 stay free across the mux, but S's risers cut track 1.53.
      - costs a later redesign

@@ -34,8 +34,9 @@ def test_bad_lefs_fail(root, row238, name, words):
 
 
 def test_mux_with_its_select_on_the_pad_track_has_no_output_access(root, row238):
-    # an earlier mux drew S_N 0.23 um high on track 1.19, which left 0.45 um
-    # between met1 shapes over the latch, where a landing needs 0.51 um
+    # The mux as built at commit 4833ca6 drew S_N 0.23 um high on track 1.19,
+    # which left 0.45 um between met1 shapes over the latch, where a landing
+    # needs 0.51 um; OpenROAD found no access point for Y or Y_N.
     _, rows = access.check(root / "tests" / "fixtures" / "umt_pfal_mux2_1_select_on_pad.lef", row238, SPACE)
     found = dict(rows)
     print({pin: len(spots) for pin, spots in found.items()})
