@@ -20,7 +20,7 @@ make check
 
 `make check` runs pytest, builds the library, runs the project's own rule script on every drawn GDS, compares each cell's area in the dense row with its source, looks for a via landing on every li1 pin of each cell LEF (`umtuck.access`), extracts both rows with `signoff extract` (into `build/ROW/extracted/`) and runs `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells). It prints each step's time and then the pending list. `make views` copies the built LEFs to `lef/ROW/` for commit.
 
-Within `signoff run`, each dual-rail cell's output balance is a spec row that runs `python -m umtuck.balance` on the cell's extracted netlist ("Output balance" in `doc/balance.rst`), and the row238 configuration plants the faults in `tests/faults/` in a copy of the project and checks that each is caught.
+Within `signoff run`, each dual-rail cell's output balance is a spec row that runs `python -m umtuck.balance` on the cell's extracted netlist (see "Output balance"), and the row238 configuration plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
 
 ## Sign-off
 
