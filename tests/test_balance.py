@@ -47,6 +47,7 @@ def test_sum_by_hand(root):
     ("garbled", "'six' is not a number"),
     ("resistor", "line not understood here: R0"),
     ("absent", "netlist is missing"),
+    ("orphan", "orphan.spice:2: continuation with nothing to continue"),
 ])
 def test_bad_netlists_fail(root, name, words):
     with pytest.raises(balance.BalanceError, match=words):

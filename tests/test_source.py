@@ -117,3 +117,10 @@ def test_runs_in_pieces_load(root, row238):
     cell = load(root / "cells" / "umt_pfal_and2_1", row238)
     assert cell.tracks["Y"] == [source.Segment("low", 0, 6), source.Segment("high", 6, 9)]
     assert cell.tracks["Y_N"] == [source.Segment("low")]
+
+
+def test_orphan_continuation_is_refused(cell_copy, row238, tmp_path, rules):
+    folder = cell_copy(BUFFER)
+    spice = folder / f"{BUFFER}.spice"
+    spice.write_text("+ w=0.52\n" + spice.read_text())
+    expect_fault(folder, row238, "continuation line with nothing to continue", tmp_path, rules)

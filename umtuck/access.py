@@ -34,7 +34,7 @@ def read_lef(path):
     path = Path(path)
     if not path.is_file():
         raise AccessError(f"{path}: LEF is missing")
-    macro, shapes, layer, depth = None, None, None, []
+    macro, shapes, layer, section = None, None, None, None
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         words = raw.replace(";", " ; ").split()
         if not words or words[0].startswith("#"):
@@ -45,11 +45,9 @@ def read_lef(path):
                 raise AccessError(f"{path}:{number}: more than one MACRO")
             macro = Macro(name=words[1])
         elif head == "PIN" and macro is not None:
-            shapes = macro.pins.setdefault(words[1], {})
-            depth.append("PIN")
+            shapes, section = macro.pins.setdefault(words[1], {}), words[1]
         elif head == "OBS" and macro is not None:
-            shapes = macro.obstructions
-            depth.append("OBS")
+            shapes, section = macro.obstructions, "OBS"
         elif head == "LAYER" and shapes is not None:
             layer = words[1]
         elif head == "RECT" and shapes is not None:
@@ -62,9 +60,8 @@ def read_lef(path):
             shapes.setdefault(layer, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
         elif head in ("POLYGON", "VIA"):
             raise AccessError(f"{path}:{number}: {head} shapes are not read here: {raw.strip()}")
-        elif head == "END" and depth and (depth[-1] == "OBS" or words[1:2] and words[1] in macro.pins):
-            depth.pop()
-            shapes, layer = None, None
+        elif head == "END" and words[1:] == ([] if section == "OBS" else [section]):
+            shapes, layer, section = None, None, None
     if macro is None:
         raise AccessError(f"{path}: no MACRO")
     return macro

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from umtuck.errors import spice_lines
+
 SCALES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 DEVICES = ("x", "m")
@@ -33,18 +35,10 @@ def capacitors(path):
     if not path.is_file():
         raise BalanceError(f"{path}: netlist is missing")
 
-    # join continuation lines
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        text = raw.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise BalanceError(f"{path}:{number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
-            lines.append((number, text))
+    try:
+        lines = spice_lines(path.read_text())
+    except ValueError as error:
+        raise BalanceError(f"{path}:{error.args[0]}: continuation with nothing to continue") from None
 
     # read capacitors and pass over devices
     found, subcircuits = [], 0

@@ -42,3 +42,21 @@ def read_toml(path, what):
         return text, tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise InputError(path, toml_line(error), f"garbled {what}: {error}") from None
+
+
+def spice_lines(text):
+    """Logical lines of a SPICE netlist as (line number, text), continuations joined."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        content = raw.split("$")[0].strip()
+        if not content or content.startswith("*"):
+            continue
+
+        # An orphan continuation raises ValueError with its line number.
+        if content.startswith("+"):
+            if not lines:
+                raise ValueError(number)
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + content[1:])
+        else:
+            lines.append((number, content))
+    return lines

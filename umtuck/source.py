@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from umtuck.errors import InputError, line_of, read_toml
+from umtuck.errors import InputError, line_of, read_toml, spice_lines
 
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_01v8": "n",
@@ -81,17 +81,10 @@ def read_spice(path):
     path = Path(path)
     if not path.is_file():
         raise InputError(path, 0, "subcircuit file is missing")
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        text = raw.split("$")[0].rstrip()
-        if not text or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise InputError(path, number, "continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
-            lines.append((number, text))
+    try:
+        lines = spice_lines(path.read_text())
+    except ValueError as error:
+        raise InputError(path, error.args[0], "continuation line with nothing to continue") from None
 
     name, ports, devices, ended = None, [], {}, False
     for number, text in lines:
