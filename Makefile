@@ -18,7 +18,7 @@ define timed
 	echo "== step $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 endef
 
-.PHONY: library draw views-magic views check test own-rules area access extract block signoff pending clean
+.PHONY: library draw views-magic views check test own-rules area access extract clock-charge block signoff pending clean
 
 library: draw views-magic
 
@@ -29,6 +29,7 @@ library: draw views-magic
 
 draw: | $(PYTHON)
 	$(PYTHON) -m umtuck.build $(addprefix --row ,$(ROWS)) $(CELLS)
+	$(PYTHON) -m umtuck.build --row row272 --grid 0.005 --out build/grid $(CELLS)
 	$(PYTHON) -m umtuck.site templates/row238.toml build/row238/lef/umt_row238.site.lef --tcl build/row238/row.tcl
 
 # write .mag and LEF of every cell through Magic
@@ -61,10 +62,11 @@ own-rules:
 	@for row in $(ROWS); do \
 	  $${PYTHON_EXE:?PYTHON_EXE names the Python that has klayout} rules/own_rules.py --template templates/$$row.toml build/$$row/gds/*.gds || exit 1; \
 	done
+	@$${PYTHON_EXE:?PYTHON_EXE names the Python that has klayout} rules/own_rules.py --template templates/row272.toml build/grid/row272/gds/*.gds
 
 # hold each cell's dense area to its source's
 area: | $(PYTHON)
-	$(PYTHON) -m umtuck.area --dense build/row238/lef --source build/row272/lef $(CELLS)
+	$(PYTHON) -m umtuck.area --dense build/row238/lef --source build/row272/lef --grid build/grid/row272/gds $(CELLS)
 
 # find a via landing on every li1 pin
 access: | $(PYTHON)

@@ -54,7 +54,69 @@ Both rows put the poly-contact row on track 1.19 um. A gate pad is a 0.17 um lic
      - 0.005 um
      - 0.23 um
 
-In row272 psdm starts at 1.385 um rather than the kit's 1.355 um, so that a contact on track 1.19 keeps licon.9, and each poly contact keeps 0.11 um from the cell's sides, so that the psdm of an abutting kit cell does too. Its p diffusion starts at 1.565 um, 0.055 um above what the rules allow, so that both rows place the p contacts alike. Both rows take their columns from the same rule-derived constraint graph. Row272 rounds each column up to a 0.23 um grid, the half-site grid of the symbolic placement, and row238 to the manufacturing grid, so the dense cell is the compacted one.
+In row272 psdm starts at 1.385 um rather than the kit's 1.355 um, so that a contact on track 1.19 keeps licon.9, and each poly contact keeps 0.11 um from the cell's sides, so that the psdm of an abutting kit cell does too. Its p diffusion starts at 1.565 um, 0.055 um above what the rules allow, so that both rows place the p contacts alike.
+
+Column grid
+-----------
+
+Both rows take their columns from the same rule-derived constraint graph. Row272 rounds each column up to a 0.23 um grid, the half-site grid of the symbolic placement, and row238 rounds it up to the 0.005 um manufacturing grid. Drawn on the manufacturing grid, row272 takes the same number of sites as row238 for each of the six cells measured below. The whole saving in sites therefore comes from the source grid, and row238 adds only its lower height of 2.38 um against 2.72 um.
+
+You can draw a row on another column grid without a template of its own, for example ``python -m umtuck.build --row row272 --grid 0.005 --out build/grid``. The grid must be a positive whole multiple of 0.005 um, and any other value stops the build with exit status 2. ``make draw`` draws the six cells of row272 on the 0.005 um grid into build/grid/row272/gds, and ``make own-rules`` runs the project's rule script on them with the row272 template. These copies get no Magic views, no LEF and no signoff DRC or LVS. ``make area`` reads their widths from the boundary (235/4) of each GDS and prints them beside both rows. Its verdict still holds each row238 cell to the area of the same cell in row272.
+
+The figures below come from ``make library area`` at commit d57e8f3, in a working tree whose uncommitted changes include the grid option and the grid column of the area check. ``make draw own-rules`` on the same tree found no violation in the grid copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - row272 sites
+     - row272 on 0.005 um, sites
+     - row238 sites
+     - row272 area (um2)
+     - row272 on 0.005 um, area (um2)
+     - row238 area (um2)
+   * - umt_pfal_buf_1
+     - 9
+     - 7
+     - 7
+     - 11.2608
+     - 8.7584
+     - 7.6636
+   * - umt_pfal_and2_1
+     - 13
+     - 10
+     - 10
+     - 16.2656
+     - 12.5120
+     - 10.9480
+   * - umt_pfal_mux2_1
+     - 20
+     - 16
+     - 16
+     - 25.0240
+     - 20.0192
+     - 17.5168
+   * - umt_inv_1
+     - 4
+     - 3
+     - 3
+     - 5.0048
+     - 3.7536
+     - 3.2844
+   * - umt_tap_1
+     - 1
+     - 1
+     - 1
+     - 1.2512
+     - 1.2512
+     - 1.0948
+   * - umt_fill_1
+     - 1
+     - 1
+     - 1
+     - 1.2512
+     - 1.2512
+     - 1.0948
 
 Supplies
 --------
