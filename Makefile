@@ -84,6 +84,11 @@ extract:
 	@mkdir -p build/row238/extracted
 	mv build/extracted/*.spice build/row238/extracted/
 
+# simulate the buffer's clock charge with its PC couplings exchanged, against the clock-charge figure
+clock-charge: | $(PYTHON)
+	$(PYTHON) -m umtuck.clock_charge --netlist build/row238/extracted/umt_pfal_buf_1.spice \
+	  --out build/second/clock_charge --corner tt
+
 # place and route the block in row238, then merge the cells' GDS into it
 block: | $(PYTHON)
 	@rm -rf build/block && mkdir -p build/block
@@ -112,6 +117,7 @@ check:
 	$(call timed,area,$(MAKE) --no-print-directory area)
 	$(call timed,access,$(MAKE) --no-print-directory access)
 	$(call timed,extract,$(MAKE) --no-print-directory extract)
+	$(call timed,clock-charge,$(MAKE) --no-print-directory clock-charge)
 	$(call timed,block,$(MAKE) --no-print-directory block)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending

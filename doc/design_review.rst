@@ -29,7 +29,7 @@ Review of the plan
      - Y and Y_N drawn as full mirror images short where the latch crosses.
      - blocks the mission
      - Drawn otherwise than the plan: Y crosses on the high track and Y_N on the low track, both in li1, so the two are mirror images about the pad row with runs of equal length and need neither a poly crossing nor a dummy run.
-     - signoff lvs on umt_pfal_buf_1, umt_pfal_and2_1 and umt_pfal_mux2_1 in both rows; tests/test_tracks.py (runs of equal length, split runs that meet at the latch's contact); the balance spec rows balance_pfal_* of both signoff configurations, which ``signoff run`` judges at tt and ss (0.80 %, 0.85 % and 0.47 % in row238)
+     - signoff lvs on umt_pfal_buf_1, umt_pfal_and2_1 and umt_pfal_mux2_1 in both rows; tests/test_tracks.py (runs of equal length, split runs that meet at the latch's contact); the balance spec rows balance_pfal_* of both signoff configurations, which ``signoff run`` judges at tt and ss (0.80 %, 0.85 % and 0.55 % in row238)
    * - R4
      - With pipelined inputs the buffer repeats its old value at ramps of 4 ns and less at ss.
      - breaks a requirement
@@ -295,3 +295,48 @@ The first routed block ("The first block") had a review by a reviewer who read t
 
 At the reviewed commit the reviewer also found these sound: the latch-up distance (12.02 um at worst against 15 um), the route at utilizations from 0.40 to 0.90, the flow's stop on a violation left by the router, the merged GDS (each master equal to its drawn GDS on every layer), and the netlist's phases.
 
+
+Review of the balance figures
+-----------------------------
+
+The first cells' extracted netlists showed that the whole-wire figure misses the charge that the power clock supplies. "Design review of the architecture", section Review of the balance figures, records the findings below, and "umtuck architecture", section Balance and spread, now asks for three balance figures. The figures quoted here are those of ``umtuck.balance`` on the row238 netlists of ``make extract``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - A capacitor between PC and an output rises with the clock when that output rises, so PC charges it only while the output stays low. The buffer's whole wire is 0.726 against 0.720 fF (0.80 %), while the wire that PC charges is 0.652 against 0.793 fF (17.7 %), since PC couples 0.169 fF to Y and 0.096 fF to Y_N.
+     - breaks a requirement
+     - A second figure, the clock charge: each output's wire to every net but PC, plus PC's capacitance to its twin. It is held to 5 % at tt and ss, and a simulation with the two PC couplings exchanged gives its second opinion.
+     - spec rows balance_clock_pfal_* in both configurations; tests/test_balance.py (5.05 % fails and 4.95 % passes with the whole wire equal, a larger coupling on Y and on Y_N both caught, a missing coupling read as 0 and said, no PC fails); ``make clock-charge`` (tests/test_clock_charge.py for its parts). The buffer and the mux miss the row in both configurations and stand in the pending list (umtuck:spec:balance_clock_pfal_buf_1 and _mux2_1, umtuck-row272 likewise).
+   * - R16a
+     - After a data change the twin falls from its residual of about 0.8 V while PC rises, so its capacitance to Y and to PC swings about 2.6 V. The static figures read the same for a changed and a repeated value.
+     - costs a later redesign
+     - The static figures stand for a repeated value only. The spread report simulates every legal vector after every legal vector.
+     - not built: pending spread
+   * - R16b
+     - The high input falls to its residual while PC holds, so PC pays for its capacitance to that input. The buffer has 0.050 fF from PC to A and 0.010 fF to A_N.
+     - breaks a requirement
+     - A third figure compares PC's capacitance to each input with that to its complement rail, worst pair by ratio, held to 5 %.
+     - spec rows balance_inputs_pfal_* in both configurations; tests/test_balance.py (5.05 % fails and 4.95 % passes, the worst pair and the largest difference picked in either order, an uncoupled pair and an uncoupled rail said, no pair fails). All three cells miss the row in both configurations and stand in the pending list.
+   * - R16c
+     - Internal nodes of a function tree rise to different voltages for two vectors that both raise Y, which a figure per output cannot see.
+     - costs a later redesign
+     - The spread report over every vector pair.
+     - not built: pending spread
+   * - R16d
+     - In a block, a neighbour or a route couples an output to one of the other three power clocks, which moves against the cell's own clock, and a cell's extraction cannot see it.
+     - costs a later redesign
+     - The block's extraction is read for each dual-rail instance's coupling to the other clocks.
+     - not built: pending block-balance, which holds the first block's figures from the review of that block (G5)
+   * - R16e
+     - A ratio alone can be diluted, since matched dummy wire on both outputs lowers it without changing the difference.
+     - breaks a requirement
+     - Each figure is printed as a ratio and as a difference in aF, and no dummy wire is added to an output only to lower a ratio. A dense cell whose spread is worse than its source's is a listed miss.
+     - ``umtuck.balance`` prints wire_, clock_ and inputs_difference_af beside each mismatch (tests/test_balance.py); no cell has dummy wire. The spread comparison is pending (spread).

@@ -1,4 +1,4 @@
-# Wire balance of dual-rail outputs
+# Balance of dual-rail outputs and inputs
 
 import pytest
 
@@ -71,6 +71,104 @@ def test_command_prints_figures(root, capsys, monkeypatch):
     assert balance.main([]) == 0
     out = capsys.readouterr().out
     assert "wire_mismatch_pct = 5.05" in out and "wire_difference_af = 50.5" in out
+
+
+def test_clock_charge_just_past_the_limit(root):
+    figures = balance.clock_charge(case(root, "clock_past"))
+    wire = balance.balance(case(root, "clock_past"))
+    print("clock just past", figures, "wire", wire)
+    assert wire["mismatch_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["output_ff"] == pytest.approx(1.0) and figures["twin_ff"] == pytest.approx(0.9495)
+    assert figures["mismatch_pct"] == pytest.approx(5.05) and figures["mismatch_pct"] > LIMIT_PCT
+    assert figures["difference_af"] == pytest.approx(50.5)
+    assert figures["pc_output_ff"] == pytest.approx(0.2) and figures["pc_twin_ff"] == pytest.approx(0.22525)
+
+
+def test_clock_charge_just_under_the_limit(root):
+    figures = balance.clock_charge(case(root, "clock_under"))
+    print("clock just under", figures)
+    assert figures["mismatch_pct"] == pytest.approx(4.95) and figures["mismatch_pct"] < LIMIT_PCT
+
+
+def test_larger_clock_coupling_on_either_output_is_caught(root):
+    on_twin = balance.clock_charge(case(root, "clock_past"))
+    on_output = balance.clock_charge(case(root, "clock_past_on_y"))
+    print("PC larger on Y_N", on_twin, "PC larger on Y", on_output)
+
+    # the output that PC couples to more takes less clock charge
+    assert on_twin["pc_twin_ff"] > on_twin["pc_output_ff"] and on_twin["output_ff"] > on_twin["twin_ff"]
+    assert on_output["pc_output_ff"] > on_output["pc_twin_ff"] and on_output["twin_ff"] > on_output["output_ff"]
+    assert on_output["mismatch_pct"] == pytest.approx(5.05) and on_twin["mismatch_pct"] == pytest.approx(5.05)
+
+
+def test_clock_charge_by_hand_on_the_buffer_case(root):
+    # Y: 0.6 VGND + 0.3 PC + 0.1 Y_N; Y_N: 0.8495 VGND + 0.1 Y, no PC
+    # PC charges Y's 0.7 fF when Y rises and Y_N's 0.9495 + 0.3 fF when Y_N rises
+    figures = balance.clock_charge(case(root, "just_past"))
+    assert figures["output_ff"] == pytest.approx(0.7) and figures["twin_ff"] == pytest.approx(1.2495)
+    assert figures["mismatch_pct"] == pytest.approx(0.5495 / 1.2495 * 100)
+
+
+def test_missing_clock_coupling_is_zero_and_said(root, capsys):
+    figures = balance.clock_charge(case(root, "no_pc_twin"))
+    print("no PC to Y_N", figures)
+    assert figures["pc_twin_ff"] == 0 and figures["twin_ff"] == pytest.approx(1.0)
+    assert figures["notes"] == ["no capacitor between PC and Y_N, its coupling is 0"]
+    assert balance.main(["--netlist", str(case(root, "no_pc_twin"))]) == 0
+    out = capsys.readouterr().out
+    assert "note: no capacitor between PC and Y_N, its coupling is 0" in out and "pc_twin_ff = 0.0000" in out
+
+
+def test_netlist_without_the_clock_fails(root):
+    with pytest.raises(balance.BalanceError, match="no capacitor touches net PC"):
+        balance.clock_charge(case(root, "no_pc"))
+    with pytest.raises(balance.BalanceError, match="no capacitor touches net PC"):
+        balance.inputs(case(root, "no_pc"))
+    assert balance.main(["--netlist", str(case(root, "no_pc"))]) == 2
+
+
+def test_inputs_just_past_and_under_the_limit(root):
+    past = balance.inputs(case(root, "inputs_past"))
+    under = balance.inputs(case(root, "inputs_under"))
+    print("inputs just past", past, "just under", under)
+    assert past["mismatch_pct"] == pytest.approx(5.05) and past["mismatch_pct"] > LIMIT_PCT
+    assert past["difference_af"] == pytest.approx(5.05)
+    assert under["mismatch_pct"] == pytest.approx(4.95) and under["mismatch_pct"] < LIMIT_PCT
+
+
+@pytest.mark.parametrize("name, worst, largest", [("inputs_a_worse", "A", "B"), ("inputs_b_worse", "B", "A")])
+def test_inputs_pick_the_worst_pair_in_either_order(root, name, worst, largest):
+    figures = balance.inputs(case(root, name))
+    print(name, figures)
+    assert figures["worst"] == worst and figures["mismatch_pct"] == pytest.approx(10)
+    assert figures["largest"] == largest and figures["difference_af"] == pytest.approx(4)
+
+
+def test_uncoupled_input_pair_is_balanced_and_said(root):
+    figures = balance.inputs(case(root, "inputs_uncoupled"))
+    assert figures["mismatch_pct"] == 0
+    assert figures["notes"] == ["no capacitor between PC and A or A_N, mismatch taken as 0"]
+
+
+def test_one_uncoupled_rail_is_said(root):
+    figures = balance.inputs(case(root, "inputs_one_rail"))
+    print("one rail", figures)
+    assert figures["mismatch_pct"] == 100 and figures["difference_af"] == pytest.approx(50)
+    assert figures["notes"] == ["no capacitor between PC and A_N, its coupling is 0"]
+    assert balance.inputs(case(root, "inputs_past"))["notes"] == []
+
+
+def test_input_without_its_complement_rail_fails(root):
+    with pytest.raises(balance.BalanceError, match="no input pair"):
+        balance.inputs(case(root, "inputs_no_pair"))
+
+
+def test_command_prints_all_three_figures(root, capsys):
+    assert balance.main(["--netlist", str(case(root, "clock_past"))]) == 0
+    out = capsys.readouterr().out
+    for line in ("wire_mismatch_pct = 0.00", "clock_mismatch_pct = 5.05", "clock_difference_af = 50.5",
+                 "inputs_mismatch_pct = 0.00", "note: no capacitor between PC and A or A_N, mismatch taken as 0"):
+        assert line in out
 
 
 def test_command_fails_without_a_netlist(root, capsys, monkeypatch):

@@ -29,8 +29,8 @@ def value_of(text):
     return float(match.group(1)) * SCALES[scale]
 
 
-def capacitors(path):
-    """Every capacitor of a flat extracted netlist as (first net, second net, farads)."""
+def read(path):
+    """Ports of the one subcircuit of a flat extracted netlist, and its capacitors as (net, net, farads)."""
     path = Path(path)
     if not path.is_file():
         raise BalanceError(f"{path}: netlist is missing")
@@ -41,12 +41,13 @@ def capacitors(path):
         raise BalanceError(f"{path}:{error.args[0]}: continuation with nothing to continue") from None
 
     # read capacitors and pass over devices
-    found, subcircuits = [], 0
+    found, ports, subcircuits = [], [], 0
     for number, text in lines:
         words = text.split()
         head = words[0].lower()
         if head == ".subckt":
             subcircuits += 1
+            ports = words[2:]
         elif head in (".ends", ".end"):
             continue
         elif head[0] in DEVICES:
@@ -65,12 +66,22 @@ def capacitors(path):
             raise BalanceError(f"{path}:{number}: line not understood here: {text}")
     if subcircuits != 1:
         raise BalanceError(f"{path}: expected one subcircuit, found {subcircuits}")
-    return found
+    return ports, found
+
+
+def capacitors(path):
+    """Every capacitor of a flat extracted netlist as (first net, second net, farads)."""
+    return read(path)[1]
 
 
 def wire(found, net):
     """Capacitance from a net to every other net, in farads."""
     return sum(farads for first, second, farads in found if (first == net) != (second == net))
+
+
+def coupling(found, net, other):
+    """Capacitance between two nets, in farads."""
+    return sum(farads for first, second, farads in found if {first, second} == {net, other} and net != other)
 
 
 def mismatch(first, second):
@@ -81,38 +92,121 @@ def mismatch(first, second):
     return abs(first - second) / larger * 100
 
 
-def balance(path, output="Y", twin="Y_N"):
-    """Whole wire capacitance of an output and its twin, and their mismatch."""
-    found = capacitors(path)
-    nets = {net for first, second, _ in found for net in (first, second)}
-    for net in (output, twin):
-        if net not in nets:
+def touched(found, path, *nets):
+    present = {net for first, second, _ in found for net in (first, second)}
+    for net in nets:
+        if net not in present:
             raise BalanceError(f"{path}: no capacitor touches net {net}")
-    first, second = wire(found, output), wire(found, twin)
+
+
+def pair(first, second):
     return {"output_ff": first * 1e15, "twin_ff": second * 1e15,
             "difference_af": abs(first - second) * 1e18, "mismatch_pct": mismatch(first, second)}
 
 
+def balance(path, output="Y", twin="Y_N"):
+    """Whole wire capacitance of an output and its twin, and their mismatch."""
+    found = capacitors(path)
+    touched(found, path, output, twin)
+    return pair(wire(found, output), wire(found, twin))
+
+
+def clock_charge(path, output="Y", twin="Y_N", clock="PC"):
+    """Wire capacitance that the clock charges when each output rises, and their mismatch.
+
+    A capacitor between the clock and the rising output moves with the clock and
+    takes no charge, while the one between the clock and the twin, held low, does.
+    """
+    found = capacitors(path)
+    touched(found, path, output, twin, clock)
+    output_pc, twin_pc = coupling(found, output, clock), coupling(found, twin, clock)
+    figures = pair(wire(found, output) - output_pc + twin_pc, wire(found, twin) - twin_pc + output_pc)
+    figures.update(pc_output_ff=output_pc * 1e15, pc_twin_ff=twin_pc * 1e15)
+    figures["notes"] = [f"no capacitor between {clock} and {net}, its coupling is 0"
+                        for net, farads in ((output, output_pc), (twin, twin_pc)) if farads == 0]
+    return figures
+
+
+def input_pairs(ports, output="Y", clock="PC"):
+    """Ports P whose complement rail P_N is also a port, outputs and clock aside."""
+    names = set(ports)
+    return [port for port in ports if f"{port}_N" in names and port not in (output, clock)]
+
+
+def inputs(path, output="Y", clock="PC"):
+    """Clock coupling of each input against its complement rail; the worst pair leads."""
+    ports, found = read(path)
+    touched(found, path, clock)
+    pairs = input_pairs(ports, output, clock)
+    if not pairs:
+        raise BalanceError(f"{path}: no input pair P, P_N among the ports {' '.join(ports)}")
+
+    # figure each pair, taking a pair with no clock coupling as balanced
+    figures, notes = {}, []
+    for port in pairs:
+        rail = f"{port}_N"
+        first, second = coupling(found, port, clock), coupling(found, rail, clock)
+        if first == 0 and second == 0:
+            notes.append(f"no capacitor between {clock} and {port} or {rail}, mismatch taken as 0")
+            figures[port] = {"output_ff": 0.0, "twin_ff": 0.0, "difference_af": 0.0, "mismatch_pct": 0.0}
+        else:
+            figures[port] = pair(first, second)
+        for net, farads in ((port, first), (rail, second)):
+            if farads == 0 and not (first == 0 and second == 0):
+                notes.append(f"no capacitor between {clock} and {net}, its coupling is 0")
+
+    # pick the worst ratio and the largest difference, which may be two pairs
+    worst = max(pairs, key=lambda port: figures[port]["mismatch_pct"])
+    largest = max(pairs, key=lambda port: figures[port]["difference_af"])
+    return {"pairs": figures, "worst": worst, "mismatch_pct": figures[worst]["mismatch_pct"],
+            "largest": largest, "difference_af": figures[largest]["difference_af"], "notes": notes}
+
+
+def report(path, output, twin, clock):
+    """Lines of name = value for the three figures, and notes."""
+    lines = []
+    figures = balance(path, output, twin)
+    lines += [f"wire_output_ff = {figures['output_ff']:.4f}", f"wire_twin_ff = {figures['twin_ff']:.4f}",
+              f"wire_difference_af = {figures['difference_af']:.1f}",
+              f"wire_mismatch_pct = {figures['mismatch_pct']:.2f}"]
+
+    figures = clock_charge(path, output, twin, clock)
+    lines += [f"note: {note}" for note in figures["notes"]]
+    lines += [f"pc_output_ff = {figures['pc_output_ff']:.4f}", f"pc_twin_ff = {figures['pc_twin_ff']:.4f}",
+              f"clock_output_ff = {figures['output_ff']:.4f}", f"clock_twin_ff = {figures['twin_ff']:.4f}",
+              f"clock_difference_af = {figures['difference_af']:.1f}",
+              f"clock_mismatch_pct = {figures['mismatch_pct']:.2f}"]
+
+    figures = inputs(path, output, clock)
+    lines += [f"note: {note}" for note in figures["notes"]]
+    for port, each in figures["pairs"].items():
+        lines += [f"input_{port}_pc_ff = {each['output_ff']:.4f}", f"input_{port}_N_pc_ff = {each['twin_ff']:.4f}",
+                  f"input_{port}_difference_af = {each['difference_af']:.1f}",
+                  f"input_{port}_mismatch_pct = {each['mismatch_pct']:.2f}"]
+    lines += [f"worst input pair by ratio: {figures['worst']}, by difference: {figures['largest']}",
+              f"inputs_difference_af = {figures['difference_af']:.1f}",
+              f"inputs_mismatch_pct = {figures['mismatch_pct']:.2f}"]
+    return lines
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Wire capacitance balance of a dual-rail cell's outputs.")
+    parser = argparse.ArgumentParser(description="Capacitance balance of a dual-rail cell's outputs and inputs.")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="extracted netlist (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--output", default="Y")
     parser.add_argument("--twin", default="Y_N")
+    parser.add_argument("--clock", default="PC")
     args = parser.parse_args(argv)
     if not args.netlist:
         print("balance: error: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 2
     print(f"balance: reading {args.netlist}")
     try:
-        figures = balance(args.netlist, args.output, args.twin)
+        lines = report(args.netlist, args.output, args.twin, args.clock)
     except BalanceError as error:
         print(f"balance: error: {error}", file=sys.stderr)
         return 2
-    print(f"wire_output_ff = {figures['output_ff']:.4f}")
-    print(f"wire_twin_ff = {figures['twin_ff']:.4f}")
-    print(f"wire_difference_af = {figures['difference_af']:.1f}")
-    print(f"wire_mismatch_pct = {figures['mismatch_pct']:.2f}")
+    print("\n".join(lines))
     return 0
 
 

@@ -18,19 +18,19 @@ Run the tests and the sign-off:
 make check
 ```
 
-`make check` runs pytest, builds the library, runs the project's own rule script on every drawn GDS, compares each cell's area in the dense row with its source, looks for a via landing on every li1 pin of each cell LEF (`umtuck.access`), extracts both rows with `signoff extract` (into `build/ROW/extracted/`), places and routes the first block in row238 with OpenROAD (`make block`, see "The first block") and runs `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells). It prints each step's time and then the pending list. `make views` copies the built LEFs to `lef/ROW/` for commit.
+`make check` runs pytest, builds the library (and row272 once more on the 0.005 um manufacturing grid, into `build/grid/`), runs the project's own rule script on every drawn GDS, compares each cell's area in the dense row with its source and prints the sites of both rows and of row272 on the manufacturing grid, looks for a via landing on every li1 pin of each cell LEF (`umtuck.access`), extracts both rows with `signoff extract` (into `build/ROW/extracted/`), simulates the extracted buffer's clock charge with its PC couplings exchanged (`make clock-charge`, see "Output balance"), places and routes the first block in row238 with OpenROAD (`make block`, see "The first block") and runs `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells). It prints each step's time and then the pending list. `make views` copies the built LEFs to `lef/ROW/` for commit.
 
-Within `signoff run`, each dual-rail cell's output balance is a spec row that runs `python -m umtuck.balance` on the cell's extracted netlist (see "Output balance"), and the row238 configuration plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
+Within `signoff run`, each dual-rail cell's balance (whole wire, clock charge and inputs) is three spec rows on the figures that `python -m umtuck.balance` prints for the cell's extracted netlist (see "Output balance"), and the row238 configuration plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tested command installed on the machine (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that list also holds every cell, spec row and fault that is not built yet. CI fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+The project's sign-off is `signoff`, a tested command installed on the machine (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that list also holds every cell, spec row, fault and part of the specification that is not built yet. A test fails when a part such as the datasheets, the energy study or the proof block has neither a row there nor the files that build it. CI fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| umtuck/ | the package: templates, rules, source, compactor, tracks, drawing, balance, pin access, a routed block's cell set |
+| umtuck/ | the package: templates, rules, source, compactor, tracks, drawing, balance and its clock-charge simulation, pin access, area, a routed block's cell set |
 | magic/ | Magic Tcl that writes the .mag and LEF of a drawn GDS |
 | templates/, rules/ | row templates, the rule table and the KLayout script for rules the kit's decks don't code |
 | cells/ | source subcircuits and placements |
