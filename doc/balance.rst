@@ -55,7 +55,7 @@ You can run it by hand on an extracted cell::
 Results
 -------
 
-These figures come from ``make extract`` and the balance command in @@RUN@@. The layouts are those of the review of the and2 and mux layouts, which this change does not redraw. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
+These figures come from ``make extract`` and the balance command in the fresh-clone run of ``.ci/run`` at commit 0982fd5, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Exchanging the couplings moves the charge of a Y rise by (C(PC,Y) - C(PC,Y_N)) t
      - +0.1317
      - -0.1317
 
-The ratio is 0.87 on both outputs. As extracted, the two outputs draw 0.234 fC (2.0 %) apart, and with the couplings exchanged 0.005 fC apart. The figure's own difference, 140.6 aF at 1.8 V, is 0.253 fC, so device capacitance adds little to this buffer's difference when its data repeats. These numbers come from @@RUN@@.
+The ratio is 0.87 on both outputs. As extracted, the two outputs draw 0.234 fC (2.0 %) apart, and with the couplings exchanged 0.005 fC apart. The figure's own difference, 140.6 aF at 1.8 V, is 0.253 fC, so device capacitance adds little to this buffer's difference when its data repeats. These numbers come from ``make clock-charge`` in the same run.
 
 Limits of the figures
 ---------------------
