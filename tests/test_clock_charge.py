@@ -98,3 +98,12 @@ def test_command_fails_without_ngspice_or_netlist(root, tmp_path, monkeypatch, c
     assert clock_charge.main(["--netlist", str(root / CASES / "clock_past.spice"),
                               "--out", str(tmp_path / "run")]) == 2
     assert "ngspice is not on PATH" in capsys.readouterr().err
+
+
+def test_deck_without_the_kit_fails(root, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(clock_charge.ChargeError, match="PDK_ROOT"):
+        clock_charge.deck("a.spice", "b.spice", "umt_case", PORTS, "tt", 25, {"A"})
+    monkeypatch.setenv("PDK_ROOT", str(root / "nokit"))
+    with pytest.raises(clock_charge.ChargeError, match="no combined models"):
+        clock_charge.deck("a.spice", "b.spice", "umt_case", PORTS, "tt", 25, {"A"})

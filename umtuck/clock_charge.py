@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from umtuck.balance import BalanceError, capacitors, clock_charge, coupling, input_pairs, read
+from umtuck.balance import BalanceError, clock_charge, coupling, input_pairs, read
 from umtuck.errors import spice_lines
 
 CORNERS = {"tt": ("tt", 1.8, 25), "ss": ("ss", 1.6, 100)}
@@ -71,7 +71,9 @@ def instance(label, subcircuit, ports, high, output, twin, clock):
 def deck(netlist, swapped_netlist, name, ports, corner, phase_ns, high, output="Y", twin="Y_N", clock="PC"):
     """A deck of four copies of the cell: couplings as extracted and exchanged, each raising Y and Y_N."""
     process, vdd, temp = CORNERS[corner]
-    models = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not os.environ.get("PDK_ROOT") or not models.is_file():
+        raise ChargeError(f"no combined models at {models}; PDK_ROOT must name the kit")
     lowered = set(input_pairs(ports, output, clock)) - set(high)
     lines = [f"* clock charge of {name} at {corner}, PC couplings as extracted and exchanged",
              f".lib {models} {process}",
