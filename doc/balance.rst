@@ -112,6 +112,8 @@ These figures come from ``make extract`` and the balance command in the fresh-cl
 
 The mux's largest input difference is on S, not on its worst pair by ratio: PC couples 0.248 fF to S and 0.168 fF to S_N in row238 (80 aF), and 0.291 against 0.194 fF in row272 (97 aF), because S runs on met1 on the top track beside the power clock.
 
+The buffer misses the clock-charge and inputs rows because of where its power clock joins the pull-ups, not because of its output tracks. Its left n-row PC contact climbs in li1 to the PC run above the p diffusion, and that run ends at the latch's pull-up, so the climbing column and the run lie on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A, whose gate pad stands 0.17 um from it. A copy of the buffer with PC joined by the met1 strap of the and2 instead gave 2.68 % (clock charge) and 1.67 % (inputs) in row238 and 3.96 % and 3.91 % in row272, at the same sites and clean in DRC and LVS. It is not drawn yet. The strap closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 now. The mux has the same one-sided run, and its S runs on met1 just under it. None of the joins tried on a copy brought the mux within 5 %.
+
 The and2 and the mux reach their whole-wire figures through their placements (see "Rows and cells as drawn"). Each output has two n-row contacts, both outer contacts join the low track, and only the latch crossing uses the high track. Earlier placements of the same cells gave 24.9 % (and2, series tree sharing the latch's Y contact) and 9.3 % (mux, Y on the high track along its whole run).
 
 Hand check
