@@ -17,7 +17,7 @@ def test_couplings_are_exchanged(root, tmp_path):
 
     path = tmp_path / "swapped.spice"
     path.write_text(text)
-    _, found = read(path)
+    found = read(path).capacitors
     assert coupling(found, "Y", "PC") == pytest.approx(0.22525e-15)
     assert coupling(found, "Y_N", "PC") == pytest.approx(0.2e-15)
     assert coupling(found, "Y", "VGND") == pytest.approx(0.67475e-15)
@@ -27,7 +27,7 @@ def test_missing_clock_coupling_is_exchanged_as_zero(root, tmp_path):
     text, _, _ = clock_charge.swapped(root / CASES / "no_pc_twin.spice")
     path = tmp_path / "swapped.spice"
     path.write_text(text)
-    _, found = read(path)
+    found = read(path).capacitors
     assert coupling(found, "Y", "PC") == 0 and coupling(found, "Y_N", "PC") == pytest.approx(0.2e-15)
 
 

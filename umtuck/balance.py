@@ -5,6 +5,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from umtuck.errors import spice_lines
 
@@ -15,6 +16,12 @@ DEVICES = ("x", "m")
 
 class BalanceError(ValueError):
     pass
+
+
+class Netlist(NamedTuple):
+    path: Path
+    ports: list
+    capacitors: list
 
 
 def value_of(text):
@@ -31,6 +38,8 @@ def value_of(text):
 
 def read(path):
     """Ports of the one subcircuit of a flat extracted netlist, and its capacitors as (net, net, farads)."""
+    if isinstance(path, Netlist):
+        return path
     path = Path(path)
     if not path.is_file():
         raise BalanceError(f"{path}: netlist is missing")
@@ -66,12 +75,12 @@ def read(path):
             raise BalanceError(f"{path}:{number}: line not understood here: {text}")
     if subcircuits != 1:
         raise BalanceError(f"{path}: expected one subcircuit, found {subcircuits}")
-    return ports, found
+    return Netlist(path, ports, found)
 
 
 def capacitors(path):
     """Every capacitor of a flat extracted netlist as (first net, second net, farads)."""
-    return read(path)[1]
+    return read(path).capacitors
 
 
 def wire(found, net):
@@ -106,7 +115,7 @@ def pair(first, second):
 
 def balance(path, output="Y", twin="Y_N"):
     """Whole wire capacitance of an output and its twin, and their mismatch."""
-    found = capacitors(path)
+    path, _, found = read(path)
     touched(found, path, output, twin)
     return pair(wire(found, output), wire(found, twin))
 
@@ -117,7 +126,7 @@ def clock_charge(path, output="Y", twin="Y_N", clock="PC"):
     A capacitor between the clock and the rising output moves with the clock and
     takes no charge, while the one between the clock and the twin, held low, does.
     """
-    found = capacitors(path)
+    path, _, found = read(path)
     touched(found, path, output, twin, clock)
     output_pc, twin_pc = coupling(found, output, clock), coupling(found, twin, clock)
     figures = pair(wire(found, output) - output_pc + twin_pc, wire(found, twin) - twin_pc + output_pc)
@@ -135,7 +144,7 @@ def input_pairs(ports, output="Y", clock="PC"):
 
 def inputs(path, output="Y", clock="PC"):
     """Clock coupling of each input against its complement rail; the worst pair leads."""
-    ports, found = read(path)
+    path, ports, found = read(path)
     touched(found, path, clock)
     pairs = input_pairs(ports, output, clock)
     if not pairs:
@@ -149,11 +158,10 @@ def inputs(path, output="Y", clock="PC"):
         if first == 0 and second == 0:
             notes.append(f"no capacitor between {clock} and {port} or {rail}, mismatch taken as 0")
             figures[port] = {"output_ff": 0.0, "twin_ff": 0.0, "difference_af": 0.0, "mismatch_pct": 0.0}
-        else:
-            figures[port] = pair(first, second)
-        for net, farads in ((port, first), (rail, second)):
-            if farads == 0 and not (first == 0 and second == 0):
-                notes.append(f"no capacitor between {clock} and {net}, its coupling is 0")
+            continue
+        notes += [f"no capacitor between {clock} and {net}, its coupling is 0"
+                  for net, farads in ((port, first), (rail, second)) if farads == 0]
+        figures[port] = pair(first, second)
 
     # pick the worst ratio and the largest difference, which may be two pairs
     worst = max(pairs, key=lambda port: figures[port]["mismatch_pct"])
@@ -164,20 +172,21 @@ def inputs(path, output="Y", clock="PC"):
 
 def report(path, output, twin, clock):
     """Lines of name = value for the three figures, and notes."""
+    netlist = read(path)
     lines = []
-    figures = balance(path, output, twin)
+    figures = balance(netlist, output, twin)
     lines += [f"wire_output_ff = {figures['output_ff']:.4f}", f"wire_twin_ff = {figures['twin_ff']:.4f}",
               f"wire_difference_af = {figures['difference_af']:.1f}",
               f"wire_mismatch_pct = {figures['mismatch_pct']:.2f}"]
 
-    figures = clock_charge(path, output, twin, clock)
+    figures = clock_charge(netlist, output, twin, clock)
     lines += [f"note: {note}" for note in figures["notes"]]
     lines += [f"pc_output_ff = {figures['pc_output_ff']:.4f}", f"pc_twin_ff = {figures['pc_twin_ff']:.4f}",
               f"clock_output_ff = {figures['output_ff']:.4f}", f"clock_twin_ff = {figures['twin_ff']:.4f}",
               f"clock_difference_af = {figures['difference_af']:.1f}",
               f"clock_mismatch_pct = {figures['mismatch_pct']:.2f}"]
 
-    figures = inputs(path, output, clock)
+    figures = inputs(netlist, output, clock)
     lines += [f"note: {note}" for note in figures["notes"]]
     for port, each in figures["pairs"].items():
         lines += [f"input_{port}_pc_ff = {each['output_ff']:.4f}", f"input_{port}_N_pc_ff = {each['twin_ff']:.4f}",

@@ -25,7 +25,7 @@ class ChargeError(RuntimeError):
 
 def swapped(path, output="Y", twin="Y_N", clock="PC"):
     """The netlist's text with the clock's capacitance to the output and to the twin exchanged."""
-    ports, found = read(path)
+    _, ports, found = read(path)
     output_pc, twin_pc = coupling(found, output, clock), coupling(found, twin, clock)
     lines, name, ended = [], None, False
     for _, text in spice_lines(Path(path).read_text()):
