@@ -14,10 +14,23 @@ def plan_copy(folder, row, rules):
 
 def test_buffer_tracks(root, row238, rules):
     routing = plan_copy(root / "cells" / BUFFER, row238, rules)
-    (y,), (y_n,), (clock,) = routing.trunks["Y"], routing.trunks["Y_N"], routing.trunks["PC"]
-    assert y.y == 1.53 and y_n.y == 0.85 and clock.y == 2.13
-    assert (clock.first, clock.last) == (0, 4)
-    assert routing.clock_contacts == [0, 8] and routing.clock_join == 0
+    (y,), (y_n,) = routing.trunks["Y"], routing.trunks["Y_N"]
+    assert y.y == 1.53 and y_n.y == 0.85
+    assert routing.clock_contacts == [0, 8] and routing.clock_join == -1 and routing.clock_pad == 4
+    assert sorted(routing.clock_mcons) == [(0, 0.51), (4, 1.87), (8, 0.51)]
+    assert not any(feature.layer == "li1" and feature.net == "PC" and feature.y1 > row238.pc
+                   for feature in routing.features)
+
+
+def test_clock_role_joins_at_a_cell_end(cell_copy, row238, rules):
+    # the li1 role climbs at the row's end, where the strap role would not
+    folder = cell_copy(BUFFER)
+    place = folder / f"{BUFFER}.place.toml"
+    place.write_text(place.read_text().replace('PC = "pc_strap"', 'PC = "pc"'))
+    routing = plan_copy(folder, row238, rules)
+    (clock,) = routing.trunks["PC"]
+    assert clock.y == 2.13 and (clock.first, clock.last) == (0, 4)
+    assert routing.clock_contacts == [0, 8] and routing.clock_join == 0 and routing.clock_pad == -1
 
 
 @pytest.mark.parametrize("role, words", [

@@ -74,8 +74,8 @@ class RoutingError(InputError):
 def roles(template):
     """Height and layer of each track role."""
     return {"low": (template.low, "li1"), "pad": (template.pad, "li1"), "high": (template.high, "li1"),
-            "pc": (template.pc, "li1"), "met1_pad": (template.pad, "met1"), "met1_high": (template.high, "met1"),
-            "met1_top": (template.top, "met1")}
+            "pc": (template.pc, "li1"), "pc_strap": (template.pc, "li1"), "met1_pad": (template.pad, "met1"),
+            "met1_high": (template.high, "met1"), "met1_top": (template.top, "met1")}
 
 
 def plan(cell, template, rules):
@@ -126,16 +126,17 @@ class _Planner:
         """Choose how the power clock's contacts join its met1 pin."""
         cell, routing = self.cell, self.routing
         clock = next((net for net, segments in cell.tracks.items()
-                      if any(segment.role == "pc" for segment in segments)), "")
+                      if any(segment.role in ("pc", "pc_strap") for segment in segments)), "")
         if not clock:
             return
         routing.clock = clock
+        strap = any(segment.role == "pc_strap" for segment in cell.tracks[clock])
         contacts, pull_ups = ([2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
                               for row in (cell.rows["n"], cell.rows["p"]))
 
         # Join the power clock's n-row contacts on met1, so that their li1 stays
         # below the low track, and tie that line to the li1 run at a cell end.
-        if contacts and (contacts[0] == 0 or contacts[-1] == cell.slots - 1):
+        if not strap and contacts and (contacts[0] == 0 or contacts[-1] == cell.slots - 1):
             join = contacts[0] if contacts[0] == 0 else contacts[-1]
             routing.clock_contacts, routing.clock_join = contacts, join
             places[clock] = {place for place in places[clock] if place == join or place not in contacts}
@@ -143,7 +144,7 @@ class _Planner:
 
         # Give the first pull-up contact a met1 pad, since the li1 run under the
         # VPWR rail cannot be reached, and strap the n-row line up to that pad
-        # where no n-row contact ends the row.
+        # where no n-row contact ends the row or the placement asks for a strap.
         if not pull_ups:
             raise RoutingError(cell.placement, cell.line(clock), f"{clock} has no contact in row p" +
                                (" and none in row n at a cell end" if contacts else ""))
