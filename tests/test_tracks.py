@@ -217,3 +217,22 @@ def test_met1_run_over_a_foreign_riser_is_refused(cell_copy, row238, rules):
     xs = {place: 0.5 * place for place in range(cell.slots)}
     with pytest.raises(tracks.RoutingError, match="run of S on track 1.19 um passes the riser of S_N"):
         tracks.check_runs(cell, routing, xs, rules)
+
+
+def test_track_of_a_net_with_no_place_is_refused(cell_copy, row238, rules):
+    folder = cell_copy(BUFFER)
+    place = folder / f"{BUFFER}.place.toml"
+    place.write_text(place.read_text().replace('PC = "pc_strap"', 'PC = "pc_strap"\nSPARE = "low"'))
+    with pytest.raises(tracks.RoutingError, match="net SPARE has a track but no contact or gate") as error:
+        plan_copy(folder, row238, rules)
+    assert error.value.line == place.read_text().splitlines().index('SPARE = "low"') + 1
+
+
+def test_met1_runs_on_one_track_are_refused(cell_copy, row238, rules):
+    # both selects on met1_high overlap from place 7 to 17
+    folder = cell_copy("umt_pfal_mux2_1")
+    place = folder / "umt_pfal_mux2_1.place.toml"
+    place.write_text(place.read_text().replace('S = "met1_top"', 'S = "met1_high"'))
+    with pytest.raises(tracks.RoutingError, match="runs of S and S_N share track 1.53 um") as error:
+        tracks.plan(load_mux(folder, row238), row238, rules)
+    assert error.value.line == place.read_text().splitlines().index('S_N = "met1_high"') + 1

@@ -80,22 +80,22 @@ def roles(template):
 
 def plan(cell, template, rules):
     """Give every net its track and every column its vertical li1, or refuse the cell."""
-    planner = _Planner(cell, template, rules)
-    places, gates = planner.places()
-    planner.clock(places)
-    planner.trunks(places)
-    stacks = planner.contacts()
-    planner.columns(stacks)
-    planner.clock_metal()
-    planner.pads(gates)
-    planner.signal_metal()
-    planner.check_columns()
-    planner.check_tracks()
-    return planner.routing
+    state = _Plan(cell, template, rules)
+    places, gates = _places(cell)
+    _join_clock(state, places)
+    _lay_trunks(state, places)
+    stacks = _stack_contacts(state)
+    _join_columns(state, stacks)
+    _clock_metal(state)
+    _pad_gates(state, gates)
+    _rise_to_runs(state)
+    _check_columns(state)
+    _check_tracks(state)
+    return state.routing
 
 
-class _Planner:
-    """The steps of plan, sharing the cell, the row and the li1 rule values."""
+class _Plan:
+    """The cell, the row and the li1 rule values that every planning step shares, and the routing so far."""
 
     def __init__(self, cell, template, rules):
         self.cell, self.template, self.value = cell, template, rules.value
@@ -105,77 +105,6 @@ class _Planner:
         self.enclose = self.value("li.licon_enclose")
         self.pitch = self.licon + self.value("licon.spacing")
         self.routing = Routing()
-
-    def places(self):
-        """Places of each net's contacts and gates, and the gate net of each gate column."""
-        cell = self.cell
-        places = {}
-        for row in cell.rows.values():
-            for index, net in enumerate(row.nets):
-                if net and row.contacted[index]:
-                    places.setdefault(net, set()).add(2 * index)
-        gates = {}
-        for place in range(1, cell.slots, 2):
-            net = cell.gate_net(place)
-            if net:
-                gates[place] = net
-                places.setdefault(net, set()).add(place)
-        return places, gates
-
-    def clock(self, places):
-        """Choose how the power clock's contacts join its met1 pin."""
-        cell, routing = self.cell, self.routing
-        clock = next((net for net, segments in cell.tracks.items()
-                      if any(segment.role in ("pc", "pc_strap") for segment in segments)), "")
-        if not clock:
-            return
-        routing.clock = clock
-        strap = any(segment.role == "pc_strap" for segment in cell.tracks[clock])
-        contacts, pull_ups = ([2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
-                              for row in (cell.rows["n"], cell.rows["p"]))
-
-        # Join the power clock's n-row contacts on met1, so that their li1 stays
-        # below the low track, and tie that line to the li1 run at a cell end.
-        if not strap and contacts and (contacts[0] == 0 or contacts[-1] == cell.slots - 1):
-            join = contacts[0] if contacts[0] == 0 else contacts[-1]
-            routing.clock_contacts, routing.clock_join = contacts, join
-            places[clock] = {place for place in places[clock] if place == join or place not in contacts}
-            return
-
-        # Give the first pull-up contact a met1 pad, since the li1 run under the
-        # VPWR rail cannot be reached, and strap the n-row line up to that pad
-        # where no n-row contact ends the row or the placement asks for a strap.
-        if not pull_ups:
-            raise RoutingError(cell.placement, cell.line(clock), f"{clock} has no contact in row p" +
-                               (" and none in row n at a cell end" if contacts else ""))
-        routing.clock_pad = pull_ups[0]
-        if contacts:
-            routing.clock_contacts = contacts
-            places[clock] = {place for place in places[clock] if place not in contacts}
-
-    def trunks(self, places):
-        """Lay the runs of every net with a track."""
-        cell, role_y = self.cell, roles(self.template)
-        for net, segments in cell.tracks.items():
-            if net not in places or not places[net]:
-                raise RoutingError(cell.placement, cell.line(net), f"net {net} has a track but no contact or gate")
-            spots = places[net]
-            runs = []
-            for segment in segments:
-                y, layer = role_y[segment.role]
-                if layer == "met1" and any(place % 2 == 0 for place in spots):
-                    raise RoutingError(cell.placement, cell.line(net), f"net {net} has a diffusion contact, but a "
-                                                                       "met1 run joins gate pads only")
-                first = min(spots) if segment.first is None else segment.first
-                last = max(spots) if segment.last is None else segment.last
-                if first not in spots or last not in spots:
-                    raise RoutingError(cell.placement, cell.line(net), f"a run of {net} ends at place {first} or "
-                                                                       f"{last}, where {net} has no contact or gate")
-                runs.append(Trunk(net=net, y=y, first=first, last=last, layer=layer))
-            for place in sorted(spots):
-                if not any(run.first <= place <= run.last for run in runs):
-                    raise RoutingError(cell.placement, cell.line(net), f"no run of {net} reaches place {place}")
-            self.routing.trunks[net] = runs
 
     def runs(self, net, place):
         """Runs of a net that pass a place."""
@@ -187,210 +116,307 @@ class _Planner:
                 if trunk.net != net and trunk.layer == "li1" and trunk.first <= place <= trunk.last]
 
     def refuse(self, net, place, low, high, what):
+        """Refuse li1 of a net from low to high in a column that another net's run passes too closely."""
         for trunk in self.foreign(net, place):
             if trunk.y + self.half + self.space > low + EPSILON and trunk.y - self.half - self.space < high - EPSILON:
                 raise RoutingError(self.cell.placement, self.cell.line(trunk.net),
                                    f"{what} of {net} at place {place} meets the run of {trunk.net} on track "
                                    f"{trunk.y:g} um")
 
-    def contacts(self):
-        """Stack licons in each diffusion contact, clear of runs that pass over it."""
-        cell, template, routing, value = self.cell, self.template, self.routing, self.value
-        budget = template.budget
-        stacks = {}
-        for kind, row in cell.rows.items():
-            for index, net in enumerate(row.nets):
-                if not net or not row.contacted[index]:
-                    continue
-                place = 2 * index
-                width = _width_at(cell, row, index)
-                if kind == "n":
-                    bottom, top = budget.n_bottom, budget.n_bottom + width
-                else:
-                    bottom, top = budget.p_bottom, budget.p_bottom + width
-                low = bottom + value("licon.diff_enclose_one")
-                high = top - value("licon.diff_enclose_one")
-                targets, runs = self._targets(kind, index, net)
-                if kind == "n" and net != "VGND":
-                    low = max(low, self.half + self.space + self.enclose)
-                low, high = self._clear_of_runs(net, place, targets, low, high)
-                count = math.floor((high - low - self.licon) / self.pitch + EPSILON) + 1
-                if count < 1:
-                    device = max((cell.devices[row.devices[i]] for i in (index - 1, index)
-                                  if 0 <= i < len(row.devices) and row.devices[i]), key=lambda item: item.w)
-                    raise RoutingError(cell.spice, device.line,
-                                       f"no room for a contact on {net} beside {device.name} (W={device.w:g} um): "
-                                       f"the licon must lie within {low:.3f} to {high:.3f} um")
-                if kind == "p" and (net == "VPWR" or any(run.y > high for run in runs)):
-                    licons = [round(high - self.licon - step * self.pitch, 6) for step in range(count)][::-1]
-                else:
-                    licons = [round(low + step * self.pitch, 6) for step in range(count)]
-                stacks[(kind, place)] = (net, licons, targets, (bottom, top))
-                routing.contacts.append(Contact(place=place, row=kind, net=net, licons=licons,
-                                                diffusion=(bottom, top)))
-        return stacks
 
-    def _targets(self, kind, index, net):
-        """Heights that a contact's li1 must reach, and the runs it joins."""
-        cell, template, routing = self.cell, self.template, self.routing
-        place = 2 * index
-        runs = self.runs(net, place)
-        if kind == "n" and place in routing.clock_contacts and place != routing.clock_join:
-            runs = []
+# Places and runs
 
-        # leave out a clock run of one place, which its met1 pad replaces
-        if net == routing.clock and routing.clock_pad >= 0:
-            runs = [run for run in runs if run.first != run.last]
-        targets = []
-        if kind == "n" and place in routing.clock_contacts:
-            targets.append(template.pc_met1)
-        if kind == "p" and place == routing.clock_pad:
-            targets.append(template.pc_met1_p)
-        if net == "VGND":
-            targets.append(0.0)
+def _places(cell):
+    """Places of each net's contacts and gates, and the gate net of each gate column."""
+    places = {}
+    for row in cell.rows.values():
+        for index, net in enumerate(row.nets):
+            if net and row.contacted[index]:
+                places.setdefault(net, set()).add(2 * index)
+    gates = {}
+    for place in range(1, cell.slots, 2):
+        net = cell.gate_net(place)
+        if net:
+            gates[place] = net
+            places.setdefault(net, set()).add(place)
+    return places, gates
+
+
+def _lay_trunks(state, places):
+    """Lay the runs of every net with a track."""
+    cell, role_y = state.cell, roles(state.template)
+    for net, segments in cell.tracks.items():
+        if net not in places or not places[net]:
+            raise RoutingError(cell.placement, cell.line(net), f"net {net} has a track but no contact or gate")
+        spots = places[net]
+        runs = []
+        for segment in segments:
+            y, layer = role_y[segment.role]
+            if layer == "met1" and any(place % 2 == 0 for place in spots):
+                raise RoutingError(cell.placement, cell.line(net), f"net {net} has a diffusion contact, but a "
+                                                                   "met1 run joins gate pads only")
+            first = min(spots) if segment.first is None else segment.first
+            last = max(spots) if segment.last is None else segment.last
+            if first not in spots or last not in spots:
+                raise RoutingError(cell.placement, cell.line(net), f"a run of {net} ends at place {first} or "
+                                                                   f"{last}, where {net} has no contact or gate")
+            runs.append(Trunk(net=net, y=y, first=first, last=last, layer=layer))
+        for place in sorted(spots):
+            if not any(run.first <= place <= run.last for run in runs):
+                raise RoutingError(cell.placement, cell.line(net), f"no run of {net} reaches place {place}")
+        state.routing.trunks[net] = runs
+
+
+# Power clock
+
+def _join_clock(state, places):
+    """Choose how the power clock's contacts join its met1 pin."""
+    cell, routing = state.cell, state.routing
+    clock = next((net for net, segments in cell.tracks.items()
+                  if any(segment.role in ("pc", "pc_strap") for segment in segments)), "")
+    if not clock:
+        return
+    routing.clock = clock
+    strap = any(segment.role == "pc_strap" for segment in cell.tracks[clock])
+    contacts, pull_ups = ([2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
+                          for row in (cell.rows["n"], cell.rows["p"]))
+
+    # Join the power clock's n-row contacts on met1, so that their li1 stays
+    # below the low track, and tie that line to the li1 run at a cell end.
+    if not strap and contacts and (contacts[0] == 0 or contacts[-1] == cell.slots - 1):
+        join = contacts[0] if contacts[0] == 0 else contacts[-1]
+        routing.clock_contacts, routing.clock_join = contacts, join
+        places[clock] = {place for place in places[clock] if place == join or place not in contacts}
+        return
+
+    # Give the first pull-up contact a met1 pad, since the li1 run under the
+    # VPWR rail cannot be reached, and strap the n-row line up to that pad
+    # where no n-row contact ends the row or the placement asks for a strap.
+    if not pull_ups:
+        raise RoutingError(cell.placement, cell.line(clock), f"{clock} has no contact in row p" +
+                           (" and none in row n at a cell end" if contacts else ""))
+    routing.clock_pad = pull_ups[0]
+    if contacts:
+        routing.clock_contacts = contacts
+        places[clock] = {place for place in places[clock] if place not in contacts}
+
+
+def _clock_metal(state):
+    """Enclose each clock mcon in met1, long enough for met1.area where it stands alone."""
+    template, routing, value = state.template, state.routing, state.value
+    mcon = value("mcon.size") / 2
+    height = 2 * (mcon + value("met1.mcon_enclose"))
+    alone = max(mcon + value("met1.mcon_enclose_one"), value("met1.area") / height / 2)
+    alone = math.ceil(alone / 0.005 - EPSILON) * 0.005
+    joined = mcon + value("met1.mcon_enclose_one")
+    spots = [(place, template.pc_met1) for place in routing.clock_contacts]
+    if routing.clock_pad >= 0:
+        spots.append((routing.clock_pad, template.pc_met1_p))
+    for place, y in spots:
+        reach = Rect(alone if len(spots) == 1 else joined, y - height / 2, y + height / 2)
+        if place == routing.clock_pad and routing.clock_contacts:
+            reach = Rect(joined, template.pc_met1 - height / 2, y + height / 2)
+        routing.clock_mcons.append((place, y))
+        routing.features.append(Feature(place=place, net=routing.clock, layer="met1", kind="clock",
+                                        rects=[reach]))
+
+
+# Diffusion contacts and their columns
+
+def _stack_contacts(state):
+    """Stack licons in each diffusion contact, clear of runs that pass over it."""
+    cell, template, routing, value = state.cell, state.template, state.routing, state.value
+    budget = template.budget
+    stacks = {}
+    for kind, row in cell.rows.items():
+        for index, net in enumerate(row.nets):
+            if not net or not row.contacted[index]:
+                continue
+            place = 2 * index
+            width = _width_at(cell, row, index)
+            if kind == "n":
+                bottom, top = budget.n_bottom, budget.n_bottom + width
+            else:
+                bottom, top = budget.p_bottom, budget.p_bottom + width
+            low = bottom + value("licon.diff_enclose_one")
+            high = top - value("licon.diff_enclose_one")
+            targets, runs = _targets(state, kind, index, net)
+            if kind == "n" and net != "VGND":
+                low = max(low, state.half + state.space + state.enclose)
+            low, high = _clear_of_runs(state, net, place, targets, low, high)
+            count = math.floor((high - low - state.licon) / state.pitch + EPSILON) + 1
+            if count < 1:
+                device = max((cell.devices[row.devices[i]] for i in (index - 1, index)
+                              if 0 <= i < len(row.devices) and row.devices[i]), key=lambda item: item.w)
+                raise RoutingError(cell.spice, device.line,
+                                   f"no room for a contact on {net} beside {device.name} (W={device.w:g} um): "
+                                   f"the licon must lie within {low:.3f} to {high:.3f} um")
+            if kind == "p" and (net == "VPWR" or any(run.y > high for run in runs)):
+                licons = [round(high - state.licon - step * state.pitch, 6) for step in range(count)][::-1]
+            else:
+                licons = [round(low + step * state.pitch, 6) for step in range(count)]
+            stacks[(kind, place)] = (net, licons, targets, (bottom, top))
+            routing.contacts.append(Contact(place=place, row=kind, net=net, licons=licons,
+                                            diffusion=(bottom, top)))
+    return stacks
+
+
+def _targets(state, kind, index, net):
+    """Heights that a contact's li1 must reach, and the runs it joins."""
+    cell, template, routing = state.cell, state.template, state.routing
+    place = 2 * index
+    runs = state.runs(net, place)
+    if kind == "n" and place in routing.clock_contacts and place != routing.clock_join:
+        runs = []
+
+    # leave out a clock run of one place, which its met1 pad replaces
+    if net == routing.clock and routing.clock_pad >= 0:
+        runs = [run for run in runs if run.first != run.last]
+    targets = []
+    if kind == "n" and place in routing.clock_contacts:
+        targets.append(template.pc_met1)
+    if kind == "p" and place == routing.clock_pad:
+        targets.append(template.pc_met1_p)
+    if net == "VGND":
+        targets.append(0.0)
+    if net == "VPWR":
+        targets.append(template.vpwr_contact)
+    targets += [run.y for run in runs]
+    other = cell.rows["p" if kind == "n" else "n"]
+    if other.nets[index] == net and other.contacted[index]:
+        targets.append(template.budget.p_bottom if kind == "n" else template.budget.n_top)
+    return targets, runs
+
+
+def _clear_of_runs(state, net, place, targets, low, high):
+    """Shrink a contact's licon range away from runs that pass over it."""
+    for passing in state.foreign(net, place):
+        lower = passing.y - state.half - state.space - state.enclose
+        upper = passing.y + state.half + state.space + state.enclose
+        above = [y for y in targets if y > passing.y]
+        below = [y for y in targets if y < passing.y]
+        if passing.y > (low + high) / 2 and not above:
+            high = min(high, lower)
+        elif passing.y < (low + high) / 2 and not below:
+            low = max(low, upper)
+    return low, high
+
+
+def _join_columns(state, stacks):
+    """Join each column's contacts into one li1 feature per net."""
+    template, routing, value = state.template, state.routing, state.value
+    columns = {}
+    for (kind, place), (net, licons, targets, _) in stacks.items():
+        column = columns.setdefault((place, net), {"low": [], "high": []})
+        column["low"].append(licons[0] - state.enclose)
+        column["high"].append(licons[-1] + state.licon + state.enclose)
+        for target in targets:
+            if target == 0.0:
+                column["low"].append(-state.half)
+            elif net == "VPWR" and abs(target - template.vpwr_contact) < EPSILON:
+                column["high"].append(target + value("mcon.size") / 2)
+            elif net == routing.clock and target in (template.pc_met1, template.pc_met1_p):
+                column["low"].append(target - value("mcon.size") / 2)
+                column["high"].append(target + value("mcon.size") / 2)
+            elif any(abs(target - run.y) < EPSILON for run in state.runs(net, place)):
+                column["low"].append(target - state.half)
+                column["high"].append(target + state.half)
         if net == "VPWR":
-            targets.append(template.vpwr_contact)
-        targets += [run.y for run in runs]
-        other = cell.rows["p" if kind == "n" else "n"]
-        if other.nets[index] == net and other.contacted[index]:
-            targets.append(template.budget.p_bottom if kind == "n" else template.budget.n_top)
-        return targets, runs
+            routing.supply.append((place, template.vpwr_contact))
+    for (place, net), column in sorted(columns.items()):
+        low, high = min(column["low"]), max(column["high"])
+        state.refuse(net, place, low, high, "contact li1")
+        routing.features.append(Feature(place=place, net=net, layer="li1", kind="contact",
+                                        rects=[Rect(state.half, low, high)]))
 
-    def _clear_of_runs(self, net, place, targets, low, high):
-        """Shrink a contact's licon range away from runs that pass over it."""
-        for passing in self.foreign(net, place):
-            lower = passing.y - self.half - self.space - self.enclose
-            upper = passing.y + self.half + self.space + self.enclose
-            above = [y for y in targets if y > passing.y]
-            below = [y for y in targets if y < passing.y]
-            if passing.y > (low + high) / 2 and not above:
-                high = min(high, lower)
-            elif passing.y < (low + high) / 2 and not below:
-                low = max(low, upper)
-        return low, high
 
-    def columns(self, stacks):
-        """Join each column's contacts into one li1 feature per net."""
-        template, routing, value = self.template, self.routing, self.value
-        columns = {}
-        for (kind, place), (net, licons, targets, _) in stacks.items():
-            column = columns.setdefault((place, net), {"low": [], "high": []})
-            column["low"].append(licons[0] - self.enclose)
-            column["high"].append(licons[-1] + self.licon + self.enclose)
-            for target in targets:
-                if target == 0.0:
-                    column["low"].append(-self.half)
-                elif net == "VPWR" and abs(target - template.vpwr_contact) < EPSILON:
-                    column["high"].append(target + value("mcon.size") / 2)
-                elif net == routing.clock and target in (template.pc_met1, template.pc_met1_p):
-                    column["low"].append(target - value("mcon.size") / 2)
-                    column["high"].append(target + value("mcon.size") / 2)
-                elif any(abs(target - run.y) < EPSILON for run in self.runs(net, place)):
-                    column["low"].append(target - self.half)
-                    column["high"].append(target + self.half)
-            if net == "VPWR":
-                routing.supply.append((place, template.vpwr_contact))
-        for (place, net), column in sorted(columns.items()):
-            low, high = min(column["low"]), max(column["high"])
-            self.refuse(net, place, low, high, "contact li1")
-            routing.features.append(Feature(place=place, net=net, layer="li1", kind="contact",
-                                            rects=[Rect(self.half, low, high)]))
+# Gate pads and met1 risers
 
-    def clock_metal(self):
-        """Enclose each clock mcon in met1, long enough for met1.area where it stands alone."""
-        template, routing, value = self.template, self.routing, self.value
-        mcon = value("mcon.size") / 2
-        height = 2 * (mcon + value("met1.mcon_enclose"))
-        alone = max(mcon + value("met1.mcon_enclose_one"), value("met1.area") / height / 2)
-        alone = math.ceil(alone / 0.005 - EPSILON) * 0.005
-        joined = mcon + value("met1.mcon_enclose_one")
-        spots = [(place, template.pc_met1) for place in routing.clock_contacts]
-        if routing.clock_pad >= 0:
-            spots.append((routing.clock_pad, template.pc_met1_p))
-        for place, y in spots:
-            reach = Rect(alone if len(spots) == 1 else joined, y - height / 2, y + height / 2)
-            if place == routing.clock_pad and routing.clock_contacts:
-                reach = Rect(joined, template.pc_met1 - height / 2, y + height / 2)
-            routing.clock_mcons.append((place, y))
-            routing.features.append(Feature(place=place, net=routing.clock, layer="met1", kind="clock",
-                                            rects=[reach]))
+def _pad_gates(state, gates):
+    """Pad every gate column on the pad row and run its poly through its devices."""
+    template, routing, value = state.template, state.routing, state.value
+    half, space, licon = state.half, state.space, state.licon
+    pad_half = licon / 2 + state.enclose
+    pad_low, pad_high = template.pad - licon / 2, template.pad + licon / 2
+    poly_half_pad = licon / 2 + value("licon.poly_enclose")
+    along = value("licon.poly_enclose_one")
+    poly_pad = Rect(poly_half_pad, pad_low - along, pad_high + along)
+    tall_low, tall_high = pad_low - state.enclose, pad_high + state.enclose
+    for place, net in gates.items():
+        # Stand the pad's li1 upright, which is narrower, unless another
+        # net's run passes close above or below it.
+        crossed = any(trunk.y + half + space > tall_low + EPSILON and trunk.y - half - space < tall_high - EPSILON
+                      for trunk in state.foreign(net, place))
+        rects = [Rect(pad_half, pad_low, pad_high) if crossed else Rect(half, tall_low, tall_high)]
+        runs = state.runs(net, place)
+        if any(run.layer == "met1" for run in runs):
+            routing.signal_mcons.append((place, template.pad))
+        heights = [run.y for run in runs if run.layer == "li1" and abs(run.y - template.pad) > EPSILON]
+        if heights:
+            low, high = min(heights + [template.pad]), max(heights + [template.pad])
+            rects.append(Rect(half, low - half, high + half))
+        low = min(rect.y0 for rect in rects)
+        high = max(rect.y1 for rect in rects)
+        state.refuse(net, place, low, high, "gate pad")
+        routing.features.append(Feature(place=place, net=net, layer="li1", kind="pad", rects=rects))
+        routing.pads[place] = net
+        _gate_poly(state, place, net, poly_pad)
 
-    def pads(self, gates):
-        """Pad every gate column on the pad row and run its poly through its devices."""
-        cell, template, routing, value = self.cell, self.template, self.routing, self.value
-        budget = template.budget
-        half, space, licon = self.half, self.space, self.licon
-        pad_half = licon / 2 + self.enclose
-        pad_low, pad_high = template.pad - licon / 2, template.pad + licon / 2
-        poly_half_pad = licon / 2 + value("licon.poly_enclose")
-        along = value("licon.poly_enclose_one")
-        poly_pad = Rect(poly_half_pad, pad_low - along, pad_high + along)
-        tall_low, tall_high = pad_low - self.enclose, pad_high + self.enclose
-        for place, net in gates.items():
-            index = place // 2
 
-            # Stand the pad's li1 upright, which is narrower, unless another
-            # net's run passes close above or below it.
-            crossed = any(trunk.y + half + space > tall_low + EPSILON and trunk.y - half - space < tall_high - EPSILON
-                          for trunk in self.foreign(net, place))
-            rects = [Rect(pad_half, pad_low, pad_high) if crossed else Rect(half, tall_low, tall_high)]
-            runs = self.runs(net, place)
-            if any(run.layer == "met1" for run in runs):
-                routing.signal_mcons.append((place, template.pad))
-            heights = [run.y for run in runs if run.layer == "li1" and abs(run.y - template.pad) > EPSILON]
-            if heights:
-                low, high = min(heights + [template.pad]), max(heights + [template.pad])
-                rects.append(Rect(half, low - half, high + half))
-            low = min(rect.y0 for rect in rects)
-            high = max(rect.y1 for rect in rects)
-            self.refuse(net, place, low, high, "gate pad")
-            routing.features.append(Feature(place=place, net=net, layer="li1", kind="pad", rects=rects))
-            routing.pads[place] = net
+def _gate_poly(state, place, net, poly_pad):
+    """Run a gate column's poly through its devices to its pad."""
+    cell, budget = state.cell, state.template.budget
+    index = place // 2
+    n_device = cell.rows["n"].devices[index]
+    p_device = cell.rows["p"].devices[index]
+    length = cell.devices[n_device or p_device].l
+    extend = state.value("poly.extend_diff")
+    y0 = budget.n_bottom - extend if n_device else poly_pad.y0
+    y1 = budget.p_bottom + cell.devices[p_device].w + extend if p_device else poly_pad.y1
+    state.routing.features.append(Feature(place=place, net=net, layer="poly", kind="gate",
+                                          rects=[Rect(length / 2, y0, y1), poly_pad]))
 
-            # run the gate poly through its devices to the pad
-            n_device = cell.rows["n"].devices[index]
-            p_device = cell.rows["p"].devices[index]
-            length = cell.devices[n_device or p_device].l
-            extend = value("poly.extend_diff")
-            y0 = budget.n_bottom - extend if n_device else poly_pad.y0
-            y1 = budget.p_bottom + cell.devices[p_device].w + extend if p_device else poly_pad.y1
-            routing.features.append(Feature(place=place, net=net, layer="poly", kind="gate",
-                                            rects=[Rect(length / 2, y0, y1), poly_pad]))
 
-    def signal_metal(self):
-        """Rise in met1 from each pad's mcon to its net's met1 run."""
-        landing = self.value("mcon.size") / 2 + self.value("met1.mcon_enclose")
-        reach = self.value("mcon.size") / 2 + self.value("met1.mcon_enclose_one")
-        height = run_half_height(self.value)
-        for place, y in self.routing.signal_mcons:
-            net = self.routing.pads[place]
-            run = next(run for run in self.runs(net, place) if run.layer == "met1")
-            low, high = min(y - landing, run.y - height), max(y + landing, run.y + height)
-            self.routing.features.append(Feature(place=place, net=net, layer="met1", kind="riser",
-                                                 rects=[Rect(reach, low, high)]))
+def _rise_to_runs(state):
+    """Rise in met1 from each pad's mcon to its net's met1 run."""
+    value, routing = state.value, state.routing
+    landing = value("mcon.size") / 2 + value("met1.mcon_enclose")
+    reach = value("mcon.size") / 2 + value("met1.mcon_enclose_one")
+    height = run_half_height(value)
+    for place, y in routing.signal_mcons:
+        net = routing.pads[place]
+        run = next(run for run in state.runs(net, place) if run.layer == "met1")
+        low, high = min(y - landing, run.y - height), max(y + landing, run.y + height)
+        routing.features.append(Feature(place=place, net=net, layer="met1", kind="riser",
+                                        rects=[Rect(reach, low, high)]))
 
-    def check_columns(self):
-        """Refuse two nets whose li1 meets in one column."""
-        space = self.space
-        for first in self.routing.features:
-            for second in self.routing.features:
-                if first is second or first.place != second.place or first.layer != second.layer:
-                    continue
-                if first.net != second.net and first.y0 < second.y1 + space - EPSILON and \
-                        second.y0 < first.y1 + space - EPSILON:
-                    raise RoutingError(self.cell.placement, self.cell.line(first.net),
-                                       f"{first.net} and {second.net} meet in column {first.place}")
 
-    def check_tracks(self):
-        """Refuse two runs on one track that overlap."""
-        trunks = all_runs(self.routing)
-        for index, first in enumerate(trunks):
-            for second in trunks[index + 1:]:
-                if first.net != second.net and first.layer == second.layer and abs(first.y - second.y) < 2 * self.half + self.space - EPSILON and \
-                        first.first <= second.last and second.first <= first.last and \
-                        (first.first != first.last and second.first != second.last):
-                    raise RoutingError(self.cell.placement, self.cell.line(second.net),
-                                       f"runs of {first.net} and {second.net} share track {first.y:g} um")
+# Final checks
+
+def _check_columns(state):
+    """Refuse two nets whose li1 meets in one column."""
+    space = state.space
+    for first in state.routing.features:
+        for second in state.routing.features:
+            if first is second or first.place != second.place or first.layer != second.layer:
+                continue
+            if first.net != second.net and first.y0 < second.y1 + space - EPSILON and \
+                    second.y0 < first.y1 + space - EPSILON:
+                raise RoutingError(state.cell.placement, state.cell.line(first.net),
+                                   f"{first.net} and {second.net} meet in column {first.place}")
+
+
+def _check_tracks(state):
+    """Refuse two runs on one track that overlap."""
+    trunks = all_runs(state.routing)
+    for index, first in enumerate(trunks):
+        for second in trunks[index + 1:]:
+            if first.net != second.net and first.layer == second.layer and \
+                    abs(first.y - second.y) < 2 * state.half + state.space - EPSILON and \
+                    first.first <= second.last and second.first <= first.last and \
+                    (first.first != first.last and second.first != second.last):
+                raise RoutingError(state.cell.placement, state.cell.line(second.net),
+                                   f"runs of {first.net} and {second.net} share track {first.y:g} um")
 
 
 def _width_at(cell, row, index):
