@@ -176,3 +176,62 @@ def test_command_fails_without_a_netlist(root, capsys, monkeypatch):
     assert balance.main([]) == 2
     assert balance.main(["--netlist", str(case(root, "absent"))]) == 2
     assert balance.main(["--netlist", str(case(root, "garbled"))]) == 2
+
+
+# input load: pin capacitances in farads, as the characteriser measures them
+def loads(a, a_n, b=1.0, b_n=1.0):
+    return {"A": a * 1e-15, "A_N": a_n * 1e-15, "B": b * 1e-15, "B_N": b_n * 1e-15}
+
+
+def test_input_load_just_past_and_under_the_limit(root):
+    past = balance.input_load(case(root, "load_pairs"), loads(1.0, 0.9495))
+    under = balance.input_load(case(root, "load_pairs"), loads(1.0, 0.9505))
+    print("input load just past", past["mismatch_pct"], "just under", under["mismatch_pct"])
+    assert past["mismatch_pct"] == pytest.approx(5.05) and past["mismatch_pct"] > LIMIT_PCT
+    assert past["difference_af"] == pytest.approx(50.5)
+    assert under["mismatch_pct"] == pytest.approx(4.95) and under["mismatch_pct"] < LIMIT_PCT
+
+
+def test_input_load_larger_rail_on_either_side(root):
+    true_larger = balance.input_load(case(root, "load_pairs"), loads(1.0, 0.9))
+    complement_larger = balance.input_load(case(root, "load_pairs"), loads(0.9, 1.0))
+    assert true_larger["mismatch_pct"] == pytest.approx(10) and complement_larger["mismatch_pct"] == pytest.approx(10)
+    assert true_larger["worst"] == complement_larger["worst"] == "A"
+
+
+@pytest.mark.parametrize("values, worst, largest", [
+    (loads(0.1, 0.09, 2.0, 1.96), "A", "B"),
+    (loads(2.0, 1.96, 0.1, 0.09), "B", "A"),
+])
+def test_input_load_picks_the_worst_pair_in_either_order(root, values, worst, largest):
+    figures = balance.input_load(case(root, "load_pairs"), values)
+    print("input load", worst, largest, figures["mismatch_pct"], figures["difference_af"])
+    assert figures["worst"] == worst and figures["mismatch_pct"] == pytest.approx(10)
+    assert figures["largest"] == largest and figures["difference_af"] == pytest.approx(40)
+
+
+def test_input_load_gives_the_wire_beside_it(root):
+    figures = balance.input_load(case(root, "load_pairs"), loads(1.0, 1.0))
+    pair = figures["pairs"]["A"]
+    assert pair["wire_output_ff"] == pytest.approx(0.2) and pair["wire_twin_ff"] == pytest.approx(0.21)
+    assert pair["wire_difference_af"] == pytest.approx(10)
+    lines = balance.load_lines(figures)
+    assert "load_A_N_wire_ff = 0.2100" in lines and "load_mismatch_pct = 0.00" in lines
+
+
+@pytest.mark.parametrize("values, words", [
+    ({"A": 1e-15, "B": 1e-15, "B_N": 1e-15}, "input A_N has no pin capacitance"),
+    (dict(loads(1.0, 1.0), B_N=0.0), "input B_N has no pin capacitance"),
+    (dict(loads(1.0, 1.0), A="0.9f"), "input A has no pin capacitance"),
+    (dict(loads(1.0, 1.0), A=float("nan")), "input A has no pin capacitance"),
+])
+def test_input_load_with_a_rail_missing_or_garbled_fails(root, values, words):
+    with pytest.raises(balance.BalanceError, match=words):
+        balance.input_load(case(root, "load_pairs"), values)
+
+
+def test_input_load_needs_a_pair_and_a_readable_netlist(root):
+    with pytest.raises(balance.BalanceError, match="no input pair"):
+        balance.input_load(case(root, "inputs_no_pair"), {"A": 1e-15})
+    with pytest.raises(balance.BalanceError, match="not a number"):
+        balance.input_load(case(root, "garbled"), loads(1.0, 1.0))

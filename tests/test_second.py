@@ -202,3 +202,25 @@ def test_small_signal_capacitance(root, tmp_path):
                                             ngspice.corners()["tt"], buffer, "A", tmp_path / "capacitance")
     print(f"umt_pfal_buf_1 A {found * 1e3:.3f} fF, {time.perf_counter() - start:.1f} s")
     assert 0.0002 < found < 0.002
+
+
+def test_gate_by_hand():
+    # 8.33 fF/um2 over 0.52 um by 0.130 um of channel, and 0.245 fF/um of overlap on each side
+    overlap = 2 * 0.2449068 * 0.52
+    assert second.gate_by_hand(0.52, 0.15, 0) * 1e15 == pytest.approx(overlap, rel=1e-4)
+    assert second.gate_by_hand(0.52, 0.15, 1) * 1e15 == pytest.approx(8.325 * 0.52 * 0.13024 + overlap, rel=2e-3)
+
+
+def test_load_check_on_the_schematic(root, tmp_path, capsys):
+    # the schematic has no wire, so the hand sum is the gate alone
+    netlists = root / "cells" / "umt_pfal_buf_1"
+    assert second.load_check(netlists, root / "cells", ngspice.corners()["tt"], tmp_path / "out") == [True]
+    assert "A input load, tt" in capsys.readouterr().out
+
+
+def test_load_check_refuses_another_tree(root, tmp_path, cell_copy):
+    folder = cell_copy("umt_pfal_buf_1")
+    spice = folder / "umt_pfal_buf_1.spice"
+    spice.write_text(spice.read_text().replace("XMN3 Y A PC", "XMN3 Y A VGND"))
+    with pytest.raises(second.SecondError, match="one device between PC and Y"):
+        second.load_check(root / "cells" / "umt_pfal_buf_1", tmp_path / "cells", ngspice.corners()["tt"], tmp_path)

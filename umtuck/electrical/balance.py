@@ -1,6 +1,7 @@
 # Output balance of a dual-rail cell
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -168,6 +169,52 @@ def inputs(path, output="Y", clock="PC"):
     largest = max(pairs, key=lambda port: figures[port]["difference_af"])
     return {"pairs": figures, "worst": worst, "mismatch_pct": figures[worst]["mismatch_pct"],
             "largest": largest, "difference_af": figures[largest]["difference_af"], "notes": notes}
+
+
+def input_load(path, capacitances, output="Y", clock="PC"):
+    """Pin capacitance of each input rail against its complement rail, with the wire beside it; the worst
+    pair leads. capacitances maps each rail to its charge over swing in farads."""
+    path, ports, found = read(path)
+    pairs = input_pairs(ports, output, clock)
+    if not pairs:
+        raise BalanceError(f"{path}: no input pair P, P_N among the ports {' '.join(ports)}")
+
+    # figure each pair from its pin capacitances
+    figures = {}
+    for port in pairs:
+        rail = f"{port}_N"
+        for net in (port, rail):
+            value = capacitances.get(net)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or \
+                    value <= 0:
+                raise BalanceError(f"{path}: input {net} has no pin capacitance, or one that is not above 0: "
+                                   f"{value!r}")
+        figures[port] = pair(capacitances[port], capacitances[rail])
+        wires = wire(found, port), wire(found, rail)
+        figures[port].update(wire_output_ff=wires[0] * 1e15, wire_twin_ff=wires[1] * 1e15,
+                             wire_difference_af=abs(wires[0] - wires[1]) * 1e18)
+
+    # pick the worst ratio and the largest difference, which may be two pairs
+    worst = max(pairs, key=lambda port: figures[port]["mismatch_pct"])
+    largest = max(pairs, key=lambda port: figures[port]["difference_af"])
+    return {"pairs": figures, "worst": worst, "mismatch_pct": figures[worst]["mismatch_pct"],
+            "largest": largest, "difference_af": figures[largest]["difference_af"]}
+
+
+def load_lines(figures):
+    """Lines of name = value for the input-load figure."""
+    lines = []
+    for port, each in figures["pairs"].items():
+        lines += [f"load_{port}_ff = {each['output_ff']:.4f}", f"load_{port}_N_ff = {each['twin_ff']:.4f}",
+                  f"load_{port}_wire_ff = {each['wire_output_ff']:.4f}",
+                  f"load_{port}_N_wire_ff = {each['wire_twin_ff']:.4f}",
+                  f"load_{port}_wire_difference_af = {each['wire_difference_af']:.1f}",
+                  f"load_{port}_difference_af = {each['difference_af']:.1f}",
+                  f"load_{port}_mismatch_pct = {each['mismatch_pct']:.2f}"]
+    lines += [f"worst input load by ratio: {figures['worst']}, by difference: {figures['largest']}",
+              f"load_difference_af = {figures['difference_af']:.1f}",
+              f"load_mismatch_pct = {figures['mismatch_pct']:.2f}"]
+    return lines
 
 
 def report(path, output, twin, clock):

@@ -49,7 +49,7 @@ def dual_transitions(shortest_ramp_ns, last=None, points=None):
 class Deck:
     """One ngspice process for one cell at one corner: a circuit with parameters and a list of points."""
 
-    def __init__(self, cell, netlist, corner, pdk_root=None):
+    def __init__(self, cell, netlist, corner, pdk_root=None, header=None):
         self.cell, self.corner = cell, corner
         self.vdd = corner.vdd
         self.names, self.control = [], []
@@ -57,7 +57,7 @@ class Deck:
                            "fall_at": 1.0, "again_at": 2.0}
         self.sources = {}
         lines = [f"* {cell.name} characterisation at {corner.name}",
-                 ngspice.header(corner, pdk_root).rstrip(), f".include {Path(netlist).resolve()}"]
+                 (header or ngspice.header(corner, pdk_root)).rstrip(), f".include {Path(netlist).resolve()}"]
 
         # supplies
         for port in ("VPWR", "VPB"):
@@ -253,19 +253,26 @@ def dual_arcs(deck, cell, transitions, loads):
 
 
 def input_capacitance(deck, cell, transition):
-    """Charge over swing of every input, rising and falling, at one transition with a middle load."""
+    """Charge over swing of every input, rising and falling, at one transition with a middle load.
+
+    With the clock high a dual-rail cell is measured in both latch states,
+    each set by .nodeset, because a rail whose tree opposes the held state
+    draws more charge than its complement rail, and an unset operating point
+    would pick one state for both rails."""
     entries = []
     ramp = transition / SLEW_SHARE
     for port in cell.inputs:
-        clocks = (0, 1) if cell.dual_rail else (None,)
-        for clock in clocks:
+        states = ((0, None), (1, 1), (1, 0)) if cell.dual_rail else ((None, None),)
+        for clock, high in states:
             for edge in ("rise", "fall"):
                 if cell.dual_rail:
                     # the pair's other rail stays low, as in a pipeline
-                    vector = {rail: 0 for rail in cell.rails}
                     values = {f"from_{name}": 0.0 for name in cell.inputs}
                     values.update({f"to_{name}": 0.0 for name in cell.inputs})
-                    values.update(clock_low=clock * deck.vdd, clock_high=clock * deck.vdd)
+                    values.update(clock_low=clock * deck.vdd, clock_high=clock * deck.vdd, node_y=0.0,
+                                  node_y_n=0.0)
+                    if high is not None:
+                        values.update(node_y=deck.vdd * high, node_y_n=deck.vdd * (1 - high))
                 else:
                     vector = {name: 0 for name in cell.inputs}
                     values = levels(cell, vector, deck.vdd)
@@ -277,8 +284,20 @@ def input_capacitance(deck, cell, transition):
                 deck.transient(ramp, stop)
                 name = f"c_{port}_{len(entries)}"
                 deck.measure(name, f"integ i(vpin_{port.lower()}) from={START_NS - 1}n to={stop}n")
-                entries.append({"name": name, "port": port, "edge": edge, "clock": clock})
+                entries.append({"name": name, "port": port, "edge": edge, "clock": clock, "high": high})
     return entries
+
+
+def capacitances_of(entries, found, ports, vdd):
+    """Each state's charge over swing in pF, and each input's mean over its states."""
+    states = [dict(entry, pf=abs(found[entry["name"]]) / vdd * 1e12) for entry in entries]
+    means = {}
+    for port in ports:
+        values = [state["pf"] for state in states if state["port"] == port]
+        if not values:
+            raise CharacteriseError(f"no capacitance state of input {port}")
+        means[port] = sum(values) / len(values)
+    return states, means
 
 
 def clock_points(deck, cell, transitions, light_load):
@@ -398,10 +417,8 @@ def characterise(cell, netlist, corner, folder, shortest_ramp_ns=None, pdk_root=
         result["arcs"] = static_tables(found, arcs, transitions, loads, vdd)
 
     # charge over swing of each input, in pF, and leakage in nW
-    result["capacitance_states"] = [dict(entry, pf=abs(found[entry["name"]]) / vdd * 1e12) for entry in capacitances]
-    for port in cell.inputs:
-        values = [entry["pf"] for entry in result["capacitance_states"] if entry["port"] == port]
-        result["capacitance_pf"][port] = sum(values) / len(values)
+    result["capacitance_states"], means = capacitances_of(capacitances, found, cell.inputs, vdd)
+    result["capacitance_pf"].update(means)
     result["leakage_nw"] = [{"vector": state["vector"], "clock": state["clock"],
                              "power": leakage_of(state, found, vdd) * 1e9} for state in leakages]
     return result

@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy
 from liberty.parser import parse_liberty
 
-from umtuck.electrical import characterise, constraints, logic, ngspice, second_constraints
+from umtuck import source
+from umtuck.electrical import balance, characterise, constraints, input_load, logic, ngspice, second_constraints
+from umtuck.errors import InputError
 
 # within this share, so a factor of two or a swapped edge is caught
 DELAY_TOLERANCE = 0.10
@@ -16,6 +18,15 @@ CAPACITANCE_TOLERANCE = 0.10
 ENERGY_TOLERANCE = 0.25
 AC_FREQUENCY_HZ = 1e6
 AC_POINTS = 19
+LOAD_TOLERANCE = 0.30
+
+# gate of sky130_fd_pr__nfet_01v8 in the kit's bin for W 0.42 to 0.55 um and L 0.15 to 0.18 um
+TOXE_M = 4.148e-9
+EPSROX = 3.9
+CGSO_F_PER_M = 2.449068e-10
+CGDO_F_PER_M = 2.449068e-10
+DLC_M = 9.87908e-9
+EPSILON_0 = 8.854e-12
 
 
 class SecondError(RuntimeError):
@@ -187,6 +198,33 @@ def energy_checks(result, corner):
             agree("umt_pfal_buf_1 PC fall energy, pJ", clock["fall_energy_pj"][middle], -by_hand, ENERGY_TOLERANCE)]
 
 
+def gate_by_hand(w_um, l_um, on_share):
+    """A gate's charge over swing in F: its channel for the share of states that end with it on, and its
+    overlaps always."""
+    channel = EPSROX * EPSILON_0 / TOXE_M * w_um * 1e-6 * (l_um * 1e-6 - 2 * DLC_M)
+    return on_share * channel + (CGSO_F_PER_M + CGDO_F_PER_M) * w_um * 1e-6
+
+
+def load_check(netlists, cells, corner, out):
+    """The buffer's A load from the input-load bench, against its wire and its gate summed by hand.
+
+    A gates one device between PC and Y. Its channel is on at the end of a
+    swing with the clock low and with the clock high while Y is held low, and
+    off while PC and Y are both high, so two of the three states count it."""
+    netlist = netlists / "umt_pfal_buf_1.spice"
+    _, _, devices = source.read_spice(Path(cells) / "umt_pfal_buf_1" / "umt_pfal_buf_1.spice")
+    gates = [device for device in devices.values() if device.gate == "A"]
+    if len(gates) != 1 or {gates[0].drain, gates[0].source} != {"PC", "Y"}:
+        raise SecondError("umt_pfal_buf_1: A must gate one device between PC and Y for the hand sum")
+    buffer = logic.load(Path(cells) / "umt_pfal_buf_1")
+    measured = input_load.measure(buffer, netlist, corner, out / "input_load")["A"]
+    wire = balance.wire(balance.capacitors(netlist), "A")
+    by_hand = wire + gate_by_hand(gates[0].w, gates[0].l, 2 / 3)
+    print(f"second: umt_pfal_buf_1 A load by hand, {wire * 1e15:.4f} fF of wire and "
+          f"{(by_hand - wire) * 1e15:.4f} fF of gate ({gates[0].name}, W {gates[0].w:g} um, L {gates[0].l:g} um)")
+    return [agree("umt_pfal_buf_1 A input load, tt, fF", measured * 1e15, by_hand * 1e15, LOAD_TOLERANCE)]
+
+
 def constraint_checks(result, netlists, out):
     """The setup and hold of A at the middle transition, by plain sweeps of its arrival and its fall."""
     middle = len(result["transitions_ns"]) // 2
@@ -225,8 +263,10 @@ def main(argv=None):
         checks = inverter_checks(lib, netlists, corner, out)
         checks += capacitance_check(result, path, args.cells, netlists, corner, out)
         checks += energy_checks(result, corner)
+        checks += load_check(netlists, args.cells, corner, out)
         checks += constraint_checks(result, netlists, out)
-    except (SecondError, second_constraints.SecondError, constraints.ConstraintError, ngspice.NgspiceError, KeyError,
+    except (SecondError, second_constraints.SecondError, constraints.ConstraintError, ngspice.NgspiceError,
+            balance.BalanceError, input_load.InputLoadError, characterise.CharacteriseError, InputError, KeyError,
             ValueError) as error:
         print(f"second: error: {error}", file=sys.stderr)
         return 2
