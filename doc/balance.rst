@@ -1,7 +1,7 @@
 Output balance
 ==============
 
-A dual-rail cell draws the same charge from its power clock whatever its data only if both rails present the same capacitance to it. The balance check reads the netlist that ``signoff extract`` writes for a dual-rail cell and gives three figures, each as the difference over the larger and as an absolute difference in aF. Each is held to at most 5 % at tt and ss. They cover wire capacitance only, because device junctions and gates are in the transistor models, not in the capacitors of the netlist.
+A dual-rail cell draws the same charge from its power clock whatever its data only if both rails present the same capacitance to it. The balance check reads the netlist that ``signoff extract`` writes for a dual-rail cell and gives three figures, each as the difference over the larger and as an absolute difference in aF. A fourth figure, the input load, is simulated on the same netlist. Each is held to at most 5 % at tt and ss. The first three cover wire capacitance only, because device junctions and gates are in the transistor models, not in the capacitors of the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -18,8 +18,11 @@ A dual-rail cell draws the same charge from its power clock whatever its data on
    * - inputs
      - PC to each true input rail (A, B, A0, A1, S)
      - PC to its complement rail (A_N, B_N, A0_N, A1_N, S_N)
+   * - input load
+     - pin capacitance of each true input rail, gate and wire
+     - pin capacitance of its complement rail
 
-The clock-charge figure is the wire that PC charges when that output rises with the twin held low. A capacitor between PC and the rising output moves with the clock and takes no charge, while the one between PC and the twin does. The inputs figure covers the high input, which falls to its residual while PC holds and draws charge from PC through their coupling. A cell with several input pairs is judged by its worst pair. These static figures hold for a repeated value. A changed value, internal tree nodes and the other power clocks of a block are the spread report's and the block's, and both are pending.
+The clock-charge figure is the wire that PC charges when that output rises with the twin held low. A capacitor between PC and the rising output moves with the clock and takes no charge, while the one between PC and the twin does. The inputs figure covers the high input, which falls to its residual while PC holds and draws charge from PC through their coupling. A cell with several input pairs is judged by its worst pair. The input load covers the gate that drives the pair, because an input pair is the output pair of the gate before it, and a rail that loads it more unbalances that gate in every block. These figures hold for a repeated value. A changed value, internal tree nodes and the other power clocks of a block are the spread report's and the block's, and both are pending.
 
 Running the check
 -----------------
@@ -51,6 +54,32 @@ Each dual-rail cell has a ``[[bench]]`` in both signoff configurations that runs
 You can run it by hand on an extracted cell::
 
     .venv/bin/python -m umtuck.electrical.balance --netlist build/row238/extracted/umt_pfal_buf_1.spice
+
+Input load
+----------
+
+``umtuck.electrical.input_load`` measures each input rail's pin capacitance as the characteriser measures it for the Liberty, with the same deck and points: the charge that the rail's source delivers over a rising and a falling ramp, over the swing, with 5 fF on each output and the other rails low. It takes the mean of three states, PC low and PC high with each of the two latch states held by ``.nodeset``. Both latch states count because a rail whose device opposes the held state draws more charge than its complement rail does. An unset operating point would put both rails in one state, which gave the row238 buffer 2.7 % at tt and 11.9 % at ss with equal wire. The input transition is 15 ns, the power clock's in the block (0.6 of a 25 ns phase).
+
+The command reads ``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_CORNER``, runs ngspice with one thread in ``$SIGNOFF_DIR``, and prints for each input pair P:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - load_P_ff, load_P_N_ff
+     - pin capacitance of each rail, in fF
+   * - load_P_wire_ff, load_P_N_wire_ff, load_P_wire_difference_af
+     - the wire-only part of each rail, from the netlist's capacitors, and its difference
+   * - load_P_mismatch_pct, load_P_difference_af
+     - the figure of pair P
+   * - load_mismatch_pct, load_difference_af
+     - the worst pair by ratio and the largest difference of any pair
+
+Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss in both configurations, and a spec row balance_load_pfal_CELL on load_mismatch_pct. A missing netlist, run folder or corner, a corner that is not in the locked limits or whose supply differs from ``$SIGNOFF_VDD``, a missing header, a static cell, an ngspice error and an input rail with no capacitance each stop the command with exit status 2. You can run it by hand::
+
+    .venv/bin/python -m umtuck.electrical.input_load --netlist build/row238/extracted/umt_pfal_buf_1.spice \
+      --corner tt --dir build/input_load
 
 Results
 -------

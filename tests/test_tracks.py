@@ -16,7 +16,7 @@ def test_buffer_tracks(root, row238, rules):
     routing = plan_copy(root / "cells" / BUFFER, row238, rules)
     (y,), (y_n,) = routing.trunks["Y"], routing.trunks["Y_N"]
     assert y.y == 1.53 and y_n.y == 0.85
-    assert routing.clock_contacts == [0, 8] and routing.clock_join == -1 and routing.clock_pad == 4
+    assert routing.clock_contacts == [0, 8] and routing.clock_joins == [] and routing.clock_pad == 4
     assert sorted(routing.clock_mcons) == [(0, 0.51), (4, 1.87), (8, 0.51)]
     assert not any(feature.layer == "li1" and feature.net == "PC" and feature.y1 > row238.pc
                    for feature in routing.features)
@@ -30,7 +30,7 @@ def test_clock_role_joins_at_a_cell_end(cell_copy, row238, rules):
     routing = plan_copy(folder, row238, rules)
     (clock,) = routing.trunks["PC"]
     assert clock.y == 2.13 and (clock.first, clock.last) == (0, 4)
-    assert routing.clock_contacts == [0, 8] and routing.clock_join == 0 and routing.clock_pad == -1
+    assert routing.clock_contacts == [0, 8] and routing.clock_joins == [0] and routing.clock_pad == -1
 
 
 @pytest.mark.parametrize("role, words", [
@@ -108,7 +108,7 @@ def test_parallel_tree_reaches_the_latch(root, row238, rules):
     folder = root / "cells" / "umt_pfal_and2_1"
     cell = source.load(folder / "umt_pfal_and2_1.spice", folder / "umt_pfal_and2_1.place.toml", row238)
     routing = tracks.plan(cell, row238, rules)
-    assert routing.clock_contacts == [4, 12] and routing.clock_join == -1
+    assert routing.clock_contacts == [4, 12] and routing.clock_joins == []
     middle = [feature for feature in routing.features if feature.place == 12 and feature.layer == "li1"][0]
     assert middle.y1 <= row238.low - 0.085 - 0.17 + 1e-9
     assert [(run.first, run.last) for run in routing.trunks["Y_N"]] == [(7, 14)]
@@ -236,3 +236,22 @@ def test_met1_runs_on_one_track_are_refused(cell_copy, row238, rules):
     with pytest.raises(tracks.RoutingError, match="runs of S and S_N share track 1.53 um") as error:
         tracks.plan(load_mux(folder, row238), row238, rules)
     assert error.value.line == place.read_text().splitlines().index('S_N = "met1_high"') + 1
+
+
+def test_clock_ends_role_joins_at_both_row_ends(root, cell_copy, row238, rules):
+    routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
+    (clock,) = routing.trunks["PC"]
+    print("mux clock run:", clock)
+    assert (clock.y, clock.first, clock.last) == (row238.pc, 0, 24)
+    assert routing.clock_joins == [0, 24] and routing.clock_pad == -1
+    climbs = {feature.place: feature for feature in routing.features if feature.net == "PC" and feature.layer == "li1"}
+    assert climbs[0].y1 >= row238.pc and climbs[24].y1 >= row238.pc
+    assert climbs[8].y1 < row238.low and climbs[16].y1 < row238.low
+
+    # the plain role climbs at the left end only
+    folder = cell_copy("umt_pfal_mux2_1")
+    place = folder / "umt_pfal_mux2_1.place.toml"
+    place.write_text(place.read_text().replace('PC = "pc_ends"', 'PC = "pc"'))
+    routing = tracks.plan(load_mux(folder, row238), row238, rules)
+    (clock,) = routing.trunks["PC"]
+    assert (clock.first, clock.last) == (0, 12) and routing.clock_joins == [0]

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from umtuck.errors import InputError
 
 EPSILON = 1e-6
+CLOCK_ROLES = ("pc", "pc_ends", "pc_strap")
 
 
 @dataclass(frozen=True)
@@ -61,7 +62,7 @@ class Routing:
     supply: list = field(default_factory=list)
     clock: str = ""
     clock_contacts: list = field(default_factory=list)
-    clock_join: int = -1
+    clock_joins: list = field(default_factory=list)
     clock_pad: int = -1
     clock_mcons: list = field(default_factory=list)
     signal_mcons: list = field(default_factory=list)
@@ -74,8 +75,8 @@ class RoutingError(InputError):
 def roles(template):
     """Height and layer of each track role."""
     return {"low": (template.low, "li1"), "pad": (template.pad, "li1"), "high": (template.high, "li1"),
-            "pc": (template.pc, "li1"), "pc_strap": (template.pc, "li1"), "met1_pad": (template.pad, "met1"),
-            "met1_high": (template.high, "met1"), "met1_top": (template.top, "met1")}
+            "pc": (template.pc, "li1"), "pc_ends": (template.pc, "li1"), "pc_strap": (template.pc, "li1"),
+            "met1_pad": (template.pad, "met1"), "met1_high": (template.high, "met1"), "met1_top": (template.top, "met1")}
 
 
 def plan(cell, template, rules):
@@ -173,20 +174,22 @@ def _join_clock(state, places):
     """Choose how the power clock's contacts join its met1 pin."""
     cell, routing = state.cell, state.routing
     clock = next((net for net, segments in cell.tracks.items()
-                  if any(segment.role in ("pc", "pc_strap") for segment in segments)), "")
+                  if any(segment.role in CLOCK_ROLES for segment in segments)), "")
     if not clock:
         return
     routing.clock = clock
-    strap = any(segment.role == "pc_strap" for segment in cell.tracks[clock])
+    role = next(segment.role for segment in cell.tracks[clock] if segment.role in CLOCK_ROLES)
     contacts, pull_ups = ([2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
                           for row in (cell.rows["n"], cell.rows["p"]))
 
     # Join the power clock's n-row contacts on met1, so that their li1 stays
-    # below the low track, and tie that line to the li1 run at a cell end.
-    if not strap and contacts and (contacts[0] == 0 or contacts[-1] == cell.slots - 1):
-        join = contacts[0] if contacts[0] == 0 else contacts[-1]
-        routing.clock_contacts, routing.clock_join = contacts, join
-        places[clock] = {place for place in places[clock] if place == join or place not in contacts}
+    # below the low track, and tie that line to the li1 run at a cell end, or
+    # at both ends for pc_ends, so that the run covers both halves alike.
+    ends = sorted({place for place in contacts[:1] + contacts[-1:] if place in (0, cell.slots - 1)})
+    if role != "pc_strap" and ends:
+        joins = ends if role == "pc_ends" else ends[:1]
+        routing.clock_contacts, routing.clock_joins = contacts, joins
+        places[clock] = {place for place in places[clock] if place in joins or place not in contacts}
         return
 
     # Give the first pull-up contact a met1 pad, since the li1 run under the
@@ -266,7 +269,7 @@ def _targets(state, kind, index, net):
     cell, template, routing = state.cell, state.template, state.routing
     place = 2 * index
     runs = state.runs(net, place)
-    if kind == "n" and place in routing.clock_contacts and place != routing.clock_join:
+    if kind == "n" and place in routing.clock_contacts and place not in routing.clock_joins:
         runs = []
 
     # leave out a clock run of one place, which its met1 pad replaces

@@ -20,7 +20,7 @@ make check
 
 `make check` runs pytest, builds the library (and row272 once more on the 0.005 um manufacturing grid, into `build/grid/`), runs the project's own rule script on every drawn GDS, compares each cell's area in the dense row with its source and prints the sites of both rows and of row272 on the manufacturing grid, looks for a via landing on every li1 pin of each cell LEF (`umtuck.access`), extracts both rows with `signoff extract` (into `build/ROW/extracted/`), simulates the extracted buffer's clock charge with its PC couplings exchanged (`make clock-charge`, see "Output balance"), characterises the row238 cells at tt and ss with ngspice and writes their Liberty and Verilog (`make characterise liberty verilog`, see "Characterisation, Liberty and Verilog"), compares one figure of each kind that signoff does not simulate again with a second method (`make second-opinions`), places and routes the first block in row238 with OpenROAD (`make block`, see "The first block") and runs `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells). It prints each step's time and then the pending list. `make views` copies the built LEFs to `lef/ROW/`, and the row238 Liberty and Verilog to `lib/row238/` and `verilog/row238/`, for commit.
 
-Within `signoff run`, each dual-rail cell's balance (whole wire, clock charge and inputs) is three spec rows on the figures that `python -m umtuck.electrical.balance` prints for the cell's extracted netlist (see "Output balance"), and its shortest working power-clock ramp is a spec row on the data-change bench (`python -m umtuck.electrical.data_change`). The row238 configuration also judges the Liberty and Verilog views with signoff's logic, liberty and arcs checks, and plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
+Within `signoff run`, each dual-rail cell's balance (whole wire, clock charge and inputs) is three spec rows on the figures that `python -m umtuck.electrical.balance` prints for the cell's extracted netlist, and a fourth on the input load that `python -m umtuck.electrical.input_load` simulates at each corner (see "Output balance"), and its shortest working power-clock ramp is a spec row on the data-change bench (`python -m umtuck.electrical.data_change`). The row238 configuration also judges the Liberty and Verilog views with signoff's logic, liberty and arcs checks, and plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
 
 The Verilog models are read from the Liberty with liberty-parser from PyPI, which the first make step installs with the package.
 
