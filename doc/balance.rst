@@ -84,71 +84,90 @@ Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss
 Results
 -------
 
-These figures come from ``make extract`` and the balance command in the fresh-clone run of ``.ci/run`` at commit 0982fd5, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
+These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit RUNCOMMIT, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
 
    * - cell, row
-     - whole wire Y, Y_N (fF)
-     - mismatch
-     - clock charge Y, Y_N (fF)
-     - mismatch
-     - inputs, worst pair (fF)
-     - mismatch
+     - whole wire
+     - clock charge
+     - inputs, worst pair
+     - input load, worst pair, tt and ss
    * - umt_pfal_buf_1, row238
-     - 0.7255, 0.7197
-     - 0.80 %, 5.8 aF
-     - 0.6523, 0.7929
-     - 17.73 %, 140.6 aF
-     - A 0.0502, A_N 0.0105
-     - 79.12 %, 39.7 aF
+     - 0.99 %, 7.5 aF
+     - 2.68 %, 20.5 aF
+     - 1.67 % (A), 0.2 aF
+     - 0.09 % and 0.09 % (A), 0.7 aF
    * - umt_pfal_and2_1, row238
-     - 1.0002, 0.9918
      - 0.85 %, 8.5 aF
-     - 1.0122, 0.9798
      - 3.19 %, 32.3 aF
-     - A 0.0063, A_N 0.0110
-     - 42.45 %, 4.7 aF
+     - 42.45 % (A), 4.7 aF
+     - 10.79 % and 10.02 % (A), 84 aF
    * - umt_pfal_mux2_1, row238
-     - 1.0534, 1.0476
-     - 0.55 %, 5.8 aF
-     - 0.9899, 1.1111
-     - 10.92 %, 121.3 aF
-     - A0 0.0176, A0_N 0.0073
-     - 58.41 %, 10.3 aF
+     - 0.72 %, 7.6 aF
+     - 5.08 %, 55.1 aF
+     - 47.94 % (S), 168.2 aF
+     - 26.86 % and 27.07 % (S), 746 aF
    * - umt_pfal_buf_1, row272
-     - 0.7001, 0.7146
-     - 2.04 %, 14.6 aF
-     - 0.6398, 0.7749
-     - 17.43 %, 135.1 aF
-     - A 0.0404, A_N 0.0104
-     - 74.33 %, 30.0 aF
+     - 2.53 %, 19.1 aF
+     - 3.96 %, 30.0 aF
+     - 3.91 % (A), 0.5 aF
+     - 0.03 % and 0.03 % (A), 0.2 aF
    * - umt_pfal_and2_1, row272
-     - 1.0220, 1.0101
      - 1.16 %, 11.9 aF
-     - 1.0372, 0.9949
      - 4.08 %, 42.3 aF
-     - A 0.0057, A_N 0.0104
-     - 45.16 %, 4.7 aF
+     - 45.16 % (A), 4.7 aF
+     - 10.84 % and 10.07 % (A), 83 aF
    * - umt_pfal_mux2_1, row272
-     - 1.0956, 1.0960
-     - 0.03 %, 0.3 aF
-     - 1.0339, 1.1577
-     - 10.70 %, 123.8 aF
-     - A0 0.0163, A0_N 0.0069
-     - 57.46 %, 9.4 aF
+     - 0.36 %, 3.9 aF
+     - 5.68 %, 64.5 aF
+     - 48.55 % (S), 195.4 aF
+     - 23.51 % and 23.70 % (S), 645 aF
 
-The mux's largest input difference is on S, not on its worst pair by ratio: PC couples 0.248 fF to S and 0.168 fF to S_N in row238 (80 aF), and 0.291 against 0.194 fF in row272 (97 aF), because S runs on met1 on the top track beside the power clock.
+The pin capacitances behind the input-load figure, at tt in row238, are these. The wire-only part is the netlist's capacitance from the rail to every other net.
 
-The buffer misses the clock-charge and inputs rows because of where its power clock joins the pull-ups, not because of its output tracks. Its left n-row PC contact climbs in li1 to the PC run above the p diffusion, and that run ends at the latch's pull-up, so the climbing column and the run lie on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A, whose gate pad stands 0.17 um from it. A copy of the buffer with PC joined by the met1 strap of the and2 instead gave 2.68 % (clock charge) and 1.67 % (inputs) in row238 and 3.96 % and 3.91 % in row272, at the same sites and clean in DRC and LVS. It is not drawn yet. The strap closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 now. The mux has the same one-sided run, and its S runs on met1 just under it. None of the joins tried on a copy brought the mux within 5 %.
+.. list-table::
+   :header-rows: 1
+
+   * - cell, pair
+     - pin capacitance (fF)
+     - wire only (fF)
+   * - umt_pfal_buf_1, A and A_N
+     - 0.7413, 0.7419
+     - 0.2178, 0.2185
+   * - umt_pfal_and2_1, A and A_N
+     - 0.6971, 0.7815
+     - 0.2468, 0.2591
+   * - umt_pfal_and2_1, B and B_N
+     - 0.7636, 0.7660
+     - 0.2402, 0.2429
+   * - umt_pfal_mux2_1, A0 and A0_N
+     - 0.7875, 0.7880
+     - 0.2638, 0.2644
+   * - umt_pfal_mux2_1, A1 and A1_N
+     - 0.7653, 0.7653
+     - 0.2413, 0.2413
+   * - umt_pfal_mux2_1, S and S_N
+     - 2.7785, 2.0321
+     - 1.8783, 1.1325
+
+The buffer joins its power clock to the pull-ups through the met1 strap at the latch (the role pc_strap). Before, its left n-row PC contact climbed in li1 to the PC run above the p diffusion, and that run ended at the latch's pull-up, so the column and the run lay on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A. That join gave 17.73 % (clock charge) and 79.1 % (inputs) in row238. The planted fault ``buffer_clock_column`` gives the buffer that join again, and the clock-charge row must fail on it. The strap costs no site, but it closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 with the li1 join, and 102 and 2 in row272, against 265 and 35.
+
+The mux climbs in li1 at both row ends (the role pc_ends), so that its clock run spans the cell over both halves. With the left end only, it gave 10.92 % (clock charge) and 58.4 % on A0 (inputs). Both A pairs are now at 0.0 %. The clock charge still misses by a little (5.08 %), because Y crosses the latch on the high track, 0.6 um below the clock run, and Y_N crosses on the low track. Exchanging the two crossings moved the figure to 5.18 % the other way, in a copy outside CI. The second climb costs row272 one site (21, against 20), and row238 keeps 16.
+
+The mux's select pair misses its inputs and input-load rows. S joins columns 1 and 23 on met1 on the top track, under the clock run along the whole cell, and S_N joins columns 7 and 17 on the high track, so S carries 0.75 fF more wire and couples 0.17 fF more to PC. The selects cannot be made alike with one latch between the trees. Each select has a device in both trees, so both runs cross the latch. A strap at the latch would cut them, so the clock needs its run above the p diffusion. With the trees mirrored, one select is always outside the other. Where the Y_N tree copies the Y tree instead, S joins columns 1 and 17 and S_N columns 7 and 23, which are equally long, but then one select's inner riser must pass the other's run. In li1 under the clock run, that riser keeps only 0.09 um of li.3's 0.17 um in row238. A placement with the S branches of both trees on one side of the latch and the S_N branches on the other makes each select local, but then each output has a contact on both sides of the latch and one output must cross the other's latch column, which li1 cannot do. The tries are listed in the design review.
+
+The and2 misses its input-load row on A, by device and not by wire: A's wire is only 12 aF more than A_N's. A's device connects PC to the series tree's inner node, which floats while B is low, so with PC high its channel stays off in both latch states (0.57 and 0.63 fF per edge). A_N's device connects PC to Y_N, and its channel turns on when Y_N is low (0.76 fF). With PC low both rails load alike (0.90 and 0.93 fF).
 
 The and2 and the mux reach their whole-wire figures through their placements (see "Rows and cells as drawn"). Each output has two n-row contacts, both outer contacts join the low track, and only the latch crossing uses the high track. Earlier placements of the same cells gave 24.9 % (and2, series tree sharing the latch's Y contact) and 9.3 % (mux, Y on the high track along its whole run).
 
 Hand check
 ----------
 
-The row238 buffer's figures were summed by hand from its extracted netlist. Y has eight capacitors: 36.62 (A), 21.35 (A_N), 168.98 (PC), 56.53 (VGND), 106.72 (VNB), 50.40 (VPB), 21.76 (VPWR) and 263.16 aF (Y_N), 725.52 aF in all. Y_N has 21.39, 37.36, 95.79, 96.00, 138.12, 50.12, 17.77 and 263.16 aF to the same nets, 719.71 aF in all. The whole-wire difference is 5.81 aF and the mismatch 0.80 %. For the clock charge, Y keeps 725.52 - 168.98 = 556.54 aF and gains PC's 95.79 aF to Y_N, 652.33 aF, and Y_N keeps 719.71 - 95.79 = 623.92 aF and gains 168.98 aF, 792.90 aF. The difference is 140.57 aF and the mismatch 17.73 %. PC couples 50.19 aF to A and 10.48 aF to A_N, 79.1 %. The command prints the same figures.
+The row238 buffer's figures were summed by hand from its extracted netlist. Y has eight capacitors: 36.62 (A), 21.35 (A_N), 139.86 (PC), 56.55 (VGND), 149.37 (VNB), 57.69 (VPB), 25.82 (VPWR) and 263.57 aF (Y_N), 750.83 aF in all. Y_N has 21.39, 37.36, 133.38, 96.00, 137.71, 50.44, 18.52 and 263.57 aF to the same nets, 758.37 aF in all. The whole-wire difference is 7.54 aF and the mismatch 0.99 %. For the clock charge, Y keeps 750.83 - 139.86 = 610.97 aF and gains PC's 133.38 aF to Y_N, 744.35 aF, and Y_N keeps 758.37 - 133.38 = 624.99 aF and gains 139.86 aF, 764.85 aF. The difference is 20.50 aF and the mismatch 2.68 %. PC couples 13.14 aF to A and 12.92 aF to A_N, 1.67 %. The command prints the same figures.
+
+The input load of the buffer's A is compared with a hand sum in ``make second-opinions``. A gates one nfet of W 0.52 um and L 0.15 um between PC and Y. The kit's model bin for that size has toxe 4.148 nm, dlc 9.88 nm and cgso and cgdo of 0.245 fF/um each, so the channel holds 8.33 fF/um2 times 0.52 um times 0.130 um, 0.563 fF, and the overlaps 0.255 fF. The channel is on at the end of a swing in two of the three states that the figure averages (PC low, and PC high with Y held low), so the gate adds 2/3 of 0.563 fF plus 0.255 fF, 0.631 fF, to A's 0.218 fF of wire, 0.848 fF in all. The bench gave 0.741 fF at tt, 12.6 % below, and the step fails outside 30 %, which catches a factor of 2.
 
 Second opinion
 --------------
@@ -164,23 +183,25 @@ Exchanging the couplings moves the charge of a Y rise by (C(PC,Y) - C(PC,Y_N)) t
      - charge per rise, Y rises (fC)
      - charge per rise, Y_N rises (fC)
    * - as extracted
-     - 11.5905
-     - 11.8244
+     - 11.3628
+     - 11.3979
    * - PC couplings exchanged
-     - 11.7050
-     - 11.7102
+     - 11.3730
+     - 11.3877
    * - shift, simulated
-     - +0.1145
-     - -0.1142
+     - +0.0102
+     - -0.0102
    * - shift, from the figure
-     - +0.1317
-     - -0.1317
+     - +0.0117
+     - -0.0117
 
-The ratio is 0.87 on both outputs. As extracted, the two outputs draw 0.234 fC (2.0 %) apart, and with the couplings exchanged 0.005 fC apart. The figure's own difference, 140.6 aF at 1.8 V, is 0.253 fC, so device capacitance adds little to this buffer's difference when its data repeats. These numbers come from ``make clock-charge`` in the same run.
+The ratio is 0.87 on both outputs. As extracted, the two outputs draw 0.035 fC (0.3 %) apart. With the li1 join of the clock that the buffer had before, the same run gave shifts of 0.1145 and -0.1142 fC against 0.1317 fC from the figure, and the outputs drew 0.234 fC apart. These numbers come from ``make clock-charge`` in the same run. The couplings now differ by only 6.5 aF, so the shift is small beside the charge, and a later join that brings them closer still can leave the step without a figure to compare.
 
 Limits of the figures
 ---------------------
 
-The 5 % wire row catches a Y_N route 0.68 um longer, the length that a jog of one li1 pitch out and back adds. The planted fault ``y_n_route_longer`` does this, and the faults check of signoff sees the buffer's row fail at 8.36 %. It does not catch a route one pitch (0.34 um) longer, the planted fault ``y_n_route_one_pitch``, which leaves the buffer at 3.25 % and is a listed miss in ``signoff/pending``. Both patches were also applied to a copy of the project outside CI and all three cells of row238 extracted: the longer route gave 8.36 %, 5.86 % and 7.51 % (buffer, and2, mux), and the one-pitch route 3.25 %, 2.62 % and 3.60 %. Both faults name only the wire row, since the buffer's clock-charge row fails without them.
+The 5 % wire row catches a Y_N route 0.68 um longer, the length that a jog of one li1 pitch out and back adds. The planted fault ``y_n_route_longer`` does this, and the faults check of signoff sees the buffer's row fail at 9.90 %. It does not catch a route one pitch (0.34 um) longer, the planted fault ``y_n_route_one_pitch``, which leaves the buffer at 4.998 % (printed 5.00) and is a listed miss in ``signoff/pending``. Both patches were also applied to a copy of the project outside CI, with the cells as drawn now, and all three cells of row238 extracted: the longer route gave 9.90 %, 5.86 % and 7.13 % (buffer, and2, mux), and the one-pitch route 4.998 %, 2.62 % and 3.32 %.
 
-None of the figures holds device capacitance, the charge of a changed value, the internal nodes of a tree, or a block's other power clocks. These are the spread report's and the block balance's, and both stand in ``signoff/pending``. Nor do they cover the load that an input pair puts on the gate driving it, which is finding E3 of the design review. The mux's S pair is 37 % apart on that count (miss:mux-select-load).
+The clock-charge row catches the buffer's old li1 join of the clock: the planted fault ``buffer_clock_column`` gives the buffer the role pc again, and the faults check of signoff sees balance_clock_pfal_buf_1 fail.
+
+Apart from the input load, none of the figures holds device capacitance. None holds the charge of a changed value, the internal nodes of a tree, or a block's other power clocks. These are the spread report's and the block balance's, and both stand in ``signoff/pending``.

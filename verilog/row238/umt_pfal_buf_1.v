@@ -30,10 +30,10 @@ module umt_pfal_buf_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A)) = (0.221675, 0);
-        (posedge PC => (Y_N -: A)) = (0.223726, 0);
-        $setuphold(posedge PC, A, 0.789258, 8.48293);
-        $setuphold(posedge PC, A_N, 0.838086, 8.53563);
+        (posedge PC => (Y +: A)) = (0.222497, 0);
+        (posedge PC => (Y_N -: A)) = (0.222887, 0);
+        $setuphold(posedge PC, A, 0.824579, 8.44884);
+        $setuphold(posedge PC, A_N, 0.836786, 8.44884);
     endspecify
 endmodule
 `endcelldefine
