@@ -74,7 +74,7 @@ The tables are indexed by PC's 20 to 80 % transition and by the output load, and
 
 The block's phase time is 25 ns, a PC transition of 15 ns, and a test holds it inside every dual-rail table at both corners.
 
-Pin capacitance is charge over swing. An input rail is swept with its complement low, as in a pipeline, with PC low and with PC high, and the four figures of its rise and fall are averaged. PC's capacitance is its charge over its rise with the lightest table load on each output, averaged over the input vectors, which is how the sign-off measures it. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
+Pin capacitance is charge over swing. An input rail is swept with its complement low, as in a pipeline, with PC low and with PC high in each of the two latch states, which ``.nodeset`` sets, and the six figures of its rise and fall are averaged. A rail whose device opposes the held state draws more charge than its complement rail, so an operating point left to itself would favour one rail of each pair. PC's capacitance is its charge over its rise with the lightest table load on each output, averaged over the input vectors, which is how the sign-off measures it. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
 
 Leakage is the power that every source delivers at the DC operating point, for each input vector with PC low and with PC high. With PC high the latch has two stable states, so the outputs are set to the state's levels by ``.nodeset`` and read back, and a state that lands elsewhere stops the run.
 
@@ -108,7 +108,7 @@ The data-change bench (``umtuck.electrical.data_change``) gives the shortest PC 
 Results
 -------
 
-The figures below come from the fresh-clone run of ``.ci/run`` at commit fc3cf71 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The data-change figures of the sign-off's own run of the bench in that run are the same.
+The figures below come from the fresh-clone run of ``.ci/run`` at commit RUNCOMMIT (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The data-change figures of the sign-off's own run of the bench in that run are the same.
 
 .. list-table:: Shortest working ramp, 20 fF, and the first PC transition of the tables
    :header-rows: 1
@@ -118,9 +118,9 @@ The figures below come from the fresh-clone run of ``.ci/run`` at commit fc3cf71
      - ss
      - first transition, tt and ss
    * - umt_pfal_buf_1
-     - 5 ns
+     - 4 ns
      - 11 ns
-     - 4.0 and 8.5 ns
+     - 3.0 and 8.5 ns
    * - umt_pfal_and2_1
      - 7 ns
      - 16 ns
@@ -130,7 +130,7 @@ The figures below come from the fresh-clone run of ``.ci/run`` at commit fc3cf71
      - 18 ns
      - 6.0 and 13.5 ns
 
-Every cell misses the 10 ns limit at ss, and the three rows stand on the pending list. The recovered rail keeps 0.86 V at tt and 0.79 V at ss.
+Every cell misses the 10 ns limit at ss, and the three rows stand on the pending list. The recovered rail keeps 0.86 V at tt and 0.79 V at ss. The buffer's figure at tt fell from 5 to 4 ns when its power clock moved to the strap (see "Output balance").
 
 Second opinions
 ---------------
@@ -158,6 +158,9 @@ Second opinions
    * - umt_pfal_buf_1 hold of A, middle transition, tt
      - a sweep of A's fall in 0.5 ns steps after a whole simulated cycle, judged from ``wrdata``
      - one step and 10 %
+   * - umt_pfal_buf_1 input load of A, tt, as the input-load bench measures it
+     - A's wire from the netlist plus its gate's channel and overlaps from the kit's model values, by hand
+     - 30 %
 
 What the sign-off checks
 ------------------------
