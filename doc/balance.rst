@@ -58,7 +58,9 @@ You can run it by hand on an extracted cell::
 Input load
 ----------
 
-``umtuck.electrical.input_load`` measures each input rail's pin capacitance as the characteriser measures it for the Liberty, with the same deck and points: the charge that the rail's source delivers over a rising and a falling ramp, over the swing, with 5 fF on each output and the other rails low. It takes the mean of three states, PC low and PC high with each of the two latch states held by ``.nodeset``. Both latch states count because a rail whose device opposes the held state draws more charge than its complement rail does. An unset operating point would put both rails in one state, which gave the row238 buffer 2.7 % at tt and 11.9 % at ss with equal wire. The input transition is 15 ns, the power clock's in the block (0.6 of a 25 ns phase).
+``umtuck.electrical.input_load`` measures each input rail's pin capacitance as the characteriser measures it for the Liberty, with the same deck and points. The cell is driven as in a pipeline. For every legal vector the rails that are high rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each high rail's charge over the swing is read on its own source, with 5 fF on each output. A rail's load at a vector is the mean of its rise and its fall, and its pin capacitance is the mean over the vectors that raise it, which is the Liberty's figure. The input transition is 15 ns, the power clock's in the block (0.6 of a 25 ns phase).
+
+The figure compares each rail's pin capacitance with its complement rail's. Beside it the command gives the worst single case, a rail at one vector against its complement at the same vector with that pair flipped. That case shows how the load depends on the other inputs' data. In the mux it reaches 14 % on A0 and A1, whose wires are equal and whose means agree within 0.02 %, because the data device's drain sits at the held output, high for one rail and low for the other. The spread report, not this figure, judges that dependence.
 
 The command reads ``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_CORNER``, runs ngspice with one thread in ``$SIGNOFF_DIR``, and prints for each input pair P:
 
@@ -73,10 +75,12 @@ The command reads ``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_CORNE
      - the wire-only part of each rail, from the netlist's capacitors, and its difference
    * - load_P_mismatch_pct, load_P_difference_af
      - the figure of pair P
+   * - load_P_case_mismatch_pct
+     - the worst single case of pair P, which the line before it names
    * - load_mismatch_pct, load_difference_af
      - the worst pair by ratio and the largest difference of any pair
 
-Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss in both configurations, and a spec row balance_load_pfal_CELL on load_mismatch_pct. A missing netlist, run folder or corner, a corner that is not in the locked limits or whose supply differs from ``$SIGNOFF_VDD``, a missing header, a static cell, an ngspice error and an input rail with no capacitance each stop the command with exit status 2. You can run it by hand::
+Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss in both configurations, and a spec row balance_load_pfal_CELL on load_mismatch_pct. A missing netlist, run folder or corner, a corner that is not in the locked limits or whose supply differs from ``$SIGNOFF_VDD``, a missing header, a static cell, an ngspice error and an input rail with no rise or fall at one of its vectors each stop the command with exit status 2. You can run it by hand::
 
     .venv/bin/python -m umtuck.electrical.input_load --netlist build/row238/extracted/umt_pfal_buf_1.spice \
       --corner tt --dir build/input_load
@@ -98,34 +102,34 @@ These figures come from ``make extract``, the balance command and the input-load
      - 0.99 %, 7.5 aF
      - 2.68 %, 20.5 aF
      - 1.67 % (A), 0.2 aF
-     - 0.09 % and 0.09 % (A), 0.7 aF
+     - 0.10 % and 0.10 % (A), 0.7 aF
    * - umt_pfal_and2_1, row238
      - 0.85 %, 8.5 aF
      - 3.19 %, 32.3 aF
      - 42.45 % (A), 4.7 aF
-     - 10.79 % and 10.02 % (A), 84 aF
+     - 5.25 % and 4.14 % (A), 41 aF
    * - umt_pfal_mux2_1, row238
      - 0.72 %, 7.6 aF
      - 5.08 %, 55.1 aF
      - 47.94 % (S), 168.2 aF
-     - 26.86 % and 27.07 % (S), 746 aF
+     - 25.70 % and 26.09 % (S), 725 aF
    * - umt_pfal_buf_1, row272
      - 2.53 %, 19.1 aF
      - 3.96 %, 30.0 aF
      - 3.91 % (A), 0.5 aF
-     - 0.03 % and 0.03 % (A), 0.2 aF
+     - 0.04 % and 0.04 % (A), 0.3 aF
    * - umt_pfal_and2_1, row272
      - 1.16 %, 11.9 aF
      - 4.08 %, 42.3 aF
      - 45.16 % (A), 4.7 aF
-     - 10.84 % and 10.07 % (A), 83 aF
+     - 4.90 % and 3.79 % (A), 37 aF
    * - umt_pfal_mux2_1, row272
      - 0.36 %, 3.9 aF
      - 5.68 %, 64.5 aF
      - 48.55 % (S), 195.4 aF
-     - 23.51 % and 23.70 % (S), 645 aF
+     - 22.30 % and 22.67 % (S), 628 aF
 
-The pin capacitances behind the input-load figure, at tt in row238, are these. The wire-only part is the netlist's capacitance from the rail to every other net.
+The pin capacitances behind the input-load figure, at tt in row238, are these. The wire-only part is the netlist's capacitance from the rail to every other net, and the worst case is a rail at one vector against its complement at the same other inputs.
 
 .. list-table::
    :header-rows: 1
@@ -133,24 +137,31 @@ The pin capacitances behind the input-load figure, at tt in row238, are these. T
    * - cell, pair
      - pin capacitance (fF)
      - wire only (fF)
+     - worst case (fF)
    * - umt_pfal_buf_1, A and A_N
-     - 0.7413, 0.7419
+     - 0.7560, 0.7568
      - 0.2178, 0.2185
+     - the same
    * - umt_pfal_and2_1, A and A_N
-     - 0.6971, 0.7815
+     - 0.7306, 0.7711
      - 0.2468, 0.2591
+     - 0.6972, 0.7984 at B=1
    * - umt_pfal_and2_1, B and B_N
-     - 0.7636, 0.7660
+     - 0.7698, 0.7541
      - 0.2402, 0.2429
+     - 0.8431, 0.7266 at A=0
    * - umt_pfal_mux2_1, A0 and A0_N
-     - 0.7875, 0.7880
-     - 0.2638, 0.2644
+     - 0.7464, 0.7464
+     - 0.2638, 0.2638
+     - 0.7376, 0.8613 at A1=1 S=1
    * - umt_pfal_mux2_1, A1 and A1_N
-     - 0.7653, 0.7653
+     - 0.7166, 0.7167
      - 0.2413, 0.2413
+     - 0.7166, 0.8410 at A0=1 S=0
    * - umt_pfal_mux2_1, S and S_N
-     - 2.7785, 2.0321
+     - 2.8193, 2.0948
      - 1.8783, 1.1325
+     - 2.8192, 2.0929 at A0=0 A1=1
 
 The buffer joins its power clock to the pull-ups through the met1 strap at the latch (the role pc_strap). Before, its left n-row PC contact climbed in li1 to the PC run above the p diffusion, and that run ended at the latch's pull-up, so the column and the run lay on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A. That join gave 17.73 % (clock charge) and 79.1 % (inputs) in row238. The planted fault ``buffer_clock_column`` gives the buffer that join again, and the clock-charge row must fail on it. The strap costs no site, but it closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 with the li1 join, and 102 and 2 in row272, against 265 and 35.
 
@@ -158,7 +169,7 @@ The mux climbs in li1 at both row ends (the role pc_ends), so that its clock run
 
 The mux's select pair misses its inputs and input-load rows. S joins columns 1 and 23 on met1 on the top track, under the clock run along the whole cell, and S_N joins columns 7 and 17 on the high track, so S carries 0.75 fF more wire and couples 0.17 fF more to PC. The selects cannot be made alike with one latch between the trees. Each select has a device in both trees, so both runs cross the latch. A strap at the latch would cut them, so the clock needs its run above the p diffusion. With the trees mirrored, one select is always outside the other. Where the Y_N tree copies the Y tree instead, S joins columns 1 and 17 and S_N columns 7 and 23, which are equally long, but then one select's inner riser must pass the other's run. In li1 under the clock run, that riser keeps only 0.09 um of li.3's 0.17 um in row238. A placement with the S branches of both trees on one side of the latch and the S_N branches on the other makes each select local, but then each output has a contact on both sides of the latch and one output must cross the other's latch column, which li1 cannot do. The tries are listed in the design review.
 
-The and2 misses its input-load row on A, by device and not by wire: A's wire is only 12 aF more than A_N's. A's device connects PC to the series tree's inner node, which floats while B is low, so with PC high its channel stays off in both latch states (0.57 and 0.63 fF per edge). A_N's device connects PC to Y_N, and its channel turns on when Y_N is low (0.76 fF). With PC low both rails load alike (0.90 and 0.93 fF).
+The and2 misses its input-load row on A in row238 at tt, by device more than by wire: A's wire is only 12 aF more than A_N's, and its pin capacitance is 41 aF less. A's device connects PC to the series tree's inner node, and A_N's connects PC to Y_N, so their channels see different drains while the latch holds a value. In row272 the same pair gives 4.90 %, within the limit.
 
 The and2 and the mux reach their whole-wire figures through their placements (see "Rows and cells as drawn"). Each output has two n-row contacts, both outer contacts join the low track, and only the latch crossing uses the high track. Earlier placements of the same cells gave 24.9 % (and2, series tree sharing the latch's Y contact) and 9.3 % (mux, Y on the high track along its whole run).
 
@@ -167,7 +178,7 @@ Hand check
 
 The row238 buffer's figures were summed by hand from its extracted netlist. Y has eight capacitors: 36.62 (A), 21.35 (A_N), 139.86 (PC), 56.55 (VGND), 149.37 (VNB), 57.69 (VPB), 25.82 (VPWR) and 263.57 aF (Y_N), 750.83 aF in all. Y_N has 21.39, 37.36, 133.38, 96.00, 137.71, 50.44, 18.52 and 263.57 aF to the same nets, 758.37 aF in all. The whole-wire difference is 7.54 aF and the mismatch 0.99 %. For the clock charge, Y keeps 750.83 - 139.86 = 610.97 aF and gains PC's 133.38 aF to Y_N, 744.35 aF, and Y_N keeps 758.37 - 133.38 = 624.99 aF and gains 139.86 aF, 764.85 aF. The difference is 20.50 aF and the mismatch 2.68 %. PC couples 13.14 aF to A and 12.92 aF to A_N, 1.67 %. The command prints the same figures.
 
-The input load of the buffer's A is compared with a hand sum in ``make second-opinions``. A gates one nfet of W 0.52 um and L 0.15 um between PC and Y. The kit's model bin for that size has toxe 4.148 nm, dlc 9.88 nm and cgso and cgdo of 0.245 fF/um each, so the channel holds 8.33 fF/um2 times 0.52 um times 0.130 um, 0.563 fF, and the overlaps 0.255 fF. The channel is on at the end of a swing in two of the three states that the figure averages (PC low, and PC high with Y held low), so the gate adds 2/3 of 0.563 fF plus 0.255 fF, 0.631 fF, to A's 0.218 fF of wire, 0.848 fF in all. The bench gave 0.741 fF at tt, 12.6 % below, and the step fails outside 30 %, which catches a factor of 2.
+The input load of the buffer's A is compared with a hand sum in ``make second-opinions``. A gates one nfet of W 0.52 um and L 0.15 um between PC and Y. The kit's model bin for that size has toxe 4.148 nm, dlc 9.88 nm and cgso and cgdo of 0.245 fF/um each, so the channel holds 8.33 fF/um2 times 0.52 um times 0.130 um, 0.563 fF, and the overlaps 0.255 fF. A rises while PC is low, and the channel forms to 0 V. It falls while PC and Y are high, and the channel is off from the start. So half the figure's points count the channel, and the gate adds half of 0.563 fF plus 0.255 fF, 0.537 fF, to A's 0.218 fF of wire, 0.754 fF in all. The bench gave 0.756 fF at tt, 0.2 % above, and the step fails outside 30 %, which catches a factor of 2.
 
 Second opinion
 --------------

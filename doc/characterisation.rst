@@ -74,7 +74,7 @@ The tables are indexed by PC's 20 to 80 % transition and by the output load, and
 
 The block's phase time is 25 ns, a PC transition of 15 ns, and a test holds it inside every dual-rail table at both corners.
 
-Pin capacitance is charge over swing. An input rail is swept with its complement low, as in a pipeline, with PC low and with PC high in each of the two latch states, which ``.nodeset`` sets, and the six figures of its rise and fall are averaged. A rail whose device opposes the held state draws more charge than its complement rail, so an operating point left to itself would favour one rail of each pair. PC's capacitance is its charge over its rise with the lightest table load on each output, averaged over the input vectors, which is how the sign-off measures it. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
+Pin capacitance is charge over swing. A dual-rail cell's inputs are driven as in a pipeline: for every legal vector the high rails rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each rail's capacitance is the mean of its rises and falls over the vectors that raise it. A static cell's input is swept with the other inputs low. PC's capacitance is its charge over its rise with the lightest table load on each output, averaged over the input vectors, which is how the sign-off measures it. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
 
 Leakage is the power that every source delivers at the DC operating point, for each input vector with PC low and with PC high. With PC high the latch has two stable states, so the outputs are set to the state's levels by ``.nodeset`` and read back, and a state that lands elsewhere stops the run.
 

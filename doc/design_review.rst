@@ -213,13 +213,13 @@ The layouts of umt_pfal_and2_1 and umt_pfal_mux2_1, with met1 runs for the mux's
    * - E3, F3
      - The mux's select pair loads its driver unequally: 1.82 fF of wire on S against 1.07 fF on S_N in row238 (41 %), most of it S's run 0.155 um below the VPWR rail. A buffer driving S and S_N would see its outputs' wire load differ by about 30 %. With S as a 0.14 um wire (after the fix of E1) it is 1.80 against 1.13 fF (37 %). No figure of the plan looks at an input pair's whole load.
      - breaks a requirement
-     - None yet. The nested select runs follow from the latch-centred order that the outputs need. The figure is on the pending list as a listed miss.
-     - pending row miss:mux-select-load
+     - The input-load figure now measures it, with a spec row of at most 5 % for every dual-rail cell. The nested select runs follow from the latch-centred order that the outputs need, and the mux still misses (26.9 % at tt in row238).
+     - the spec rows balance_load_pfal_* (input_load benches at tt and ss); umtuck:spec:balance_load_pfal_mux2_1 on the pending list
    * - E4, F2
      - The clock-charge figure of the plan fails on the mux (10.7 % in row238, 10.3 % in row272, and 10.9 % and 10.7 % after the fix of E1), because the power clock's li1 run lies over Y's half of the latch only. The wire figure (0.55 %) does not see it.
      - breaks a requirement
-     - Not in this change. The clock-charge row is built with its own issue. Running the li1 run over the whole latch and down at both ends is the reviewers' proposal, and alone it gave 7.5 % in their extraction.
-     - pending row spec:balance-clock-charge
+     - The mux's clock run now climbs at both row ends (the role pc_ends) and spans the cell, which gives 5.08 % in row238 and 5.68 % in row272. Both rows stay listed misses.
+     - the spec rows balance_clock_pfal_mux2_1 in both configurations; tests/test_tracks.py (the pc_ends join)
    * - E5, F5
      - The plan's input figure (PC's coupling to an input against its complement) fails on a few aF in every cell, for example A of the buffer (50.2 against 10.5 aF) and A0 of the mux (58 %).
      - costs a later redesign
@@ -365,7 +365,7 @@ Review of the measured cells
      - An input rail that carries more wire than its complement unbalances the gate that drives it, and no figure covers it.
      - breaks a requirement
      - A fourth balance figure on each input rail's load.
-     - not built: pending miss:mux-select-load
+     - umtuck.electrical.input_load with the spec rows balance_load_pfal_* in both configurations; tests/test_balance.py and tests/test_input_load.py; the hand sum of ``make second-opinions``
    * - R19
      - The router gave a pair's rails and their couplings to other clocks very different loads in the first block.
      - costs a later redesign
@@ -385,7 +385,7 @@ Review of the measured cells
      - Widening only the series devices loads one rail of each pair more than the other.
      - costs a later redesign
      - The input-load figure uses the characteriser's pin capacitance; sizing keeps equal gate area on both rails.
-     - not built: the characteriser measures each rail's charge over swing (build/row238/char/CELL.CORNER.json, capacitance_states), and the figure is pending with miss:mux-select-load
+     - the input-load figure reads each rail's charge over swing by the characteriser's own points, and prints the wire-only part beside it; the and2 misses on A in row238 (5.25 % at tt), mostly by device, with its wire 12 aF apart, and stands on the pending list
    * - R23
      - Comparing a dense cell's whole deviation with its source's penalises compaction.
      - costs a later redesign
@@ -396,3 +396,66 @@ Review of the measured cells
      - breaks a requirement
      - The rows flip the buffer's input every cycle against buf_1's one rise and one fall a cycle.
      - not built: pending spec:energy
+
+Review of the balanced clock joins
+----------------------------------
+
+The clock roles pc_strap (the buffer) and pc_ends (the mux) and the input-load figure had a review by a reviewer who read only the specification, the plan, "Rows and cells as drawn", "Output balance" and the cells as built, and ran the flow, the balance and input-load commands, Magic extractions of abutted cells and ``make block`` on a copy at commit 3af0655. Findings H1 to H9 are the reviewer's. Some of them were about the documents and the pending list at that commit, which were still being written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The mux's input-load row failed with no pending row, so both configurations ended in SIGNOFF FAIL (26.86 % at tt, 27.07 % at ss in row238; 23.51 % and 23.70 % in row272). S's wire is 1.878 fF against 1.133 fF, 0.604 fF of it to VPWR.
+     - blocks the mission
+     - The row is a listed miss with its figures and reason; the selects cannot be made alike with one latch between the trees ("Output balance").
+     - umtuck:spec:balance_load_pfal_mux2_1 and its row272 twin on the pending list; signoff ends OPEN in both configurations
+   * - H2
+     - pc_ends does not bring the mux within 5 % (5.08 % in row238, 5.68 % in row272), because Y crosses the latch on the high track, nearer the run. A buffer drawn with pc_ends gave 9.44 % and 11.62 %. The guide said the run balances the halves.
+     - breaks a requirement
+     - The guides now say why the residual stays. Exchanging the crossings gave 5.18 % the other way.
+     - umtuck:spec:balance_clock_pfal_mux2_1 on the pending list with its figures; "Rows and cells as drawn" and "Output balance"
+   * - H3
+     - pc_ends raises PC's coupling to S from 0.248 to 0.351 fF, since the run now lies over S's met1 along the whole cell; the inputs row's worst pair became S (47.94 %, 168 aF).
+     - breaks a requirement
+     - The trade is written down; the A pairs went from 58.4 % to 0.0 %.
+     - umtuck:spec:balance_inputs_pfal_mux2_1 on the pending list; "Output balance"
+   * - H4
+     - A buffer with one PC contact at a row end drew under pc_ends without a word and behaved as pc.
+     - costs a later redesign
+     - pc_ends is refused unless PC contacts end the n row at both ends.
+     - tests/test_tracks.py::test_clock_ends_role_needs_contacts_at_both_ends (one end, no end)
+   * - H5
+     - The input-load points averaged six edges, two of which raised an input while PC was high, which a four-phase pipeline never does, and held the other pairs low. Driven as a pipeline, the and2's B pair is 6.8 % on average (12.6 % at its worst vector), where the figure gave 0.32 %.
+     - breaks a requirement
+     - The characteriser and the input-load figure now drive every legal vector as a pipeline does: the high rails rise together with PC low and fall together with PC high while the latch holds the value. The figure compares the means, which are the Liberty's, and prints the worst single vector beside them. Gating on the worst vector would fail the mux's A pairs at 14 % with equal wire, a dependence on the other inputs' data that the spread report judges.
+     - tests/test_input_load.py (the points of the and2, the pairing of cases); tests/test_balance.py (means and worst case in either order); the and2 in row238 now misses at 5.25 % on A, and its B pair gives 2.04 % on average and 13.82 % at its worst vector
+   * - H6
+     - The mux's end climbs couple PC to an abutting cell's pins: 10.6 aF to A and 20.0 aF to Y of a buffer on its right, 0 aF with the left climb only.
+     - costs a later redesign
+     - None in the cell; a neighbour's clock is a block figure.
+     - not built: pending block-balance
+   * - H7
+     - "Output balance" and "Rows and cells as drawn" quoted the figures of the earlier joins (the buffer at 17.73 %, the hand check at 168.98 aF, the clock-charge simulation at 11.5905 fC, y_n_route_longer at 8.36 %), and gave no input-load results.
+     - minor
+     - Both guides were rewritten from the new run.
+     - the run that "Output balance" names
+   * - H8
+     - The one-pitch route fault now leaves the buffer at 4.998 % (printed 5.00), against the 3.25 % that the pending row gave.
+     - minor
+     - The row gives the new figure.
+     - umtuck:faults:y_n_route_one_pitch on the pending list
+   * - H9
+     - A buffer with its pull-ups on VPWR under pc_strap was refused with a message about row n, although PC ends the n row at both ends.
+     - minor
+     - The message names the role.
+     - tests/test_tracks.py::test_clock_strap_role_without_a_pull_up_says_so
+
+The reviewer found nothing in these: DRC, abutment, LVS and LEF of both rows; a gap scan of li1 and met1 over every pair and flip of the cells (0.29 um of li1 and 0.23 um of met1 at the tightest); the strap's 0.155 um to the VPWR rail; pc_strap refused on the mux, whose S run passes the strap; pin access (the buffer's Y_N keeps 2 landings, A and A_N 1 each) and a routed first block with no violation; the faults buffer_clock_column, y_n_route_longer, mux_select_swap and dropped_spacing_edge.
+

@@ -134,7 +134,7 @@ The power clock has met1 inside every cell that has one, and a select net of umt
 
 The met1 line 0.395 to 0.625 um high keeps met1.spacing from a wire on track 0.85, but not from the met1 of a via there, so the router can put no via on track 0.85 along the line. Every other pin reaches track 1.19 or 1.53 as well.
 
-umt_pfal_buf_1 places the nMOS trees at both ends of the n row on PC and the latch in the middle on VGND, with the two pull-ups above the latch. Y crosses the latch on the high track and Y_N on the low track, so the two outputs are mirror images about the pad row with runs of equal length and no poly jumper. Its power clock has the role pc_strap and joins the pull-ups through the strap at the latch. With the role pc, the clock's li1 would climb at the left end of the row and run above the p diffusion only as far as the latch, over the half of the cell that holds A and Y, and PC would couple 18 % more to Y than to Y_N and five times more to A than to A_N (see "Output balance").
+umt_pfal_buf_1 places the nMOS trees at both ends of the n row on PC and the latch in the middle on VGND, with the two pull-ups above the latch. Y crosses the latch on the high track and Y_N on the low track, so the two outputs are mirror images about the pad row with runs of equal length and no poly jumper. Its power clock has the role pc_strap and joins the pull-ups through the strap at the latch. With the role pc, the clock's li1 would climb at the left end of the row and run above the p diffusion only as far as the latch, over the half of the cell that holds A and Y, and PC would couple 0.169 fF to Y against 0.096 fF to Y_N, and five times more to A than to A_N, which gave 17.7 % on the clock-charge figure (see "Output balance").
 
 umt_pfal_and2_1 turns its series tree so that Y ends the row on the left, and a diffusion break parts the tree's PC contact from the latch's Y contact. The parallel tree puts a PC contact between its two Y_N contacts, and Y_N ends the row on the right. Each output so has a contact at a cell end and one at the latch. No PC contact ends the n row, so the power clock joins its pull-ups through a strap.
 
@@ -152,6 +152,6 @@ A cell whose li1 tracks are all cut can join a gate net on met1. Its placement g
 
 The router reaches an li1 pin through an mcon whose met1 landing (L1M1_PR, 0.29 by 0.23 um, or turned) keeps 0.14 um from every other met1 of the cell. Over an li1 pin on a track, the met1 above and below must so leave a gap of at least 0.51 um. ``make check`` runs ``umtuck.access`` on every cell LEF of both rows, which finds such landings on the met1 tracks and fails a cell whose li1 pin has none.
 
-umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. S joins its pads on the top track (columns 1 and 23) and S_N on the high track (columns 7 and 17). S's risers lie outside S_N's run, and S rises in met1 at its pads, so its li1 keeps clear of the power clock's li1 run above the p diffusion. The PC contacts at both row ends climb in li1 to the clock's run above the p diffusion (the role pc_ends), since a strap at the latch would cut both select runs. The run then spans the cell and lies over both halves alike. With the role pc it would climb at the left end only and reach just to the pull-ups, over the Y half, and PC would couple 0.241 fF to Y against 0.177 fF to Y_N in row238.
+umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. S joins its pads on the top track (columns 1 and 23) and S_N on the high track (columns 7 and 17). S's risers lie outside S_N's run, and S rises in met1 at its pads, so its li1 keeps clear of the power clock's li1 run above the p diffusion. The PC contacts at both row ends climb in li1 to the clock's run above the p diffusion (the role pc_ends), since a strap at the latch would cut both select runs. The run then spans the cell and lies over both halves alike. With the role pc it would climb at the left end only and reach just to the pull-ups, over the Y half, and PC would couple 0.241 fF to Y against 0.177 fF to Y_N in row238. With pc_ends it still couples 0.263 fF to Y against 0.232 fF to Y_N, because Y crosses the latch on the high track, nearer the run, and Y_N on the low track. The climbing columns at the cell ends also couple PC to the neighbouring cell's pins, which no figure of a single cell shows.
 
 Over the latch the PC line and S_N leave a met1 gap of 0.835 um, from 0.625 to 1.46 um, so Y and Y_N each take a via on track 1.19 there. An earlier drawing put S_N 0.23 um high on track 1.19 and left only 0.45 um gaps, and OpenROAD found no access point for Y or Y_N (review finding E1). Across the mux the router keeps track 0.85 (with no via along the PC line) and track 1.19 between the select risers. Track 1.53 is closed over the latch by S_N and at both ends by S's risers, and track 1.87 by S. A block must therefore take most wires across these cells on met2 and above.

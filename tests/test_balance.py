@@ -178,9 +178,9 @@ def test_command_fails_without_a_netlist(root, capsys, monkeypatch):
     assert balance.main(["--netlist", str(case(root, "garbled"))]) == 2
 
 
-# input load: pin capacitances in farads, as the characteriser measures them
+# input load: cases of (the other inputs, C(P), C(P_N)) in farads, as the characteriser measures them
 def loads(a, a_n, b=1.0, b_n=1.0):
-    return {"A": a * 1e-15, "A_N": a_n * 1e-15, "B": b * 1e-15, "B_N": b_n * 1e-15}
+    return {"A": [("B=0", a * 1e-15, a_n * 1e-15)], "B": [("A=0", b * 1e-15, b_n * 1e-15)]}
 
 
 def test_input_load_just_past_and_under_the_limit(root):
@@ -210,6 +210,17 @@ def test_input_load_picks_the_worst_pair_in_either_order(root, values, worst, la
     assert figures["largest"] == largest and figures["difference_af"] == pytest.approx(40)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_input_load_takes_the_mean_over_cases_and_names_the_worst(root, order):
+    # A is 1.0 against 0.8 fF at B=0 (20 %) and 0.8 against 0.94 fF at B=1 (14.9 %): 0.9 against 0.87 on average
+    each = [("B=0", 1.0e-15, 0.8e-15), ("B=1", 0.8e-15, 0.94e-15)]
+    values = dict(loads(1.0, 1.0), A=[each[order[0]], each[order[1]]])
+    pair = balance.input_load(case(root, "load_pairs"), values)["pairs"]["A"]
+    assert pair["output_ff"] == pytest.approx(0.9) and pair["twin_ff"] == pytest.approx(0.87)
+    assert pair["mismatch_pct"] == pytest.approx(3 / 0.9)
+    assert pair["case_mismatch_pct"] == pytest.approx(20) and pair["case"] == "B=0"
+
+
 def test_input_load_gives_the_wire_beside_it(root):
     figures = balance.input_load(case(root, "load_pairs"), loads(1.0, 1.0))
     pair = figures["pairs"]["A"]
@@ -220,10 +231,11 @@ def test_input_load_gives_the_wire_beside_it(root):
 
 
 @pytest.mark.parametrize("values, words", [
-    ({"A": 1e-15, "B": 1e-15, "B_N": 1e-15}, "input A_N has no pin capacitance"),
-    (dict(loads(1.0, 1.0), B_N=0.0), "input B_N has no pin capacitance"),
-    (dict(loads(1.0, 1.0), A="0.9f"), "input A has no pin capacitance"),
-    (dict(loads(1.0, 1.0), A=float("nan")), "input A has no pin capacitance"),
+    ({"A": [("B=0", 1e-15, 1e-15)]}, "input pair B, B_N has no pin capacitance"),
+    (dict(loads(1.0, 1.0), B=[]), "input pair B, B_N has no pin capacitance"),
+    (dict(loads(1.0, 1.0), B=[("A=0", 1e-15, 0.0)]), "input B_N at A=0 has no pin capacitance"),
+    (dict(loads(1.0, 1.0), A=[("B=0", "0.9f", 1e-15)]), "input A at B=0 has no pin capacitance"),
+    (dict(loads(1.0, 1.0), A=[("B=0", float("nan"), 1e-15)]), "input A at B=0 has no pin capacitance"),
 ])
 def test_input_load_with_a_rail_missing_or_garbled_fails(root, values, words):
     with pytest.raises(balance.BalanceError, match=words):
@@ -232,6 +244,6 @@ def test_input_load_with_a_rail_missing_or_garbled_fails(root, values, words):
 
 def test_input_load_needs_a_pair_and_a_readable_netlist(root):
     with pytest.raises(balance.BalanceError, match="no input pair"):
-        balance.input_load(case(root, "inputs_no_pair"), {"A": 1e-15})
+        balance.input_load(case(root, "inputs_no_pair"), {"A": [("", 1e-15, 1e-15)]})
     with pytest.raises(balance.BalanceError, match="not a number"):
         balance.input_load(case(root, "garbled"), loads(1.0, 1.0))

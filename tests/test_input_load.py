@@ -11,26 +11,49 @@ def source(root, name=BUFFER):
     return root / "cells" / name / f"{name}.spice"
 
 
-def test_buffer_rails_load_alike_in_both_latch_states(root, tmp_path):
+def test_buffer_rails_load_alike(root, tmp_path):
     cell = logic.load(root / "cells" / BUFFER)
     print("measuring the input load of the schematic buffer at tt")
-    capacitances = input_load.measure(cell, source(root), ngspice.corners()["tt"], tmp_path)
-    print({port: value * 1e15 for port, value in capacitances.items()})
-    assert set(capacitances) == {"A", "A_N"}
+    cases = input_load.measure(cell, source(root), ngspice.corners()["tt"], tmp_path)
+    print(cases)
+    assert list(cases) == ["A"] and len(cases["A"]) == 1
+    label, true, complement = cases["A"][0]
 
     # one 0.52 by 0.15 um gate each, with no wire in the schematic
-    for value in capacitances.values():
-        assert 0.4e-15 < value < 1.0e-15
-    assert capacitances["A"] == pytest.approx(capacitances["A_N"], rel=0.01)
+    assert label == "" and 0.3e-15 < true < 1.0e-15
+    assert true == pytest.approx(complement, rel=0.01)
 
 
-def test_clock_high_points_hold_each_latch_state(root):
-    cell = logic.load(root / "cells" / BUFFER)
-    deck = characterise.Deck(cell, source(root), ngspice.corners()["tt"])
+def test_points_rise_with_the_clock_low_and_fall_holding_the_value(root):
+    cell = logic.load(root / "cells" / "umt_pfal_and2_1")
+    deck = characterise.Deck(cell, source(root, "umt_pfal_and2_1"), ngspice.corners()["tt"])
     entries = characterise.input_capacitance(deck, cell, 15.0)
-    states = {(entry["port"], entry["clock"], entry["high"]) for entry in entries}
-    assert states == {(port, clock, high) for port in ("A", "A_N") for clock, high in ((0, None), (1, 1), (1, 0))}
-    assert sum("node_y = 1.8" in line for line in deck.control) == 4
+
+    # two high rails for each of four vectors and two edges
+    assert len(entries) == 16
+    for entry in entries:
+        held = int(entry["vector"]["A"] and entry["vector"]["B"])
+        assert (entry["edge"], entry["clock"], entry["high"]) in (("rise", 0, None), ("fall", 1, held))
+        assert logic.rails(cell, entry["vector"])[entry["port"]] == 1
+
+
+def test_cases_pair_each_rail_with_its_complement_at_the_same_other_inputs():
+    cell = logic.Cell("umt_case", "dual-rail", ("A", "A_N", "B", "B_N", "PC", "Y", "Y_N"), ("A", "A_N", "B", "B_N"),
+                      "PC", {"Y": "A & B", "Y_N": "!(A & B)"})
+    states = []
+    for vector in logic.vectors(cell):
+        for port, level in logic.rails(cell, vector).items():
+            if level:
+                # A's load grows with B, A_N's does not
+                pf = {"A": 0.001 + 0.0001 * vector["B"]}.get(port, 0.001)
+                states += [{"port": port, "vector": vector, "edge": edge, "pf": pf} for edge in ("rise", "fall")]
+    cases = input_load.cases(cell, states)
+    assert [label for label, _, _ in cases["A"]] == ["B=0", "B=1"]
+    assert cases["A"][1][1] == pytest.approx(1.1e-15) and cases["A"][1][2] == pytest.approx(1.0e-15)
+
+    # a rail without its fall is refused
+    with pytest.raises(input_load.InputLoadError, match="A_N lacks its rise or fall"):
+        input_load.cases(cell, [state for state in states if not (state["port"] == "A_N" and state["edge"] == "fall")])
 
 
 def test_static_cell_is_refused(root, tmp_path):
@@ -45,6 +68,7 @@ def test_command_prints_the_figure(root, tmp_path, capsys, monkeypatch):
     out = capsys.readouterr().out
     print(out)
     assert code == 0 and "load_mismatch_pct = " in out and "load_A_N_wire_ff = 0.0000" in out
+    assert "worst case of A: its only vector" in out
 
 
 @pytest.mark.parametrize("arguments, environment, words", [

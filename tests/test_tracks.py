@@ -140,7 +140,8 @@ def test_clock_with_no_pull_up_and_no_end_contact_is_refused(cell_copy, row238, 
                      .replace('n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]',
                               'n = ["Y", "XMN3", "PC", "XMN4", "Y_N", "XMN2", "VGND", "XMN1", "Y"]')
                      .replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                              'p = ["",   "",     "",  "",     "Y_N",  "XMP2", "VPWR", "XMP1", "Y"]'))
+                              'p = ["",   "",     "",  "",     "Y_N",  "XMP2", "VPWR", "XMP1", "Y"]')
+                     .replace('PC = "pc_strap"', 'PC = "pc"'))
     with pytest.raises(tracks.RoutingError, match="PC has no contact in row p and none in row n at a cell end"):
         plan_copy(folder, row238, rules)
 
@@ -255,3 +256,32 @@ def test_clock_ends_role_joins_at_both_row_ends(root, cell_copy, row238, rules):
     routing = tracks.plan(load_mux(folder, row238), row238, rules)
     (clock,) = routing.trunks["PC"]
     assert (clock.first, clock.last) == (0, 12) and routing.clock_joins == [0]
+
+
+@pytest.mark.parametrize("n_row, count", [
+    ('n = ["",   "",     "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]', 1),
+    ('n = ["",   "",     "Y", "XMN1", "VGND", "XMN2", "Y_N", "",     ""]', 0),
+])
+def test_clock_ends_role_needs_contacts_at_both_ends(cell_copy, row238, rules, n_row, count):
+    folder = cell_copy(BUFFER)
+    place = folder / f"{BUFFER}.place.toml"
+    spice = folder / f"{BUFFER}.spice"
+    text = place.read_text().replace('PC = "pc_strap"', 'PC = "pc_ends"')
+    place.write_text(text.replace('n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]', n_row))
+    kept = {"XMN1", "XMN2", "XMP1", "XMP2"} | ({"XMN4"} if count else set())
+    spice.write_text("".join(line for line in spice.read_text().splitlines(keepends=True)
+                             if not line.startswith("XMN") or line.split()[0] in kept))
+    with pytest.raises(tracks.RoutingError, match=f"role pc_ends, but its n-row contacts end the row at {count} of"):
+        plan_copy(folder, row238, rules)
+
+
+def test_clock_strap_role_without_a_pull_up_says_so(cell_copy, row238, rules):
+    folder = cell_copy(BUFFER)
+    spice = folder / f"{BUFFER}.spice"
+    spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
+                                                                                          "XMP2 Y_N Y VPWR"))
+    place = folder / f"{BUFFER}.place.toml"
+    place.write_text(place.read_text().replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
+                                               'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]'))
+    with pytest.raises(tracks.RoutingError, match="PC has the role pc_strap, but no contact in row p"):
+        plan_copy(folder, row238, rules)

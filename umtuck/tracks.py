@@ -186,6 +186,9 @@ def _join_clock(state, places):
     # below the low track, and tie that line to the li1 run at a cell end, or
     # at both ends for pc_ends, so that the run covers both halves alike.
     ends = sorted({place for place in contacts[:1] + contacts[-1:] if place in (0, cell.slots - 1)})
+    if role == "pc_ends" and len(ends) != 2:
+        raise RoutingError(cell.placement, cell.line(clock), f"{clock} has the role pc_ends, but its n-row contacts "
+                                                             f"end the row at {len(ends)} of its two ends")
     if role != "pc_strap" and ends:
         joins = ends if role == "pc_ends" else ends[:1]
         routing.clock_contacts, routing.clock_joins = contacts, joins
@@ -196,8 +199,9 @@ def _join_clock(state, places):
     # VPWR rail cannot be reached, and strap the n-row line up to that pad
     # where no n-row contact ends the row or the placement asks for a strap.
     if not pull_ups:
-        raise RoutingError(cell.placement, cell.line(clock), f"{clock} has no contact in row p" +
-                           (" and none in row n at a cell end" if contacts else ""))
+        reason = "has the role pc_strap, but no contact in row p" if role == "pc_strap" else \
+            "has no contact in row p" + (" and none in row n at a cell end" if contacts else "")
+        raise RoutingError(cell.placement, cell.line(clock), f"{clock} {reason}")
     routing.clock_pad = pull_ups[0]
     if contacts:
         routing.clock_contacts = contacts

@@ -171,28 +171,39 @@ def inputs(path, output="Y", clock="PC"):
             "largest": largest, "difference_af": figures[largest]["difference_af"], "notes": notes}
 
 
-def input_load(path, capacitances, output="Y", clock="PC"):
+def input_load(path, cases, output="Y", clock="PC"):
     """Pin capacitance of each input rail against its complement rail, with the wire beside it; the worst
-    pair leads. capacitances maps each rail to its charge over swing in farads."""
+    pair leads.
+
+    cases maps each true rail P to a list of (label, C(P), C(P_N)) in farads,
+    one for each vector of the other inputs. A rail's pin capacitance is its
+    mean over the cases, as the Liberty gives it, and the worst single case
+    is given beside it."""
     path, ports, found = read(path)
     pairs = input_pairs(ports, output, clock)
     if not pairs:
         raise BalanceError(f"{path}: no input pair P, P_N among the ports {' '.join(ports)}")
 
-    # figure each pair from its pin capacitances
+    # figure each pair from its means, with its worst case and its wire beside them
     figures = {}
     for port in pairs:
         rail = f"{port}_N"
-        for net in (port, rail):
-            value = capacitances.get(net)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or \
-                    value <= 0:
-                raise BalanceError(f"{path}: input {net} has no pin capacitance, or one that is not above 0: "
-                                   f"{value!r}")
-        figures[port] = pair(capacitances[port], capacitances[rail])
+        each = cases.get(port)
+        if not each:
+            raise BalanceError(f"{path}: input pair {port}, {rail} has no pin capacitance")
+        for label, first, second in each:
+            for net, value in ((port, first), (rail, second)):
+                if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or \
+                        value <= 0:
+                    raise BalanceError(f"{path}: input {net} at {label or 'its only case'} has no pin capacitance, "
+                                       f"or one that is not above 0: {value!r}")
+        figures[port] = pair(sum(item[1] for item in each) / len(each), sum(item[2] for item in each) / len(each))
+        label, worst = max(((label, pair(first, second)) for label, first, second in each),
+                           key=lambda item: item[1]["mismatch_pct"])
         wires = wire(found, port), wire(found, rail)
-        figures[port].update(wire_output_ff=wires[0] * 1e15, wire_twin_ff=wires[1] * 1e15,
-                             wire_difference_af=abs(wires[0] - wires[1]) * 1e18)
+        figures[port].update(case=label, case_output_ff=worst["output_ff"], case_twin_ff=worst["twin_ff"],
+                             case_mismatch_pct=worst["mismatch_pct"], wire_output_ff=wires[0] * 1e15,
+                             wire_twin_ff=wires[1] * 1e15, wire_difference_af=abs(wires[0] - wires[1]) * 1e18)
 
     # pick the worst ratio and the largest difference, which may be two pairs
     worst = max(pairs, key=lambda port: figures[port]["mismatch_pct"])
@@ -210,7 +221,10 @@ def load_lines(figures):
                   f"load_{port}_N_wire_ff = {each['wire_twin_ff']:.4f}",
                   f"load_{port}_wire_difference_af = {each['wire_difference_af']:.1f}",
                   f"load_{port}_difference_af = {each['difference_af']:.1f}",
-                  f"load_{port}_mismatch_pct = {each['mismatch_pct']:.2f}"]
+                  f"load_{port}_mismatch_pct = {each['mismatch_pct']:.2f}",
+                  f"worst case of {port}: {each['case'] or 'its only vector'}, {each['case_output_ff']:.4f} against "
+                  f"{each['case_twin_ff']:.4f} fF",
+                  f"load_{port}_case_mismatch_pct = {each['case_mismatch_pct']:.2f}"]
     lines += [f"worst input load by ratio: {figures['worst']}, by difference: {figures['largest']}",
               f"load_difference_af = {figures['difference_af']:.1f}",
               f"load_mismatch_pct = {figures['mismatch_pct']:.2f}"]

@@ -255,36 +255,56 @@ def dual_arcs(deck, cell, transitions, loads):
 def input_capacitance(deck, cell, transition):
     """Charge over swing of every input, rising and falling, at one transition with a middle load.
 
-    With the clock high a dual-rail cell is measured in both latch states,
-    each set by .nodeset, because a rail whose tree opposes the held state
-    draws more charge than its complement rail, and an unset operating point
-    would pick one state for both rails."""
+    A dual-rail cell is driven as in a pipeline: for every legal vector the
+    high rails rise together while PC is low, and fall together while PC is
+    high and the latch holds that vector's value, which .nodeset sets. Each
+    high rail's charge is read on its own source."""
+    if not cell.dual_rail:
+        return _static_capacitance(deck, cell, transition)
+    entries = []
+    ramp = transition / SLEW_SHARE
+    for vector in logic.vectors(cell):
+        levels = logic.rails(cell, vector)
+        high = logic.value(cell, logic.OUTPUT, vector)
+        for edge in ("rise", "fall"):
+            begin, end = (0.0, deck.vdd) if edge == "rise" else (deck.vdd, 0.0)
+            clock = 0 if edge == "rise" else 1
+            values = {f"{side}_{port}": 0.0 for port in cell.inputs for side in ("from", "to")}
+            for port in cell.inputs:
+                if levels[port]:
+                    values.update({f"from_{port}": begin, f"to_{port}": end})
+            values.update(clock_low=clock * deck.vdd, clock_high=clock * deck.vdd, ramp=ramp * 1e-9,
+                          load_a=0.005e-12, load_b=0.005e-12,
+                          node_y=deck.vdd * high * clock, node_y_n=deck.vdd * (not high) * clock)
+            deck.point(values)
+            stop = START_NS + ramp * (1 + SETTLE_SHARE) + SETTLE_NS
+            deck.transient(ramp, stop)
+            for port in cell.inputs:
+                if not levels[port]:
+                    continue
+                name = f"c_{port}_{len(entries)}"
+                deck.measure(name, f"integ i(vpin_{port.lower()}) from={START_NS - 1}n to={stop}n")
+                entries.append({"name": name, "port": port, "edge": edge, "clock": clock,
+                                "high": int(high) if clock else None, "vector": dict(vector)})
+    return entries
+
+
+def _static_capacitance(deck, cell, transition):
+    """Charge over swing of each input of a static cell, the others low."""
     entries = []
     ramp = transition / SLEW_SHARE
     for port in cell.inputs:
-        states = ((0, None), (1, 1), (1, 0)) if cell.dual_rail else ((None, None),)
-        for clock, high in states:
-            for edge in ("rise", "fall"):
-                if cell.dual_rail:
-                    # the pair's other rail stays low, as in a pipeline
-                    values = {f"from_{name}": 0.0 for name in cell.inputs}
-                    values.update({f"to_{name}": 0.0 for name in cell.inputs})
-                    values.update(clock_low=clock * deck.vdd, clock_high=clock * deck.vdd, node_y=0.0,
-                                  node_y_n=0.0)
-                    if high is not None:
-                        values.update(node_y=deck.vdd * high, node_y_n=deck.vdd * (1 - high))
-                else:
-                    vector = {name: 0 for name in cell.inputs}
-                    values = levels(cell, vector, deck.vdd)
-                begin, end = (0.0, deck.vdd) if edge == "rise" else (deck.vdd, 0.0)
-                values.update({f"from_{port}": begin, f"to_{port}": end, "ramp": ramp * 1e-9,
-                               "load_a": 0.005e-12, "load_b": 0.005e-12 if cell.dual_rail else 0.0})
-                deck.point(values)
-                stop = START_NS + ramp * (1 + SETTLE_SHARE) + SETTLE_NS
-                deck.transient(ramp, stop)
-                name = f"c_{port}_{len(entries)}"
-                deck.measure(name, f"integ i(vpin_{port.lower()}) from={START_NS - 1}n to={stop}n")
-                entries.append({"name": name, "port": port, "edge": edge, "clock": clock, "high": high})
+        for edge in ("rise", "fall"):
+            values = levels(cell, {name: 0 for name in cell.inputs}, deck.vdd)
+            begin, end = (0.0, deck.vdd) if edge == "rise" else (deck.vdd, 0.0)
+            values.update({f"from_{port}": begin, f"to_{port}": end, "ramp": ramp * 1e-9, "load_a": 0.005e-12,
+                           "load_b": 0.0})
+            deck.point(values)
+            stop = START_NS + ramp * (1 + SETTLE_SHARE) + SETTLE_NS
+            deck.transient(ramp, stop)
+            name = f"c_{port}_{len(entries)}"
+            deck.measure(name, f"integ i(vpin_{port.lower()}) from={START_NS - 1}n to={stop}n")
+            entries.append({"name": name, "port": port, "edge": edge, "clock": None, "high": None})
     return entries
 
 

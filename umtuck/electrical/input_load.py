@@ -17,14 +17,40 @@ class InputLoadError(RuntimeError):
 
 
 def measure(cell, netlist, corner, folder, header=None, transition_ns=TRANSITION_NS):
-    """Charge over swing of every input rail in farads, by the characteriser's own points."""
+    """Each input rail's charge over swing at every vector that raises it, by the characteriser's own points,
+    as balance cases: for each true rail, (the other inputs, C(P), C(P_N)) in farads."""
     if not cell.dual_rail:
         raise InputLoadError(f"{cell.name} is not a dual-rail cell")
     deck = characterise.Deck(cell, netlist, corner, header=header)
     entries = characterise.input_capacitance(deck, cell, transition_ns)
     found = deck.run(folder)
-    _, means = characterise.capacitances_of(entries, found, cell.inputs, corner.vdd)
-    return {port: pf * 1e-12 for port, pf in means.items()}
+    states, _ = characterise.capacitances_of(entries, found, cell.inputs, corner.vdd)
+    return cases(cell, states)
+
+
+def cases(cell, states):
+    """Pair each true rail's load at a vector with its complement rail's at the same vector with that pair
+    flipped; a rail's load at a vector is the mean of its rise and its fall."""
+    loads = {}
+    for state in states:
+        key = (state["port"], tuple(sorted(state["vector"].items())))
+        loads.setdefault(key, []).append(state["pf"] * 1e-12)
+    found = {}
+    for rail in cell.rails:
+        found[rail] = []
+        for vector in logic.vectors(cell):
+            if not vector[rail]:
+                continue
+            others = {port: level for port, level in vector.items() if port != rail}
+            flipped = dict(vector, **{rail: 0})
+            true = loads.get((rail, tuple(sorted(vector.items()))))
+            complement = loads.get((f"{rail}_N", tuple(sorted(flipped.items()))))
+            if not true or not complement or len(true) != 2 or len(complement) != 2:
+                raise InputLoadError(f"{cell.name}: {rail} or {rail}_N lacks its rise or fall at {others or 'its'} "
+                                     "vector")
+            label = " ".join(f"{port}={level}" for port, level in others.items())
+            found[rail].append((label, sum(true) / 2, sum(complement) / 2))
+    return found
 
 
 def corner_of(name, vdd_text=None):

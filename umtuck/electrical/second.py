@@ -208,18 +208,18 @@ def gate_by_hand(w_um, l_um, on_share):
 def load_check(netlists, cells, corner, out):
     """The buffer's A load from the input-load bench, against its wire and its gate summed by hand.
 
-    A gates one device between PC and Y. Its channel is on at the end of a
-    swing with the clock low and with the clock high while Y is held low, and
-    off while PC and Y are both high, so two of the three states count it."""
+    A gates one device between PC and Y. A rises with the clock low, when the
+    channel forms to 0 V, and falls with PC and Y high, when the channel is off
+    from the start, so half of the figure's points count the channel."""
     netlist = netlists / "umt_pfal_buf_1.spice"
     _, _, devices = source.read_spice(Path(cells) / "umt_pfal_buf_1" / "umt_pfal_buf_1.spice")
     gates = [device for device in devices.values() if device.gate == "A"]
     if len(gates) != 1 or {gates[0].drain, gates[0].source} != {"PC", "Y"}:
         raise SecondError("umt_pfal_buf_1: A must gate one device between PC and Y for the hand sum")
     buffer = logic.load(Path(cells) / "umt_pfal_buf_1")
-    measured = input_load.measure(buffer, netlist, corner, out / "input_load")["A"]
+    (_, measured, _), = input_load.measure(buffer, netlist, corner, out / "input_load")["A"]
     wire = balance.wire(balance.capacitors(netlist), "A")
-    by_hand = wire + gate_by_hand(gates[0].w, gates[0].l, 2 / 3)
+    by_hand = wire + gate_by_hand(gates[0].w, gates[0].l, 1 / 2)
     print(f"second: umt_pfal_buf_1 A load by hand, {wire * 1e15:.4f} fF of wire and "
           f"{(by_hand - wire) * 1e15:.4f} fF of gate ({gates[0].name}, W {gates[0].w:g} um, L {gates[0].l:g} um)")
     return [agree("umt_pfal_buf_1 A input load, tt, fF", measured * 1e15, by_hand * 1e15, LOAD_TOLERANCE)]
