@@ -60,7 +60,7 @@ Input load
 
 ``umtuck.electrical.input_load`` measures each input rail's pin capacitance as the characteriser measures it for the Liberty, with the same deck and points. The cell is driven as in a pipeline. For every legal vector the rails that are high rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each high rail's charge over the swing is read on its own source, with 5 fF on each output. A rail's load at a vector is the mean of its rise and its fall, and its pin capacitance is the mean over the vectors that raise it, which is the Liberty's figure. The input transition is 15 ns, the power clock's in the block (0.6 of a 25 ns phase).
 
-The figure compares each rail's pin capacitance with its complement rail's. Beside it the command gives the worst single case, a rail at one vector against its complement at the same vector with that pair flipped. That case shows how the load depends on the other inputs' data. In the mux it reaches 14 % on A0 and A1, whose wires are equal and whose means agree within 0.02 %, because the data device's drain sits at the held output, high for one rail and low for the other. The spread report, not this figure, judges that dependence.
+The figure compares each rail's pin capacitance with its complement rail's. Beside it the command gives the worst single case, a rail at one vector against its complement at the same vector with that pair flipped. That case shows how the load depends on the other inputs' data. In the mux it reaches 16.4 % on A0 and A1, against 4.1 % between their means, because the data device's drain sits at the held output, high for one rail and low for the other. The spread report, not this figure, judges that dependence.
 
 The command reads ``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_CORNER``, runs ngspice with one thread in ``$SIGNOFF_DIR``, and prints for each input pair P:
 
@@ -88,7 +88,7 @@ Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss
 Results
 -------
 
-These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit RUNCOMMIT, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
+These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit RUNCOMMIT, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure. The rows of umt_pfal_mux2_1 were measured with the same commands on a build of the mux as now placed, outside that run.
 
 .. list-table::
    :header-rows: 1
@@ -109,10 +109,10 @@ These figures come from ``make extract``, the balance command and the input-load
      - 42.45 % (A), 4.7 aF
      - 5.25 % and 4.14 % (A), 41 aF
    * - umt_pfal_mux2_1, row238
-     - 0.72 %, 7.6 aF
-     - 5.08 %, 55.1 aF
-     - 47.94 % (S), 168.2 aF
-     - 25.70 % and 26.09 % (S), 725 aF
+     - 0.06 %, 0.7 aF
+     - 2.13 %, 23.1 aF
+     - 17.18 % (A0), 1.9 aF
+     - 4.11 % and 4.07 % (A1), 31 aF
    * - umt_pfal_buf_1, row272
      - 2.53 %, 19.1 aF
      - 3.96 %, 30.0 aF
@@ -124,10 +124,10 @@ These figures come from ``make extract``, the balance command and the input-load
      - 45.16 % (A), 4.7 aF
      - 4.90 % and 3.79 % (A), 37 aF
    * - umt_pfal_mux2_1, row272
-     - 0.36 %, 3.9 aF
-     - 5.68 %, 64.5 aF
-     - 48.55 % (S), 195.4 aF
-     - 22.30 % and 22.67 % (S), 628 aF
+     - 0.66 %, 7.4 aF
+     - 2.76 %, 31.3 aF
+     - 13.10 % (A0), 1.3 aF
+     - 4.33 % and 4.28 % (A1), 32 aF
 
 The pin capacitances behind the input-load figure, at tt in row238, are these. The wire-only part is the netlist's capacitance from the rail to every other net, and the worst case is a rail at one vector against its complement at the same other inputs.
 
@@ -151,23 +151,52 @@ The pin capacitances behind the input-load figure, at tt in row238, are these. T
      - 0.2402, 0.2429
      - 0.8431, 0.7266 at A=0
    * - umt_pfal_mux2_1, A0 and A0_N
-     - 0.7464, 0.7464
-     - 0.2638, 0.2638
-     - 0.7376, 0.8613 at A1=1 S=1
+     - 0.7494, 0.7196
+     - 0.2681, 0.2460
+     - 0.8619, 0.7207 at A1=0 S=1
    * - umt_pfal_mux2_1, A1 and A1_N
-     - 0.7166, 0.7167
-     - 0.2413, 0.2413
-     - 0.7166, 0.8410 at A0=1 S=0
+     - 0.7197, 0.7505
+     - 0.2465, 0.2699
+     - 0.7217, 0.8632 at A0=1 S=0
    * - umt_pfal_mux2_1, S and S_N
-     - 2.8193, 2.0948
-     - 1.8783, 1.1325
-     - 2.8192, 2.0929 at A0=0 A1=1
+     - 2.4586, 2.4310
+     - 1.5098, 1.4823
+     - 2.4726, 2.4186 at A0=0 A1=0
 
 The buffer joins its power clock to the pull-ups through the met1 strap at the latch (the role pc_strap). Before, its left n-row PC contact climbed in li1 to the PC run above the p diffusion, and that run ended at the latch's pull-up, so the column and the run lay on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A. That join gave 17.73 % (clock charge) and 79.1 % (inputs) in row238. The planted fault ``buffer_clock_column`` gives the buffer that join again, and the clock-charge row must fail on it. The strap costs no site, but it closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 with the li1 join, and 102 and 2 in row272, against 265 and 35.
 
-The mux climbs in li1 at both row ends (the role pc_ends), so that its clock run spans the cell over both halves. With the left end only, it gave 10.92 % (clock charge) and 58.4 % on A0 (inputs). Both A pairs are now at 0.0 %. The clock charge still misses by a little (5.08 %), because Y crosses the latch on the high track, 0.6 um below the clock run, and Y_N crosses on the low track. Exchanging the two crossings moved the figure to 5.18 % the other way, in a copy outside CI. The second climb costs row272 one site (21, against 20), and row238 keeps 16.
+The mux joins its power clock with the role pc_top. Its PC contacts at both row ends climb in li1 to a met1 line on track 1.87, which takes the pull-ups' contact, so that PC's met1 is a mirror image of itself about the pad row. The Y_N tree repeats the Y tree in the same order, so S joins columns 1 and 17 on the low track and S_N columns 7 and 23 on the high track. Each select run is then as long as the other and lies 0.34 um from one of PC's lines. PC couples 0.635 fF to S and 0.637 fF to S_N, and S has a pin capacitance of 2.459 fF against 2.431 fF on S_N at tt. An earlier drawing in this change, with mirrored trees, S on the top track and the clock's li1 run above the p diffusion climbing at both row ends, gave 47.9 % (inputs), 25.7 % (input load) and 5.08 % (clock charge) in row238. The second climb costs row272 one site (21, against 20 with one climb), and row238 keeps 16.
 
-The mux's select pair misses its inputs and input-load rows. S joins columns 1 and 23 on met1 on the top track, under the clock run along the whole cell, and S_N joins columns 7 and 17 on the high track, so S carries 0.75 fF more wire and couples 0.17 fF more to PC. The selects cannot be made alike with one latch between the trees. Each select has a device in both trees, so both runs cross the latch. A strap at the latch would cut them, so the clock needs its run above the p diffusion. With the trees mirrored, one select is always outside the other. Where the Y_N tree copies the Y tree instead, S joins columns 1 and 17 and S_N columns 7 and 23, which are equally long, but then one select's inner riser must pass the other's run. In li1 under the clock run, that riser keeps only 0.09 um of li.3's 0.17 um in row238. A placement with the S branches of both trees on one side of the latch and the S_N branches on the other makes each select local, but then each output has a contact on both sides of the latch and one output must cross the other's latch column, which li1 cannot do. The tries are listed in the design review.
+The arrangements of the output runs that the tracks allow were each drawn and measured in both rows, with both assignments of the selects to the low and high tracks. The figures below are row238's (row272's in parentheses) and come from ``make extract``, the balance command and the input-load command at tt on copies of the placement outside CI. Every arrangement took 16 sites in row238 and 21 in row272, kept a via landing on every li1 pin, and missed the inputs row on A0 or A1 (17.18 % or 17.27 % in row238, 12.80 % or 13.10 % in row272). Two more arrangements (Y high with Y_N low over the latch and high out to its tree, and Y high out to its tree and low over the latch with Y_N high) take 17 sites in row238 and 22 in row272, and were not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Y, Y_N
+     - S low, S_N high: whole wire, clock charge, input load
+     - S high, S_N low: whole wire, clock charge, input load
+   * - low out to the tree and high over the latch, low (as placed)
+     - 0.06 % (0.66 %), 2.13 % (2.76 %), 4.11 % (4.33 %)
+     - 0.27 % (0.31 %), 4.22 % (5.43 %), 4.07 % (4.27 %)
+   * - low, high over the latch and low out to the tree
+     - 0.19 % (0.35 %), 4.35 % (5.64 %), 4.07 % (4.27 %)
+     - 0.15 % (0.70 %), 2.27 % (2.98 %), 4.11 % (4.33 %)
+   * - high, low
+     - 8.92 % (6.74 %), 5.22 % (2.63 %), 4.24 % (4.74 %)
+     - 8.14 % (5.90 %), 4.45 % (1.82 %), 4.08 % (4.48 %)
+   * - low, high
+     - 8.07 % (5.86 %), 4.33 % (1.61 %), 4.08 % (4.47 %)
+     - 8.85 % (6.71 %), 5.10 % (2.42 %), 4.24 % (4.73 %)
+   * - low out to the tree and high over the latch, high out to the tree and low over the latch
+     - 7.96 % (6.78 %), 10.21 % (9.48 %), 4.11 % (4.53 %)
+     - 8.74 % (7.62 %), 10.90 % (10.18 %), 4.20 % (4.67 %)
+   * - high out to the tree and low over the latch, low out to the tree and high over the latch
+     - 8.81 % (7.65 %), 11.01 % (10.37 %), 4.20 % (4.68 %)
+     - 8.03 % (6.82 %), 10.32 % (9.68 %), 4.11 % (4.53 %)
+
+An output that runs out to its tree on the high track while its twin runs on the low track couples more to VPB and less to VGND than its twin (Y high and Y_N low, S high: 104 against 68 aF to VPB, 91 against 153 aF to VGND), and misses the whole-wire row. Only the arrangements with both outputs on the low track out to their trees meet the whole-wire row, and two of them meet the clock-charge row in both rows.
+
+The mux now misses its inputs row on its data pairs, by 1.9 aF (A0) and 1.2 aF (A1) of about 10 aF. With the trees repeated, each output's run passes one data pad of its tree on its way to the latch (Y over A0, Y_N over A1_N), and that pad lies under the run, while the other pad of the tree (A1, A0_N) has no run over it. The pads with no run over them couple 10.5 and 11.1 aF to PC and the covered ones 9.2 and 9.3 aF. The covered pads also lie flat, but laying every data pad flat, tried outside CI, widened the miss to 25.3 % (A0). The mirrored trees had both rails of a pair alike and gave 0.0 %. The pad under a run also couples to that output, 22 aF more wire in row238, so the data pairs differ by 4.1 % to 4.3 % in input load, within the limit but near it.
 
 The and2 misses its input-load row on A in row238 at tt, by device more than by wire: A's wire is only 12 aF more than A_N's, and its pin capacitance is 41 aF less. A's device connects PC to the series tree's inner node, and A_N's connects PC to Y_N, so their channels see different drains while the latch holds a value. In row272 the same pair gives 4.90 %, within the limit.
 
@@ -211,7 +240,7 @@ The ratio is 0.87 on both outputs. As extracted, the two outputs draw 0.035 fC (
 Limits of the figures
 ---------------------
 
-The 5 % wire row catches a Y_N route 0.68 um longer, the length that a jog of one li1 pitch out and back adds. The planted fault ``y_n_route_longer`` does this, and the faults check of signoff sees the buffer's row fail at 9.90 %. It does not catch a route one pitch (0.34 um) longer, the planted fault ``y_n_route_one_pitch``, which leaves the buffer at 4.998 % (printed 5.00) and is a listed miss in ``signoff/pending``. Both patches were also applied to a copy of the project outside CI, with the cells as drawn now, and all three cells of row238 extracted: the longer route gave 9.90 %, 5.86 % and 7.13 % (buffer, and2, mux), and the one-pitch route 4.998 %, 2.62 % and 3.32 %.
+The 5 % wire row catches a Y_N route 0.68 um longer, the length that a jog of one li1 pitch out and back adds. The planted fault ``y_n_route_longer`` does this, and the faults check of signoff sees the buffer's row fail at 9.90 %. It does not catch a route one pitch (0.34 um) longer, the planted fault ``y_n_route_one_pitch``, which leaves the buffer at 4.998 % (printed 5.00) and is a listed miss in ``signoff/pending``. Both patches were also applied to a copy of the project outside CI, with the cells as drawn now, and all three cells of row238 extracted: the longer route gave 9.90 %, 5.86 % and 8.47 % (buffer, and2, mux), and the one-pitch route 4.998 %, 2.62 % and 4.43 %.
 
 The clock-charge row catches the buffer's old li1 join of the clock: the planted fault ``buffer_clock_column`` gives the buffer the role pc again, and the faults check of signoff sees balance_clock_pfal_buf_1 fail.
 

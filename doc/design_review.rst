@@ -218,8 +218,8 @@ The layouts of umt_pfal_and2_1 and umt_pfal_mux2_1, with met1 runs for the mux's
    * - E4, F2
      - The clock-charge figure of the plan fails on the mux (10.7 % in row238, 10.3 % in row272, and 10.9 % and 10.7 % after the fix of E1), because the power clock's li1 run lies over Y's half of the latch only. The wire figure (0.55 %) does not see it.
      - breaks a requirement
-     - The mux's clock run now climbs at both row ends (the role pc_ends) and spans the cell, which gives 5.08 % in row238 and 5.68 % in row272. Both rows stay listed misses.
-     - the spec rows balance_clock_pfal_mux2_1 in both configurations; tests/test_tracks.py (the pc_ends join)
+     - The mux's clock climbs at both row ends to a met1 line on the top track (the role pc_top), so its met1 mirrors about the pad row, which gives 2.13 % in row238 and 2.76 % in row272. A li1 run over the whole cell, climbing at both ends, gave 5.08 % and 5.68 %.
+     - the spec rows balance_clock_pfal_mux2_1 in both configurations; tests/test_tracks.py (the pc_top join and its refusals)
    * - E5, F5
      - The plan's input figure (PC's coupling to an input against its complement) fails on a few aF in every cell, for example A of the buffer (50.2 against 10.5 aF) and A0 of the mux (58 %).
      - costs a later redesign
@@ -400,7 +400,7 @@ Review of the measured cells
 Review of the balanced clock joins
 ----------------------------------
 
-The clock roles pc_strap (the buffer) and pc_ends (the mux) and the input-load figure had a review by a reviewer who read only the specification, the plan, "Rows and cells as drawn", "Output balance" and the cells as built, and ran the flow, the balance and input-load commands, Magic extractions of abutted cells and ``make block`` on a copy at commit 3af0655. Findings H1 to H9 are the reviewer's. Some of them were about the documents and the pending list at that commit, which were still being written.
+The clock roles pc_strap (the buffer) and pc_ends (the mux, a li1 run above the p diffusion that climbs at both row ends) and the input-load figure had a review by a reviewer who read only the specification, the plan, "Rows and cells as drawn", "Output balance" and the cells as built, and ran the flow, the balance and input-load commands, Magic extractions of abutted cells and ``make block`` on a copy at commit 3af0655. Findings H1 to H9 are the reviewer's. Some of them were about the documents and the pending list at that commit, which were still being written. After the review the mux was placed again with the role pc_top and the role pc_ends was dropped, so H2 to H4 describe a drawing that no cell has now.
 
 .. list-table::
    :header-rows: 1
@@ -414,23 +414,23 @@ The clock roles pc_strap (the buffer) and pc_ends (the mux) and the input-load f
    * - H1
      - The mux's input-load row failed with no pending row, so both configurations ended in SIGNOFF FAIL (26.86 % at tt, 27.07 % at ss in row238; 23.51 % and 23.70 % in row272). S's wire is 1.878 fF against 1.133 fF, 0.604 fF of it to VPWR.
      - blocks the mission
-     - The row is a listed miss with its figures and reason; the selects cannot be made alike with one latch between the trees ("Output balance").
-     - umtuck:spec:balance_load_pfal_mux2_1 and its row272 twin on the pending list; signoff ends OPEN in both configurations
+     - The mux was placed again: the Y_N tree repeats the Y tree, so the select runs are equally long, and S on the low track and S_N on the high track each lie one pitch from a PC line. S is now 2.459 fF against 2.431 fF on S_N, and the worst pair (A1) gives 4.11 % in row238 and 4.33 % in row272.
+     - the spec rows balance_load_pfal_mux2_1 in both configurations
    * - H2
      - pc_ends does not bring the mux within 5 % (5.08 % in row238, 5.68 % in row272), because Y crosses the latch on the high track, nearer the run. A buffer drawn with pc_ends gave 9.44 % and 11.62 %. The guide said the run balances the halves.
      - breaks a requirement
-     - The guides now say why the residual stays. Exchanging the crossings gave 5.18 % the other way.
-     - umtuck:spec:balance_clock_pfal_mux2_1 on the pending list with its figures; "Rows and cells as drawn" and "Output balance"
+     - The mux now has the role pc_top, whose two met1 lines mirror about the pad row: 2.13 % in row238 and 2.76 % in row272.
+     - the spec rows balance_clock_pfal_mux2_1 in both configurations
    * - H3
      - pc_ends raises PC's coupling to S from 0.248 to 0.351 fF, since the run now lies over S's met1 along the whole cell; the inputs row's worst pair became S (47.94 %, 168 aF).
      - breaks a requirement
-     - The trade is written down; the A pairs went from 58.4 % to 0.0 %.
+     - With pc_top, S on the low track and S_N on the high track each lie 0.34 um from one of PC's lines: 0.24 % on S. The data pairs now miss by 1.9 aF (A0, 17.18 %), because each output's run covers one data pad of its tree.
      - umtuck:spec:balance_inputs_pfal_mux2_1 on the pending list; "Output balance"
    * - H4
      - A buffer with one PC contact at a row end drew under pc_ends without a word and behaved as pc.
      - costs a later redesign
-     - pc_ends is refused unless PC contacts end the n row at both ends.
-     - tests/test_tracks.py::test_clock_ends_role_needs_contacts_at_both_ends (one end, no end)
+     - pc_ends was dropped. pc_top, which replaced it, is refused unless PC contacts end the n row at both ends.
+     - tests/test_tracks.py::test_clock_top_role_needs_both_row_ends
    * - H5
      - The input-load points averaged six edges, two of which raised an input while PC was high, which a four-phase pipeline never does, and held the other pairs low. Driven as a pipeline, the and2's B pair is 6.8 % on average (12.6 % at its worst vector), where the figure gave 0.32 %.
      - breaks a requirement

@@ -42,8 +42,8 @@ Both rows put the poly-contact row on track 1.19 um. A gate pad is a 0.17 um lic
      - 0.68 um, 0.58 um
      - 0.655 um, 0.92 um
    * - power clock pin
-     - met1 on track 0.51 um, or 1.87 um
-     - met1 on track 0.51 um, or 1.87 um
+     - met1 on track 0.51 um, 1.87 um or both
+     - met1 on track 0.51 um, 1.87 um or both
    * - power clock li1 run (centre)
      - 2.13 um
      - 2.21 um
@@ -128,9 +128,9 @@ The pMOS bodies are on VPB, and umt_tap_1 ties the nwell to VPWR through an n ta
 Routing inside a cell
 ---------------------
 
-A net whose contacts and pads are not all in one column gets a horizontal li1 run on a track role of its placement: low (0.85 um), pad (1.19 um), high (1.53 um), pc, pc_ends or pc_strap. Every contact and pad of the net joins the run with a vertical li1 strip at its column. A diffusion contact stacks its licons clear of any other net's run that passes over it, and a run may pass no other net's li1 on its track. A gate pad stands upright (li1 0.17 um wide) unless another net's run passes it on the low or high track, when it lies flat along the pad row.
+A net whose contacts and pads are not all in one column gets a horizontal li1 run on a track role of its placement: low (0.85 um), pad (1.19 um), high (1.53 um), pc or pc_strap. The clock role pc_top and the met1 roles below draw no li1 run. Every contact and pad of the net joins the run with a vertical li1 strip at its column. A diffusion contact stacks its licons clear of any other net's run that passes over it, and a run may pass no other net's li1 on its track. A gate pad stands upright (li1 0.17 um wide) unless another net's run passes it on the low or high track, when it lies flat along the pad row.
 
-The power clock has met1 inside every cell that has one, and a select net of umt_pfal_mux2_1 has met1 too (see Runs on met1). The power clock's contacts in the n row carry an mcon on track 0.51 and join on a met1 line there, which is the PC pin, so their li1 stops below the low track and other nets' runs pass over them. With the role pc, the pull-ups' PC contacts join the li1 run above the p diffusion, and that run comes down to the met1 line once, at the PC contact that ends the n row. With the role pc_ends it comes down at both ends of the row where PC contacts end it. With the role pc_strap, or where no PC contact ends the n row, the line is strapped to the pull-ups instead (below). A cell whose power clock reaches only the pull-ups (the ECRL and 2N-2N2P buffers) has no met1 line, and its first pull-up PC contact carries an mcon on track 1.87 under a met1 pad of 0.37 by 0.23 um, which is its pin.
+The power clock has met1 inside every cell that has one, and a select net of umt_pfal_mux2_1 has met1 too (see Runs on met1). The power clock's contacts in the n row carry an mcon on track 0.51 and join on a met1 line there, which is the PC pin, so their li1 stops below the low track and other nets' runs pass over them. With the role pc, the pull-ups' PC contacts join the li1 run above the p diffusion, and that run comes down to the met1 line once, at the PC contact that ends the n row. With the role pc_top the PC contacts at both ends of the n row climb in li1 only to an mcon on track 1.87, and a second met1 line there joins them and an mcon over every pull-up PC contact, with no li1 run above the p diffusion. With the role pc_strap, or where no PC contact ends the n row, the line is strapped to the pull-ups instead (below). A cell whose power clock reaches only the pull-ups (the ECRL and 2N-2N2P buffers) has no met1 line, and its first pull-up PC contact carries an mcon on track 1.87 under a met1 pad of 0.37 by 0.23 um, which is its pin.
 
 The met1 line 0.395 to 0.625 um high keeps met1.spacing from a wire on track 0.85, but not from the met1 of a via there, so the router can put no via on track 0.85 along the line. Every other pin reaches track 1.19 or 1.53 as well.
 
@@ -140,6 +140,8 @@ umt_pfal_and2_1 turns its series tree so that Y ends the row on the left, and a 
 
 Where the placement asks for it, or no PC contact ends the n row, the met1 line on track 0.51 is strapped up in met1 to an mcon on track 1.87 over the first pull-up PC contact. The strap is 0.29 um wide and reaches 1.985 um, which keeps met1.spacing from the VPWR rail. The pull-ups' li1 then stops at their licons, with no li1 run above the p diffusion. The strap closes every met1 track between the rails across its own width, and the router sees it as part of the PC pin.
 
+The top line of pc_top is as tall as the line on track 0.51 (1.755 to 1.985 um), so the two lines are mirror images about the pad row, and in row238 it keeps 0.155 um from the VPWR rail, as the strap does. Both lines are the PC pin. A VPWR tie in row238 hangs a met1 tab 0.1 um above the top line, so a cell with a VPWR contact in its p row is refused the role pc_top, as is a cell whose n row does not end with a PC contact at both sides.
+
 Runs in pieces
 --------------
 
@@ -148,10 +150,10 @@ A net's run may change track at a column where its li1 already spans both tracks
 Runs on met1
 ------------
 
-A cell whose li1 tracks are all cut can join a gate net on met1. Its placement gives the net the role met1_pad, met1_high or met1_top, for met1 on track 1.19, 1.53 or 1.87. Each gate pad of the net carries an mcon on the pad track under a met1 landing of 0.29 by 0.23 um, met1 rises from it to the run's track, and the run is a 0.14 um wire. Such a net has no li1 run and its pin is on met1. A met1 run joins gate pads only, and one that passes another net's met1 is refused.
+A cell whose li1 tracks are all cut can join a gate net on met1. Its placement gives the net the role met1_low, met1_pad, met1_high or met1_top, for met1 on track 0.85, 1.19, 1.53 or 1.87. Each gate pad of the net carries an mcon on the pad track under a met1 landing of 0.29 by 0.23 um, met1 rises (or, for met1_low, falls) from it to the run's track, and the run is a 0.14 um wire. A run on track 0.85 reaches down to 0.78 um and keeps 0.155 um from the power clock's line on track 0.51. Such a net has no li1 run and its pin is on met1. A met1 run joins gate pads only, and one that passes another net's met1 is refused.
 
 The router reaches an li1 pin through an mcon whose met1 landing (L1M1_PR, 0.29 by 0.23 um, or turned) keeps 0.14 um from every other met1 of the cell. Over an li1 pin on a track, the met1 above and below must so leave a gap of at least 0.51 um. ``make check`` runs ``umtuck.access`` on every cell LEF of both rows, which finds such landings on the met1 tracks and fails a cell whose li1 pin has none.
 
-umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. S joins its pads on the top track (columns 1 and 23) and S_N on the high track (columns 7 and 17). S's risers lie outside S_N's run, and S rises in met1 at its pads, so its li1 keeps clear of the power clock's li1 run above the p diffusion. The PC contacts at both row ends climb in li1 to the clock's run above the p diffusion (the role pc_ends), since a strap at the latch would cut both select runs. The run then spans the cell and lies over both halves alike. With the role pc it would climb at the left end only and reach just to the pull-ups, over the Y half, and PC would couple 0.241 fF to Y against 0.177 fF to Y_N in row238. With pc_ends it still couples 0.263 fF to Y against 0.232 fF to Y_N, because Y crosses the latch on the high track, nearer the run, and Y_N on the low track. The climbing columns at the cell ends also couple PC to the neighbouring cell's pins, which no figure of a single cell shows.
+umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. The Y_N tree repeats the Y tree in the same order rather than mirroring it, so S has its pads in columns 1 and 17 and S_N in columns 7 and 23, and the two runs are equally long. S joins its pads on the low track and S_N on the high track, so S's risers fall and S_N's rise, and neither passes the other's run. A strap at the latch would cut both select runs, so the power clock has the role pc_top. Its PC contacts at both row ends climb in li1 to the top line, which spans the cell and takes the pull-ups' PC contact. Each select run then lies 0.34 um from one of PC's two met1 lines, and the clock's met1 is a mirror image of itself about the pad row. The climbing columns at the cell ends also couple PC to the neighbouring cell's pins, which no figure of a single cell shows.
 
-Over the latch the PC line and S_N leave a met1 gap of 0.835 um, from 0.625 to 1.46 um, so Y and Y_N each take a via on track 1.19 there. An earlier drawing put S_N 0.23 um high on track 1.19 and left only 0.45 um gaps, and OpenROAD found no access point for Y or Y_N (review finding E1). Across the mux the router keeps track 0.85 (with no via along the PC line) and track 1.19 between the select risers. Track 1.53 is closed over the latch by S_N and at both ends by S's risers, and track 1.87 by S. A block must therefore take most wires across these cells on met2 and above.
+Over the latch S and S_N leave a met1 gap of 0.54 um, from 0.92 to 1.46 um, so Y and Y_N each take a via on track 1.19 there. An earlier drawing put S_N 0.23 um high on track 1.19 and left only 0.45 um gaps, and OpenROAD found no access point for Y or Y_N (review finding E1). Across the mux the router keeps only track 1.19, between the select risers. Tracks 0.51 and 1.87 are closed by PC, track 0.85 by S from column 1 to 17 and track 1.53 by S_N from column 7 to 23. A block must therefore take most wires across these cells on met2 and above.

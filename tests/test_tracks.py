@@ -2,7 +2,8 @@
 
 import pytest
 
-from umtuck import source, tracks
+from umtuck import draw, source, tracks
+from umtuck.layers import LAYERS
 
 BUFFER = "umt_pfal_buf_1"
 
@@ -197,22 +198,34 @@ def load_mux(folder, row):
 def test_mux_selects_run_on_met1(root, row238, rules):
     routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
     (select,), (select_n,) = routing.trunks["S"], routing.trunks["S_N"]
-    assert (select.layer, select.y, select.first, select.last) == ("met1", row238.top, 1, 23)
-    assert (select_n.layer, select_n.y, select_n.first, select_n.last) == ("met1", row238.high, 7, 17)
+    assert (select.layer, select.y, select.first, select.last) == ("met1", row238.low, 1, 17)
+    assert (select_n.layer, select_n.y, select_n.first, select_n.last) == ("met1", row238.high, 7, 23)
     assert sorted(routing.signal_mcons) == [(1, row238.pad), (7, row238.pad), (17, row238.pad), (23, row238.pad)]
 
     # each riser lands on its pad's mcon and meets its run, a wire of least width
-    for net, y in (("S", row238.top), ("S_N", row238.high)):
-        for feature in (item for item in routing.features if item.net == net and item.layer == "met1"):
-            assert feature.rects[0].y0 == pytest.approx(row238.pad - 0.115)
-            assert feature.rects[0].y1 == pytest.approx(y + 0.07)
+    for feature in (item for item in routing.features if item.net == "S_N" and item.layer == "met1"):
+        assert feature.rects[0].y0 == pytest.approx(row238.pad - 0.115)
+        assert feature.rects[0].y1 == pytest.approx(row238.high + 0.07)
+
+
+def test_low_select_run_hangs_below_its_pads(root, row238, rules):
+    routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
+    risers = [item for item in routing.features if item.net == "S" and item.layer == "met1"]
+    print("S risers:", [(item.place, item.rects[0]) for item in risers])
+    assert [item.place for item in risers] == [1, 17]
+    for feature in risers:
+        assert feature.rects[0].y0 == pytest.approx(row238.low - 0.07)
+        assert feature.rects[0].y1 == pytest.approx(row238.pad + 0.115)
+
+    # the run keeps met1.spacing from the clock's line on track 0.51
+    line_top = row238.pc_met1 + 0.115
+    assert risers[0].rects[0].y0 - line_top >= rules.value("met1.spacing") - 1e-9
 
 
 def test_met1_run_over_a_foreign_riser_is_refused(cell_copy, row238, rules):
     folder = cell_copy("umt_pfal_mux2_1")
     place = folder / "umt_pfal_mux2_1.place.toml"
-    place.write_text(place.read_text().replace('S = "met1_top"', 'S = "met1_pad"')
-                     .replace('S_N = "met1_high"', 'S_N = "met1_top"'))
+    place.write_text(place.read_text().replace('S = "met1_low"', 'S = "met1_pad"'))
     cell = load_mux(folder, row238)
     routing = tracks.plan(cell, row238, rules)
     xs = {place: 0.5 * place for place in range(cell.slots)}
@@ -233,46 +246,10 @@ def test_met1_runs_on_one_track_are_refused(cell_copy, row238, rules):
     # both selects on met1_high overlap from place 7 to 17
     folder = cell_copy("umt_pfal_mux2_1")
     place = folder / "umt_pfal_mux2_1.place.toml"
-    place.write_text(place.read_text().replace('S = "met1_top"', 'S = "met1_high"'))
+    place.write_text(place.read_text().replace('S = "met1_low"', 'S = "met1_high"'))
     with pytest.raises(tracks.RoutingError, match="runs of S and S_N share track 1.53 um") as error:
         tracks.plan(load_mux(folder, row238), row238, rules)
     assert error.value.line == place.read_text().splitlines().index('S_N = "met1_high"') + 1
-
-
-def test_clock_ends_role_joins_at_both_row_ends(root, cell_copy, row238, rules):
-    routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
-    (clock,) = routing.trunks["PC"]
-    print("mux clock run:", clock)
-    assert (clock.y, clock.first, clock.last) == (row238.pc, 0, 24)
-    assert routing.clock_joins == [0, 24] and routing.clock_pad == -1
-    climbs = {feature.place: feature for feature in routing.features if feature.net == "PC" and feature.layer == "li1"}
-    assert climbs[0].y1 >= row238.pc and climbs[24].y1 >= row238.pc
-    assert climbs[8].y1 < row238.low and climbs[16].y1 < row238.low
-
-    # the plain role climbs at the left end only
-    folder = cell_copy("umt_pfal_mux2_1")
-    place = folder / "umt_pfal_mux2_1.place.toml"
-    place.write_text(place.read_text().replace('PC = "pc_ends"', 'PC = "pc"'))
-    routing = tracks.plan(load_mux(folder, row238), row238, rules)
-    (clock,) = routing.trunks["PC"]
-    assert (clock.first, clock.last) == (0, 12) and routing.clock_joins == [0]
-
-
-@pytest.mark.parametrize("n_row, count", [
-    ('n = ["",   "",     "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]', 1),
-    ('n = ["",   "",     "Y", "XMN1", "VGND", "XMN2", "Y_N", "",     ""]', 0),
-])
-def test_clock_ends_role_needs_contacts_at_both_ends(cell_copy, row238, rules, n_row, count):
-    folder = cell_copy(BUFFER)
-    place = folder / f"{BUFFER}.place.toml"
-    spice = folder / f"{BUFFER}.spice"
-    text = place.read_text().replace('PC = "pc_strap"', 'PC = "pc_ends"')
-    place.write_text(text.replace('n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]', n_row))
-    kept = {"XMN1", "XMN2", "XMP1", "XMP2"} | ({"XMN4"} if count else set())
-    spice.write_text("".join(line for line in spice.read_text().splitlines(keepends=True)
-                             if not line.startswith("XMN") or line.split()[0] in kept))
-    with pytest.raises(tracks.RoutingError, match=f"role pc_ends, but its n-row contacts end the row at {count} of"):
-        plan_copy(folder, row238, rules)
 
 
 def test_clock_strap_role_without_a_pull_up_says_so(cell_copy, row238, rules):
@@ -284,4 +261,101 @@ def test_clock_strap_role_without_a_pull_up_says_so(cell_copy, row238, rules):
     place.write_text(place.read_text().replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
                                                'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]'))
     with pytest.raises(tracks.RoutingError, match="PC has the role pc_strap, but no contact in row p"):
+        plan_copy(folder, row238, rules)
+
+
+def test_clock_top_role_joins_on_the_top_track(root, row238, rules):
+    routing = tracks.plan(load_mux(root / "cells" / "umt_pfal_mux2_1", row238), row238, rules)
+    (clock,) = routing.trunks["PC"]
+    print("mux clock line:", clock, sorted(routing.clock_mcons))
+    assert (clock.y, clock.layer, clock.first, clock.last) == (row238.pc_met1_p, "met1", 0, 24)
+    assert routing.clock_joins == [0, 24] and routing.clock_tops == [0, 12, 24] and routing.clock_pad == -1
+    assert sorted(routing.clock_mcons) == [(0, 0.51), (0, 1.87), (8, 0.51), (12, 1.87), (16, 0.51), (24, 0.51),
+                                           (24, 1.87)]
+
+    # the top line mirrors the n-row line about the pad row and keeps met1.spacing from the VPWR rail
+    lines = {}
+    for feature in (item for item in routing.features if item.net == "PC" and item.layer == "met1"):
+        lines.setdefault((feature.rects[0].y0, feature.rects[0].y1), []).append(feature.place)
+    print("clock met1:", lines)
+    (bottom, low), (top, high) = sorted(lines)
+    assert (bottom, low) == pytest.approx((0.395, 0.625)) and (top, high) == pytest.approx((1.755, 1.985))
+    assert row238.pad - low == pytest.approx(top - row238.pad)
+    assert high <= row238.height - row238.rail_width / 2 - rules.value("met1.spacing") + 1e-9
+
+    # only the end contacts climb, and no li1 of PC lies above the p diffusion
+    climbs = {feature.place: feature for feature in routing.features if feature.net == "PC" and feature.layer == "li1"}
+    assert climbs[0].y1 == pytest.approx(1.955) and climbs[24].y1 == pytest.approx(1.955)
+    assert climbs[8].y1 < row238.low and climbs[16].y1 < row238.low
+    assert max(feature.y1 for feature in climbs.values()) < row238.pc
+
+
+def test_clock_top_line_is_drawn_across_the_cell(root, row238, rules):
+    cell = load_mux(root / "cells" / "umt_pfal_mux2_1", row238)
+    drawn, placement = draw.draw(cell, row238, rules)
+    boxes = [polygon.bounding_box() for polygon in drawn.polygons
+             if (polygon.layer, polygon.datatype) == LAYERS["met1"]]
+    top = [box for box in boxes if box[0][1] == pytest.approx(1.755) and box[1][1] == pytest.approx(1.985)]
+    print("met1 at the top track:", top)
+    assert len(top) == 1
+    (left, _), (right, _) = top[0]
+    assert left == pytest.approx(placement.xs[0] - 0.145) and right == pytest.approx(placement.xs[24] + 0.145)
+
+
+def test_select_on_the_clock_top_line_is_refused(cell_copy, row238, rules):
+    folder = cell_copy("umt_pfal_mux2_1")
+    place = folder / "umt_pfal_mux2_1.place.toml"
+    place.write_text(place.read_text().replace('S_N = "met1_high"', 'S_N = "met1_top"'))
+    with pytest.raises(tracks.RoutingError, match="runs of S_N and PC share track 1.87 um") as error:
+        tracks.plan(load_mux(folder, row238), row238, rules)
+    assert error.value.line == place.read_text().splitlines().index('PC = "pc_top"') + 1
+
+
+def test_clock_top_role_needs_both_row_ends(cell_copy, row238, rules):
+    # the right end of this buffer's n row is Y_N, so PC cannot climb there
+    folder = cell_copy(BUFFER)
+    place = folder / f"{BUFFER}.place.toml"
+    place.write_text(place.read_text()
+                     .replace('n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]',
+                              'n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "", "PC", "XMN4", "Y_N"]')
+                     .replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
+                              'p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "", "", "", ""]')
+                     .replace('PC = "pc_strap"', 'PC = "pc_top"'))
+    with pytest.raises(tracks.RoutingError, match="PC has the role pc_top, but its n-row contacts end the row at 1 "
+                                                  "of its two ends") as error:
+        plan_copy(folder, row238, rules)
+    assert error.value.line == place.read_text().splitlines().index('PC = "pc_top"') + 1
+
+    # the buffer as placed ends its row with PC on both sides
+    place.write_text(place.read_text().replace('"Y_N", "", "PC", "XMN4", "Y_N"]', '"Y_N", "XMN4", "PC"]')
+                     .replace('"Y_N", "", "", "", ""]', '"Y_N", "",     ""]'))
+    routing = plan_copy(folder, row238, rules)
+    assert routing.clock_joins == [0, 8] and routing.clock_tops == [0, 4, 8]
+
+
+def test_clock_top_role_is_refused_beside_a_vpwr_tab(cell_copy, row238, rules):
+    # a pull-up tied to VPWR hangs a met1 tab 0.1 um above the top line in row238
+    folder = cell_copy(BUFFER)
+    place = folder / f"{BUFFER}.place.toml"
+    spice = folder / f"{BUFFER}.spice"
+    spice.write_text(spice.read_text().replace(".ends", "XMP3 Y_N A_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 "
+                                                        "l=0.15\n.ends"))
+    place.write_text(place.read_text()
+                     .replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
+                              'p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "XMP3", "VPWR"]')
+                     .replace('PC = "pc_strap"', 'PC = "pc_top"'))
+    with pytest.raises(tracks.RoutingError, match="met1 line would lie 0.1 um from the met1 tab of a VPWR tie, where met1.spacing needs 0.14 um"):
+        plan_copy(folder, row238, rules)
+
+
+def test_clock_top_role_without_a_pull_up_says_so(cell_copy, row238, rules):
+    folder = cell_copy(BUFFER)
+    spice = folder / f"{BUFFER}.spice"
+    spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
+                                                                                          "XMP2 Y_N Y VPWR"))
+    place = folder / f"{BUFFER}.place.toml"
+    place.write_text(place.read_text().replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
+                                               'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]')
+                     .replace('PC = "pc_strap"', 'PC = "pc_top"'))
+    with pytest.raises(tracks.RoutingError, match="PC has the role pc_top, but no contact in row p"):
         plan_copy(folder, row238, rules)

@@ -184,7 +184,7 @@ def _met1_runs(canvas, routing, xs, rules):
             for rect in feature.rects:
                 canvas.box("met1", x - rect.half, rect.y0, x + rect.half, rect.y1)
     for trunk in all_runs(routing):
-        if trunk.layer == "met1":
+        if trunk.layer == "met1" and trunk.net != routing.clock:
             run = (xs[trunk.first], trunk.y - height, xs[trunk.last], trunk.y + height)
             canvas.box("met1", *run)
             canvas.box("met1.pin", *run)
@@ -192,22 +192,31 @@ def _met1_runs(canvas, routing, xs, rules):
 
 
 def _clock_pin(canvas, routing, xs, rules):
-    """The power clock's mcons joined on one met1 shape, its pin."""
+    """The power clock's mcons joined on a met1 line at each of their heights, its pin."""
     mcon = rules.value("mcon.size") / 2
     clock = [feature for feature in routing.features if feature.layer == "met1" and feature.net == routing.clock]
-    if clock:
-        for place, y in routing.clock_mcons:
-            canvas.box("mcon", xs[place] - mcon, y - mcon, xs[place] + mcon, y + mcon)
-        first = clock[0].rects[0]
-        left = min(xs[feature.place] - feature.rects[0].half for feature in clock)
-        right = max(xs[feature.place] + feature.rects[0].half for feature in clock)
-        shapes = [(left, first.y0, right, first.y1)]
-        shapes += [(xs[feature.place] - rect.half, rect.y0, xs[feature.place] + rect.half, rect.y1)
-                   for feature in clock for rect in feature.rects]
-        for shape in shapes:
-            canvas.box("met1", *shape)
-            canvas.box("met1.pin", *shape)
-        canvas.label("met1.label", routing.clock, xs[clock[0].place], (first.y0 + first.y1) / 2)
+    if not clock:
+        return
+    for place, y in routing.clock_mcons:
+        canvas.box("mcon", xs[place] - mcon, y - mcon, xs[place] + mcon, y + mcon)
+
+    # join the features whose mcons share a height, each line as tall as the first feature there
+    lines = {}
+    for (_, y), feature in zip(routing.clock_mcons, clock):
+        lines.setdefault(y, []).append(feature)
+    shapes = []
+    for y, features in lines.items():
+        first = features[0].rects[0]
+        left = min(xs[feature.place] - feature.rects[0].half for feature in features)
+        right = max(xs[feature.place] + feature.rects[0].half for feature in features)
+        shapes.append((left, first.y0, right, first.y1))
+    shapes += [(xs[feature.place] - rect.half, rect.y0, xs[feature.place] + rect.half, rect.y1)
+               for feature in clock for rect in feature.rects]
+    for shape in shapes:
+        canvas.box("met1", *shape)
+        canvas.box("met1.pin", *shape)
+    first = clock[0].rects[0]
+    canvas.label("met1.label", routing.clock, xs[clock[0].place], (first.y0 + first.y1) / 2)
 
 
 def _pins(canvas, cell, routing, xs, template, rules):

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from umtuck.errors import InputError
 
 EPSILON = 1e-6
-CLOCK_ROLES = ("pc", "pc_ends", "pc_strap")
+CLOCK_ROLES = ("pc", "pc_strap", "pc_top")
 
 
 @dataclass(frozen=True)
@@ -64,6 +64,7 @@ class Routing:
     clock_contacts: list = field(default_factory=list)
     clock_joins: list = field(default_factory=list)
     clock_pad: int = -1
+    clock_tops: list = field(default_factory=list)
     clock_mcons: list = field(default_factory=list)
     signal_mcons: list = field(default_factory=list)
 
@@ -75,7 +76,8 @@ class RoutingError(InputError):
 def roles(template):
     """Height and layer of each track role."""
     return {"low": (template.low, "li1"), "pad": (template.pad, "li1"), "high": (template.high, "li1"),
-            "pc": (template.pc, "li1"), "pc_ends": (template.pc, "li1"), "pc_strap": (template.pc, "li1"),
+            "pc": (template.pc, "li1"), "pc_strap": (template.pc, "li1"), "pc_top": (template.pc_met1_p, "met1"),
+            "met1_low": (template.low, "met1"),
             "met1_pad": (template.pad, "met1"), "met1_high": (template.high, "met1"), "met1_top": (template.top, "met1")}
 
 
@@ -153,7 +155,7 @@ def _lay_trunks(state, places):
         runs = []
         for segment in segments:
             y, layer = role_y[segment.role]
-            if layer == "met1" and any(place % 2 == 0 for place in spots):
+            if layer == "met1" and segment.role != "pc_top" and any(place % 2 == 0 for place in spots):
                 raise RoutingError(cell.placement, cell.line(net), f"net {net} has a diffusion contact, but a "
                                                                    "met1 run joins gate pads only")
             first = min(spots) if segment.first is None else segment.first
@@ -183,16 +185,15 @@ def _join_clock(state, places):
                           for row in (cell.rows["n"], cell.rows["p"]))
 
     # Join the power clock's n-row contacts on met1, so that their li1 stays
-    # below the low track, and tie that line to the li1 run at a cell end, or
-    # at both ends for pc_ends, so that the run covers both halves alike.
+    # below the low track, and tie that line to the li1 run at a cell end. The
+    # role pc_top climbs at both ends to a second met1 line instead.
     ends = sorted({place for place in contacts[:1] + contacts[-1:] if place in (0, cell.slots - 1)})
-    if role == "pc_ends" and len(ends) != 2:
-        raise RoutingError(cell.placement, cell.line(clock), f"{clock} has the role pc_ends, but its n-row contacts "
-                                                             f"end the row at {len(ends)} of its two ends")
-    if role != "pc_strap" and ends:
-        joins = ends if role == "pc_ends" else ends[:1]
-        routing.clock_contacts, routing.clock_joins = contacts, joins
-        places[clock] = {place for place in places[clock] if place in joins or place not in contacts}
+    if role == "pc_top":
+        _join_clock_on_top(state, places, clock, contacts, pull_ups, ends)
+        return
+    if role == "pc" and ends:
+        routing.clock_contacts, routing.clock_joins = contacts, ends[:1]
+        places[clock] = {place for place in places[clock] if place in ends[:1] or place not in contacts}
         return
 
     # Give the first pull-up contact a met1 pad, since the li1 run under the
@@ -208,6 +209,30 @@ def _join_clock(state, places):
         places[clock] = {place for place in places[clock] if place not in contacts}
 
 
+def _join_clock_on_top(state, places, clock, contacts, pull_ups, ends):
+    """Climb in li1 at both row ends to a met1 line on the top track, which also takes every pull-up contact."""
+    cell, routing = state.cell, state.routing
+    if len(ends) != 2:
+        raise RoutingError(cell.placement, cell.line(clock), f"{clock} has the role pc_top, but its n-row contacts "
+                                                             f"end the row at {len(ends)} of its two ends")
+    if not pull_ups:
+        raise RoutingError(cell.placement, cell.line(clock), f"{clock} has the role pc_top, but no contact in row p")
+
+    # A VPWR tie below the rail hangs a met1 tab that the top line would meet.
+    template, value = state.template, state.value
+    reach = value("mcon.size") / 2 + value("met1.mcon_enclose")
+    tab_bottom = template.vpwr_contact - reach
+    gap = round(tab_bottom - template.pc_met1_p - reach, 6)
+    ties = "VPWR" in cell.rows["p"].nets
+    if ties and tab_bottom < template.height - template.rail_width / 2 and gap < value("met1.spacing") - EPSILON:
+        raise RoutingError(cell.placement, cell.line(clock),
+                           f"{clock} has the role pc_top, but its met1 line would lie {gap:g} um from the met1 tab of "
+                           f"a VPWR tie, where met1.spacing needs {value('met1.spacing'):g} um")
+    routing.clock_contacts, routing.clock_joins = contacts, ends
+    routing.clock_tops = sorted(ends + pull_ups)
+    places[clock] = set(routing.clock_tops)
+
+
 def _clock_metal(state):
     """Enclose each clock mcon in met1, long enough for met1.area where it stands alone."""
     template, routing, value = state.template, state.routing, state.value
@@ -217,6 +242,7 @@ def _clock_metal(state):
     alone = math.ceil(alone / 0.005 - EPSILON) * 0.005
     joined = mcon + value("met1.mcon_enclose_one")
     spots = [(place, template.pc_met1) for place in routing.clock_contacts]
+    spots += [(place, template.pc_met1_p) for place in routing.clock_tops]
     if routing.clock_pad >= 0:
         spots.append((routing.clock_pad, template.pc_met1_p))
     for place, y in spots:
@@ -444,6 +470,10 @@ def check_runs(cell, routing, xs, rules):
             continue
         left, right = xs[trunk.first] - end[trunk.layer], xs[trunk.last] + end[trunk.layer]
         half, gap = width[trunk.layer], space[trunk.layer]
+
+        # the clock's top line is as tall as the met1 round its mcons
+        if trunk.net == routing.clock and trunk.layer == "met1":
+            half = value("mcon.size") / 2 + value("met1.mcon_enclose")
         for feature in routing.features:
             if feature.layer != trunk.layer or feature.net == trunk.net:
                 continue

@@ -34,14 +34,14 @@ module umt_pfal_mux2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A0)) = (0.494777, 0);
-        (posedge PC => (Y_N -: A0)) = (0.496246, 0);
-        $setuphold(posedge PC, A0, 1.78573, 9.33666);
-        $setuphold(posedge PC, A0_N, 1.82235, 9.36311);
-        $setuphold(posedge PC, A1, 1.78033, 9.33666);
-        $setuphold(posedge PC, A1_N, 1.81285, 9.35906);
-        $setuphold(posedge PC, S, 1.82766, 9.52386);
-        $setuphold(posedge PC, S_N, 1.95783, 9.64584);
+        (posedge PC => (Y +: A0)) = (0.49927, 0);
+        (posedge PC => (Y_N -: A0)) = (0.499947, 0);
+        $setuphold(posedge PC, A0, 1.7315, 9.29598);
+        $setuphold(posedge PC, A0_N, 1.74641, 9.30003);
+        $setuphold(posedge PC, A1, 1.74371, 9.30003);
+        $setuphold(posedge PC, A1_N, 1.74641, 9.30003);
+        $setuphold(posedge PC, S, 1.85478, 9.56447);
+        $setuphold(posedge PC, S_N, 1.85207, 9.56447);
     endspecify
 endmodule
 `endcelldefine
