@@ -108,7 +108,7 @@ An inserted buffer therefore fails twice, once as an added instance and once as 
 Results
 -------
 
-These figures are from the block step of ``make check`` in a fresh clone of main at commit 03c6aee, on eight cores.
+These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit RUNCOMMIT, on eight cores, with the buffer joined by its strap and the mux by its top line.
 
 .. list-table::
    :header-rows: 1
@@ -126,13 +126,17 @@ These figures are from the block step of ``make check`` in a fresh clone of main
    * - utilization
      - 0.549 of the netlist's cells (122.62 um2), 0.627 with the taps
    * - wire length
-     - 354 um (met1 117, met2 189, met3 42, met4 4)
+     - 365 um (met1 114, met2 181, met3 45, met4 23)
    * - detailed router violations
-     - 24 after the first pass, 0 after the eighth
+     - 38 after the first pass, 0 after the fourth
+   * - detailed router time
+     - 6 s
    * - antenna violations
      - 0
    * - signoff routed
      - pass: every row cell as now drawn, lvs (88 devices match), drc in Magic and in the kit's KLayout deck
+
+The route depends on how many via landings each cell leaves on its pins, which ``make access`` counts on every li1 pin. The outputs keep these in row238: umt_pfal_buf_1 Y 49 and Y_N 2, umt_pfal_and2_1 Y 157 and Y_N 24, umt_pfal_mux2_1 Y 34 and Y_N 34, umt_inv_1 Y 4. The buffer's strap closes met1 across the middle of the cell, so its Y_N has 2 landings where its li1 join of the clock left 35. The mux's inputs A0_N and A1 have 1 each, as do the buffer's A and A_N. In runs of ``make block`` outside CI, the same block needed 8 passes and 14 s with the earlier joins of both cells, and 9 passes and 24 s with the buffer's strap and the mux's clock as a li1 run above the p diffusion that climbed at both row ends.
 
 In the review of this block, before the row-end taps were added, the route also finished with no violation for utilizations from 0.40 to 0.90 and placement densities from 0.60 to 0.95. Its time varied from 13 s to 144 s with the settings, on one thread, so the time of a larger block must be measured before it goes into CI.
 
