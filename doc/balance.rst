@@ -244,4 +244,6 @@ The 5 % wire row catches a Y_N route 0.68 um longer, the length that a jog of on
 
 The clock-charge row catches the buffer's old li1 join of the clock: the planted fault ``buffer_clock_column`` gives the buffer the role pc again, and the faults check of signoff sees balance_clock_pfal_buf_1 fail.
 
+The inputs figure covers PC's own coupling to each input rail. A high input that falls while the gate holds also draws charge from PC through its coupling to the high output, whose pull-up keeps it at PC. In the mux, the select runs couple unequally to the outputs (S 70.2 aF to Y and 118.9 aF to Y_N, S_N 101.6 aF to Y and 48.8 aF to Y_N in row238), so that charge, summed over a vector's high inputs, runs from 57 to 172 aF over the eight vectors. The spread report, which simulates every vector after every vector, is where that is judged, and it is pending.
+
 Apart from the input load, none of the figures holds device capacitance. None holds the charge of a changed value, the internal nodes of a tree, or a block's other power clocks. These are the spread report's and the block balance's, and both stand in ``signoff/pending``.

@@ -459,3 +459,35 @@ The clock roles pc_strap (the buffer) and pc_ends (the mux, a li1 run above the 
 
 The reviewer found nothing in these: DRC, abutment, LVS and LEF of both rows; a gap scan of li1 and met1 over every pair and flip of the cells (0.29 um of li1 and 0.23 um of met1 at the tightest); the strap's 0.155 um to the VPWR rail; pc_strap refused on the mux, whose S run passes the strap; pin access (the buffer's Y_N keeps 2 landings, A and A_N 1 each) and a routed first block with no violation; the faults buffer_clock_column, y_n_route_longer, mux_select_swap and dropped_spacing_edge.
 
+Review of the mux's second placement
+------------------------------------
+
+The mux's second placement (the Y_N tree repeating the Y tree, S on met1 on the low track, S_N on the high track) and the clock role pc_top had a review by a second reviewer, who had no part in them and read only the specification, the plan, "Rows and cells as drawn", "Output balance" and the cells as built. The reviewer ran the flow, the balance and input-load commands, ``make block`` and signoff's drc, lvs, abutment, lef and routed checks on a copy at commit 4e771bd. Findings I1 to I3 are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - I1
+     - A high input that falls while the gate holds draws charge from PC through its coupling to the high output. The mux's select runs couple unequally to the outputs (S 70.2 aF to Y and 118.9 aF to Y_N, S_N 101.6 aF to Y and 48.8 aF to Y_N in row238), so the sum over a vector's high inputs runs from 57.4 to 172.3 aF over the eight vectors (55 to 176 aF in row272; the and2 58 to 108 aF). The inputs row reports only PC's own coupling, 1.9 aF apart.
+     - costs a later redesign
+     - None in this change. "Output balance" now says what the inputs row leaves out. The charge of a falling input depends on the vector, which is the spread report's to simulate.
+     - not built: pending spread
+   * - I2
+     - The guide and the row238 template gave the clock's li1 run above the p diffusion as the reason for the VPWR tie's height, but no dual-rail cell drawn now has that run; the and2 falls back to a strap, the buffer has one, and the mux has its top line.
+     - minor
+     - The guide and the template's comment say the run belongs to the role pc and that no drawn cell has it.
+     - "Rows and cells as drawn", Supplies
+   * - I3
+     - The guide said that the router keeps track 1.19 across the mux, but the four select landings on track 1.19 cut it, so no met1 track crosses the cell.
+     - minor
+     - The guide says that every wire across the mux needs met2 or above, and where tracks 0.85 and 1.53 are open.
+     - "Rows and cells as drawn", Runs on met1
+
+The reviewer found nothing in these: drc, lvs, abutment, lef and routed of signoff; the top line's 0.155 um to the VPWR rail and a router via on it at exactly 0.14 um; neighbours' VPWR tabs at least 0.20 um in x from the line's ends; the flipped row above; pin access in both rows and the router's access to A1, A0_N, S, S_N and PC in the block; the refusals of pc_top; the fault mux_select_swap, still caught by lvs; and the balance and input-load figures, which it reproduced. It noted that PC couples 0.64 fF to each select, so S is a 2.46 fF pin against about 0.74 fF for a data pin, and each PC rise moves about 2.3 fC through these couplings, the same for either select value.
+

@@ -44,7 +44,7 @@ Both rows put the poly-contact row on track 1.19 um. A gate pad is a 0.17 um lic
    * - power clock pin
      - met1 on track 0.51 um, 1.87 um or both
      - met1 on track 0.51 um, 1.87 um or both
-   * - power clock li1 run (centre)
+   * - power clock li1 run with the role pc (centre)
      - 2.13 um
      - 2.21 um
    * - VPWR tie (mcon centre)
@@ -123,7 +123,7 @@ The mux's power clock climbs at both row ends, and in row272 the second climb on
 Supplies
 --------
 
-Every cell has the two 0.48 um met1 rails and an li1 VGND rail with one mcon a site. Row272 has an li1 VPWR rail of the same kind, so that its cells abut the kit's in rows flipped either way. Row238 has no li1 VPWR rail, because the power clock's li1 run lies just above the p diffusion, under the VPWR rail. In row238 that run (2.045 to 2.215 um) sits 0.33 um from the same run of the flipped row above, and a VPWR tie at 2.2 um keeps ct.2 from its own mirror and li.3 from that run. The rail does not enclose a tie at 2.2 um, so the tie has a met1 tab down to 2.085 um. The tab keeps met1.spacing from a 0.14 um wire on track 1.87, but not from the met1 of a via there, so a via on track 1.87 must keep about 0.42 um in x from a tie. The tab is part of the VPWR pin in the LEF, so the router sees it.
+Every cell has the two 0.48 um met1 rails and an li1 VGND rail with one mcon a site. Row272 has an li1 VPWR rail of the same kind, so that its cells abut the kit's in rows flipped either way. Row238 has no li1 VPWR rail, because a cell whose power clock has the role pc puts the clock's li1 run just above the p diffusion, under the VPWR rail. In row238 that run (2.045 to 2.215 um) sits 0.33 um from the same run of the flipped row above, and a VPWR tie at 2.2 um keeps ct.2 from its own mirror and li.3 from that run. None of the dual-rail cells drawn now has that run: the buffer's strap, the and2's strap and the mux's top line join the pull-ups on met1, and their pull-up contacts' li1 ends at 2.115 um. The rail does not enclose a tie at 2.2 um, so the tie has a met1 tab down to 2.085 um. The tab keeps met1.spacing from a 0.14 um wire on track 1.87, but not from the met1 of a via there, so a via on track 1.87 must keep about 0.42 um in x from a tie. The tab is part of the VPWR pin in the LEF, so the router sees it.
 
 The pMOS bodies are on VPB, and umt_tap_1 ties the nwell to VPWR through an n tap and the substrate to VGND through a p tap, each in an implant island that the template gives as bands. In row272 the bands keep implant.spacing from the kit's nsdm and psdm beside the tap. The tap cell's schematic has only VGND and VPWR, as a tap's well labels would share those nets and lose their LEF pins.
 
@@ -158,4 +158,4 @@ The router reaches an li1 pin through an mcon whose met1 landing (L1M1_PR, 0.29 
 
 umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. The Y_N tree repeats the Y tree in the same order rather than mirroring it, so S has its pads in columns 1 and 17 and S_N in columns 7 and 23, and the two runs are equally long. S joins its pads on the low track and S_N on the high track, so S's risers fall and S_N's rise, and neither passes the other's run. A strap at the latch would cut both select runs, so the power clock has the role pc_top. Its PC contacts at both row ends climb in li1 to the top line, which spans the cell and takes the pull-ups' PC contact. Each select run then lies 0.34 um from one of PC's two met1 lines, and the clock's met1 is a mirror image of itself about the pad row. The climbing columns at the cell ends also couple PC to the neighbouring cell's pins, which no figure of a single cell shows.
 
-Over the latch S and S_N leave a met1 gap of 0.54 um, from 0.92 to 1.46 um, so Y and Y_N each take a via on track 1.19 there. An earlier drawing put S_N 0.23 um high on track 1.19 and left only 0.45 um gaps, and OpenROAD found no access point for Y or Y_N (review finding E1). Across the mux the router keeps only track 1.19, between the select risers. Tracks 0.51 and 1.87 are closed by PC, track 0.85 by S from column 1 to 17 and track 1.53 by S_N from column 7 to 23. A block must therefore take most wires across these cells on met2 and above.
+Over the latch S and S_N leave a met1 gap of 0.54 um, from 0.92 to 1.46 um, so Y and Y_N each take a via on track 1.19 there. An earlier drawing put S_N 0.23 um high on track 1.19 and left only 0.45 um gaps, and OpenROAD found no access point for Y or Y_N (review finding E1). No met1 track crosses the whole mux. Tracks 0.51 and 1.87 are closed by PC, track 0.85 by S from column 1 to 17 and track 1.53 by S_N from column 7 to 23, and the four select landings on track 1.19 cut that track too. Track 0.85 is open only right of S's last landing and track 1.53 only left of S_N's first, so every wire that crosses the mux must take met2 or above.
