@@ -51,9 +51,12 @@ def test_cases_pair_each_rail_with_its_complement_at_the_same_other_inputs():
     assert [label for label, _, _ in cases["A"]] == ["B=0", "B=1"]
     assert cases["A"][1][1] == pytest.approx(1.1e-15) and cases["A"][1][2] == pytest.approx(1.0e-15)
 
-    # a rail without its fall is refused
+    # a rail without its fall, or with two rises at one vector, is refused
     with pytest.raises(input_load.InputLoadError, match="A_N lacks its rise or fall"):
         input_load.cases(cell, [state for state in states if not (state["port"] == "A_N" and state["edge"] == "fall")])
+    twice = [dict(state, edge="rise") if state["port"] == "B" else state for state in states]
+    with pytest.raises(input_load.InputLoadError, match="B has two rises"):
+        input_load.cases(cell, twice)
 
 
 def test_static_cell_is_refused(root, tmp_path):

@@ -242,14 +242,19 @@ def test_track_of_a_net_with_no_place_is_refused(cell_copy, row238, rules):
     assert error.value.line == place.read_text().splitlines().index('SPARE = "low"') + 1
 
 
-def test_met1_runs_on_one_track_are_refused(cell_copy, row238, rules):
+@pytest.mark.parametrize("old, new, words, blamed", [
     # both selects on met1_high overlap from place 7 to 17
+    ('S = "met1_low"', 'S = "met1_high"', "runs of S and S_N share track 1.53 um", 'S_N = "met1_high"'),
+    # S_N on the top track meets the clock's top line
+    ('S_N = "met1_high"', 'S_N = "met1_top"', "runs of S_N and PC share track 1.87 um", 'PC = "pc_top"'),
+])
+def test_met1_runs_on_one_track_are_refused(cell_copy, row238, rules, old, new, words, blamed):
     folder = cell_copy("umt_pfal_mux2_1")
     place = folder / "umt_pfal_mux2_1.place.toml"
-    place.write_text(place.read_text().replace('S = "met1_low"', 'S = "met1_high"'))
-    with pytest.raises(tracks.RoutingError, match="runs of S and S_N share track 1.53 um") as error:
+    place.write_text(place.read_text().replace(old, new))
+    with pytest.raises(tracks.RoutingError, match=words) as error:
         tracks.plan(load_mux(folder, row238), row238, rules)
-    assert error.value.line == place.read_text().splitlines().index('S_N = "met1_high"') + 1
+    assert error.value.line == place.read_text().splitlines().index(blamed) + 1
 
 
 def test_clock_strap_role_without_a_pull_up_says_so(cell_copy, row238, rules):
@@ -300,15 +305,6 @@ def test_clock_top_line_is_drawn_across_the_cell(root, row238, rules):
     assert len(top) == 1
     (left, _), (right, _) = top[0]
     assert left == pytest.approx(placement.xs[0] - 0.145) and right == pytest.approx(placement.xs[24] + 0.145)
-
-
-def test_select_on_the_clock_top_line_is_refused(cell_copy, row238, rules):
-    folder = cell_copy("umt_pfal_mux2_1")
-    place = folder / "umt_pfal_mux2_1.place.toml"
-    place.write_text(place.read_text().replace('S_N = "met1_high"', 'S_N = "met1_top"'))
-    with pytest.raises(tracks.RoutingError, match="runs of S_N and PC share track 1.87 um") as error:
-        tracks.plan(load_mux(folder, row238), row238, rules)
-    assert error.value.line == place.read_text().splitlines().index('PC = "pc_top"') + 1
 
 
 def test_clock_top_role_needs_both_row_ends(cell_copy, row238, rules):

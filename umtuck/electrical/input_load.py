@@ -33,23 +33,25 @@ def cases(cell, states):
     flipped; a rail's load at a vector is the mean of its rise and its fall."""
     loads = {}
     for state in states:
-        key = (state["port"], tuple(sorted(state["vector"].items())))
-        loads.setdefault(key, []).append(state["pf"] * 1e-12)
+        key = (state["port"], tuple(sorted(state["vector"].items())), state["edge"])
+        if key in loads:
+            raise InputLoadError(f"{cell.name}: {state['port']} has two {state['edge']}s at {state['vector']}")
+        loads[key] = state["pf"] * 1e-12
+
+    def load(port, vector):
+        edges = [loads.get((port, tuple(sorted(vector.items())), edge)) for edge in ("rise", "fall")]
+        if None in edges:
+            raise InputLoadError(f"{cell.name}: {port} lacks its rise or fall at {vector}")
+        return sum(edges) / 2
+
     found = {}
     for rail in cell.rails:
         found[rail] = []
         for vector in logic.vectors(cell):
             if not vector[rail]:
                 continue
-            others = {port: level for port, level in vector.items() if port != rail}
-            flipped = dict(vector, **{rail: 0})
-            true = loads.get((rail, tuple(sorted(vector.items()))))
-            complement = loads.get((f"{rail}_N", tuple(sorted(flipped.items()))))
-            if not true or not complement or len(true) != 2 or len(complement) != 2:
-                raise InputLoadError(f"{cell.name}: {rail} or {rail}_N lacks its rise or fall at {others or 'its'} "
-                                     "vector")
-            label = " ".join(f"{port}={level}" for port, level in others.items())
-            found[rail].append((label, sum(true) / 2, sum(complement) / 2))
+            label = " ".join(f"{port}={level}" for port, level in vector.items() if port != rail)
+            found[rail].append((label, load(rail, vector), load(f"{rail}_N", dict(vector, **{rail: 0}))))
     return found
 
 
