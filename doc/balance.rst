@@ -88,7 +88,7 @@ Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss
 Results
 -------
 
-These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit RUNCOMMIT, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
+These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit cd1f7f3, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1

@@ -108,7 +108,7 @@ An inserted buffer therefore fails twice, once as an added instance and once as 
 Results
 -------
 
-These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit RUNCOMMIT, on eight cores, with the buffer joined by its strap and the mux by its top line.
+These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit cd1f7f3, on eight cores, with the buffer joined by its strap and the mux by its top line.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ These figures are from the block step of ``make check`` in the fresh-clone run o
    * - detailed router violations
      - 38 after the first pass, 0 after the fourth
    * - detailed router time
-     - 6 s
+     - 9 s
    * - antenna violations
      - 0
    * - signoff routed

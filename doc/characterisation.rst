@@ -108,7 +108,7 @@ The data-change bench (``umtuck.electrical.data_change``) gives the shortest PC 
 Results
 -------
 
-The figures below come from the fresh-clone run of ``.ci/run`` at commit RUNCOMMIT (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The data-change figures of the sign-off's own run of the bench in that run are the same.
+The figures below come from the fresh-clone run of ``.ci/run`` at commit cd1f7f3 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The data-change figures of the sign-off's own run of the bench in that run are the same.
 
 .. list-table:: Shortest working ramp, 20 fF, and the first PC transition of the tables
    :header-rows: 1
