@@ -455,7 +455,7 @@ The clock roles pc_strap (the buffer) and pc_ends (the mux, a li1 run above the 
      - A buffer with its pull-ups on VPWR under pc_strap was refused with a message about row n, although PC ends the n row at both ends.
      - minor
      - The message names the role.
-     - tests/test_tracks.py::test_clock_strap_role_without_a_pull_up_says_so
+     - tests/test_tracks.py::test_clock_role_without_a_pull_up_says_so
 
 The reviewer found nothing in these: DRC, abutment, LVS and LEF of both rows; a gap scan of li1 and met1 over every pair and flip of the cells (0.29 um of li1 and 0.23 um of met1 at the tightest); the strap's 0.155 um to the VPWR rail; pc_strap refused on the mux, whose S run passes the strap; pin access (the buffer's Y_N keeps 2 landings, A and A_N 1 each) and a routed first block with no violation; the faults buffer_clock_column, y_n_route_longer, mux_select_swap and dropped_spacing_edge.
 

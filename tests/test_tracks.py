@@ -257,15 +257,17 @@ def test_met1_runs_on_one_track_are_refused(cell_copy, row238, rules, old, new, 
     assert error.value.line == place.read_text().splitlines().index(blamed) + 1
 
 
-def test_clock_strap_role_without_a_pull_up_says_so(cell_copy, row238, rules):
+@pytest.mark.parametrize("role", ["pc_strap", "pc_top"])
+def test_clock_role_without_a_pull_up_says_so(cell_copy, row238, rules, role):
     folder = cell_copy(BUFFER)
     spice = folder / f"{BUFFER}.spice"
     spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
                                                                                           "XMP2 Y_N Y VPWR"))
     place = folder / f"{BUFFER}.place.toml"
     place.write_text(place.read_text().replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                                               'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]'))
-    with pytest.raises(tracks.RoutingError, match="PC has the role pc_strap, but no contact in row p"):
+                                               'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]')
+                     .replace('PC = "pc_strap"', f'PC = "{role}"'))
+    with pytest.raises(tracks.RoutingError, match=f"PC has the role {role}, but no contact in row p"):
         plan_copy(folder, row238, rules)
 
 
@@ -341,17 +343,4 @@ def test_clock_top_role_is_refused_beside_a_vpwr_tab(cell_copy, row238, rules):
                               'p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "XMP3", "VPWR"]')
                      .replace('PC = "pc_strap"', 'PC = "pc_top"'))
     with pytest.raises(tracks.RoutingError, match="met1 line would lie 0.1 um from the met1 tab of a VPWR tie, where met1.spacing needs 0.14 um"):
-        plan_copy(folder, row238, rules)
-
-
-def test_clock_top_role_without_a_pull_up_says_so(cell_copy, row238, rules):
-    folder = cell_copy(BUFFER)
-    spice = folder / f"{BUFFER}.spice"
-    spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
-                                                                                          "XMP2 Y_N Y VPWR"))
-    place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text().replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                                               'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]')
-                     .replace('PC = "pc_strap"', 'PC = "pc_top"'))
-    with pytest.raises(tracks.RoutingError, match="PC has the role pc_top, but no contact in row p"):
         plan_copy(folder, row238, rules)
