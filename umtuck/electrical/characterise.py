@@ -273,12 +273,9 @@ def input_capacitance(deck, cell, transition):
             for port in cell.inputs:
                 if levels[port]:
                     values.update({f"from_{port}": begin, f"to_{port}": end})
-            values.update(clock_low=clock * deck.vdd, clock_high=clock * deck.vdd, ramp=ramp * 1e-9,
-                          load_a=0.005e-12, load_b=0.005e-12,
+            values.update(clock_low=clock * deck.vdd, clock_high=clock * deck.vdd, load_b=0.005e-12,
                           node_y=deck.vdd * high * clock, node_y_n=deck.vdd * (not high) * clock)
-            deck.point(values)
-            stop = START_NS + ramp * (1 + SETTLE_SHARE) + SETTLE_NS
-            deck.transient(ramp, stop)
+            stop = _ramp_point(deck, values, ramp)
             for port in cell.inputs:
                 if not levels[port]:
                     continue
@@ -297,15 +294,20 @@ def _static_capacitance(deck, cell, transition):
         for edge in ("rise", "fall"):
             values = levels(cell, {name: 0 for name in cell.inputs}, deck.vdd)
             begin, end = (0.0, deck.vdd) if edge == "rise" else (deck.vdd, 0.0)
-            values.update({f"from_{port}": begin, f"to_{port}": end, "ramp": ramp * 1e-9, "load_a": 0.005e-12,
-                           "load_b": 0.0})
-            deck.point(values)
-            stop = START_NS + ramp * (1 + SETTLE_SHARE) + SETTLE_NS
-            deck.transient(ramp, stop)
+            values.update({f"from_{port}": begin, f"to_{port}": end, "load_b": 0.0})
+            stop = _ramp_point(deck, values, ramp)
             name = f"c_{port}_{len(entries)}"
             deck.measure(name, f"integ i(vpin_{port.lower()}) from={START_NS - 1}n to={stop}n")
             entries.append({"name": name, "port": port, "edge": edge, "clock": None, "high": None})
     return entries
+
+
+def _ramp_point(deck, values, ramp):
+    """Queue one input ramp with 5 fF on the first output, settled after it; give the stop time in ns."""
+    deck.point(dict(values, ramp=ramp * 1e-9, load_a=0.005e-12))
+    stop = START_NS + ramp * (1 + SETTLE_SHARE) + SETTLE_NS
+    deck.transient(ramp, stop)
+    return stop
 
 
 def capacitances_of(entries, found, ports, vdd):
