@@ -13,6 +13,8 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 BLOCK := first
 CHARACTERISED := umt_pfal_buf_1 umt_pfal_and2_1 umt_pfal_mux2_1 umt_inv_1
 LIBRARY := umt_row238
+# the pending row that lists the driven pipeline stage's data-change disagreement
+PIPELINE_MISS := second:data-change-pipeline
 
 # run a step and print its time
 define timed
@@ -21,7 +23,7 @@ define timed
 endef
 
 .PHONY: library draw views-magic views check test own-rules area access extract clock-charge characterise liberty \
-	verilog logic-config second-opinions block signoff pending clean
+	verilog logic-config second-opinions sizing-study block signoff pending clean
 
 library: draw views-magic
 
@@ -120,6 +122,19 @@ logic-config: | $(PYTHON)
 second-opinions: | $(PYTHON)
 	$(PYTHON) -m umtuck.electrical.second --results build/row238/char --netlists build/row238/extracted \
 	  --lib build/row238/lib/$(LIBRARY)__tt_025C_1v80.lib --out build/second
+	$(PYTHON) -m umtuck.electrical.second_data_change --netlist build/row238/extracted/umt_pfal_buf_1.spice \
+	  --corner ss --stage X1 --out build/second/data_change_x1
+	@$(PYTHON) -m umtuck.electrical.second_data_change --netlist build/row238/extracted/umt_pfal_buf_1.spice \
+	  --corner ss --stage X2 --out build/second/data_change_x2; status=$$?; \
+	listed=$$(grep -c '^$(PIPELINE_MISS) ' signoff/pending); \
+	if [ $$status -eq 1 ] && [ $$listed -eq 1 ]; then echo "second data change: X2 disagrees, listed as $(PIPELINE_MISS)"; \
+	elif [ $$status -eq 0 ] && [ $$listed -ne 0 ]; then echo "error: X2 agrees, so $(PIPELINE_MISS) must leave signoff/pending"; exit 1; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
+
+# run the sizing study outside CI, and write its tables for doc/sizing.rst
+sizing-study: | $(PYTHON)
+	$(PYTHON) -m umtuck.study.sizing --out build/sizing --threads $(THREADS) --report doc/sizing_results.rst \
+	  --run "make sizing-study at commit $$(git describe --always --dirty)"
 
 # place and route the block in row238, then merge the cells' GDS into it
 block: | $(PYTHON)

@@ -10,9 +10,9 @@ CASES = "tests/cases/data_change"
 BUFFER = "cells/umt_pfal_buf_1/umt_pfal_buf_1.spice"
 PEAK = 1.6
 
-# The buffer's source subcircuit at ss (20 fF, 50 steps a phase) has its edge between 9.2 and 9.3 ns.
-# At 9.2 ns Y_N ends evaluate at 1.250 V, 30 mV short of 80 % of the peak.
-FAILING_NS, WORKING_NS = 9.2, 9.3
+# The buffer's source subcircuit at ss (20 fF, 50 steps a phase) has its edge between 7.7 and 7.8 ns.
+# At 7.7 ns Y_N ends evaluate at 1.263 V, 17 mV short of 80 % of the peak.
+FAILING_NS, WORKING_NS = 7.7, 7.8
 
 
 def fake_cell(pairs):
@@ -121,6 +121,16 @@ def test_deck_samples_and_ports(root, buffer):
     assert "Cy y 0 2e-14" in text and "Cy_n y_n 0 2e-14" in text
     assert "alterparam tr = 10n" in text and "tran 0.2n 245n 0 0.2n" in text
     assert len(expect) == 1 + len(judged) * 6
+
+
+def test_body_on_pc_goes_through_a_reading_source(root, buffer):
+    netlist = root / BUFFER
+    name, ports = data_change.subcircuit(netlist)
+    settle, judged = data_change.order(buffer)
+    text, _ = data_change.deck(buffer, netlist, ports, "* header\n", settle, judged, 20e-15, (10,), body="PC")
+    assert "Xcell a a_n pc 0 0 vpb vpwr y y_n umt_pfal_buf_1" in text and "Vbody pc vpb 0" in text
+    default, _ = data_change.deck(buffer, netlist, ports, "* header\n", settle, judged, 20e-15, (10,))
+    assert "Vbody" not in default
 
 
 def test_netlist_ports_must_match_the_cell(buffer):

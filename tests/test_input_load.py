@@ -19,7 +19,7 @@ def test_buffer_rails_load_alike(root, tmp_path):
     assert list(cases) == ["A"] and len(cases["A"]) == 1
     label, true, complement = cases["A"][0]
 
-    # one 0.52 by 0.15 um gate each, with no wire in the schematic
+    # one 0.65 by 0.15 um gate each, with no wire in the schematic
     assert label == "" and 0.3e-15 < true < 1.0e-15
     assert true == pytest.approx(complement, rel=0.01)
 

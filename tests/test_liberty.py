@@ -7,7 +7,7 @@ import json
 import pytest
 from liberty.parser import parse_liberty
 
-from umtuck.electrical import liberty, logic
+from umtuck.electrical import data_change, liberty, logic
 
 CORNER = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25.0, "label": "tt_025C_1v80"}
 AREAS = {"umt_inv_1": 3.2844, "umt_pfal_buf_1": 7.6636}
@@ -187,3 +187,17 @@ def test_a_phase_outside_the_table_is_seen(cells):
     _, library = written(cells, [result])
     index = list(tables(pin(library, "umt_pfal_buf_1", "Y").get_groups("timing")[0])["cell_rise"].get_array("index_1")[0])
     assert not index[0] <= 0.6 * 25.0 <= index[-1]
+
+
+def test_data_change_load_covers_every_dual_rail_max_capacitance(root):
+    # the data-change bench loads each output with the most that the Liberty allows, and no less than 20 fF
+    assert data_change.LOAD_F >= 20e-15
+    for path in sorted((root / "lib" / "row238").glob("*.lib")):
+        library = parse_liberty(path.read_text())
+        for cell in library.get_groups("cell"):
+            if not cell.get_groups("ff"):
+                continue
+            for name in ("Y", "Y_N"):
+                limit = float(pin(library, cell.args[0], name)["max_capacitance"]) * 1e-12
+                print(f"{path.name} {cell.args[0]} {name}: max_capacitance {limit * 1e15:g} fF")
+                assert limit <= data_change.LOAD_F * (1 + 1e-9)

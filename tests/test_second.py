@@ -195,7 +195,7 @@ def test_inverter_edges(root, tmp_path):
 
 
 def test_small_signal_capacitance(root, tmp_path):
-    # one nfet gate of 0.52 um by 0.15 um hangs on A, well under 2 fF
+    # one nfet gate of 0.65 um by 0.15 um hangs on A, well under 2 fF
     buffer = logic.load(root / "cells" / "umt_pfal_buf_1")
     start = time.perf_counter()
     found = second.small_signal_capacitance(root / "cells" / "umt_pfal_buf_1" / "umt_pfal_buf_1.spice",
@@ -224,3 +224,10 @@ def test_load_check_refuses_another_tree(root, tmp_path, cell_copy):
     spice.write_text(spice.read_text().replace("XMN3 Y A PC", "XMN3 Y A VGND"))
     with pytest.raises(second.SecondError, match="one device between PC and Y"):
         second.load_check(root / "cells" / "umt_pfal_buf_1", tmp_path / "cells", ngspice.corners()["tt"], tmp_path)
+
+
+def test_second_energy_deck_judges_both_kinds_of_cycle():
+    values = second.CYCLE_VALUES
+    pairs = {(values[index - 1], values[index]) for index in range(2, len(values))}
+    print("pairs after settling:", sorted(pairs))
+    assert pairs == {(0, 0), (0, 1), (1, 0), (1, 1)}

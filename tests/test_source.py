@@ -1,5 +1,7 @@
 # Source subcircuits and placements
 
+import re
+
 import pytest
 
 from umtuck import source
@@ -43,10 +45,9 @@ def test_width_just_past_the_row(cell_copy, row238, tmp_path, rules):
     folder = cell_copy(BUFFER)
     spice = folder / f"{BUFFER}.spice"
     text = spice.read_text()
-    spice.write_text(text.replace("XMP1 Y Y_N PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.55",
-                                  "XMP1 Y Y_N PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.585"))
+    spice.write_text(re.sub(r"(XMP1 Y Y_N PC VPB sky130_fd_pr__pfet_01v8_hvt) w=[0-9.]+", r"\1 w=0.585", text))
     expect_fault(folder, row238, "does not fit row238", tmp_path, rules)
-    spice.write_text(text.replace("w=0.55", "w=0.58", 1))
+    spice.write_text(re.sub(r"(XMP1 Y Y_N PC VPB sky130_fd_pr__pfet_01v8_hvt) w=[0-9.]+", r"\1 w=0.58", text))
     assert load(folder, row238).devices["XMP1"].w == 0.58
 
 
@@ -124,3 +125,20 @@ def test_orphan_continuation_is_refused(cell_copy, row238, tmp_path, rules):
     spice = folder / f"{BUFFER}.spice"
     spice.write_text("+ w=0.52\n" + spice.read_text())
     expect_fault(folder, row238, "continuation line with nothing to continue", tmp_path, rules)
+
+
+@pytest.mark.parametrize("latch, pull_up, refused", [("0.2", "0.15", True), ("0.15", "0.2", True),
+                                                      ("0.2", "0.2", False)])
+def test_a_gate_column_draws_one_length(cell_copy, row238, tmp_path, rules, latch, pull_up, refused):
+    folder = cell_copy(BUFFER)
+    spice = folder / f"{BUFFER}.spice"
+    text = spice.read_text()
+    for name, length in (("XMN1", latch), ("XMP1", pull_up)):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        text = text.replace(line, line.replace("l=0.15", f"l={length}"))
+    spice.write_text(text)
+    print(f"latch nMOS L {latch} um under a pull-up of L {pull_up} um")
+    if refused:
+        expect_fault(folder, row238, "one poly length", tmp_path, rules)
+    else:
+        assert load(folder, row238).devices["XMN1"].l == pytest.approx(0.2)

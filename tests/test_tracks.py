@@ -1,5 +1,7 @@
 # Tracks in y and blockages
 
+import re
+
 import pytest
 
 from umtuck import draw, source, tracks
@@ -97,11 +99,11 @@ def test_pull_up_just_too_narrow_for_the_clock_contact(cell_copy, row238, rules)
 
     # The PC contact of the pull-ups sits above the run of Y on the high track,
     # so a licon from 1.865 um with 0.06 um of diffusion above needs W of 0.53 um.
-    spice.write_text(text.replace("pfet_01v8_hvt w=0.55", "pfet_01v8_hvt w=0.525"))
+    spice.write_text(re.sub(r"pfet_01v8_hvt w=[0-9.]+", "pfet_01v8_hvt w=0.525", text))
     with pytest.raises(tracks.RoutingError, match="no room for a contact on PC") as error:
         plan_copy(folder, row238, rules)
     assert error.value.line > 0 and str(spice) in str(error.value)
-    spice.write_text(text.replace("pfet_01v8_hvt w=0.55", "pfet_01v8_hvt w=0.53"))
+    spice.write_text(re.sub(r"pfet_01v8_hvt w=[0-9.]+", "pfet_01v8_hvt w=0.53", text))
     plan_copy(folder, row238, rules)
 
 

@@ -223,6 +223,13 @@ def load(spice_path, place_path, template=None):
                                                               f"{' and '.join(sorted(gates))}; split columns "
                                                               "need two pad rows")
 
+        # draw one poly length a column
+        pair = [devices[row.devices[index]] for row in built.values() if row.devices[index]]
+        if len({device.l for device in pair}) > 1:
+            raise InputError(spice_path, max(device.line for device in pair),
+                             f"{' and '.join(device.name for device in pair)} share gate column {index} with lengths "
+                             f"{' and '.join(f'{device.l:g}' for device in pair)} um; a column has one poly length")
+
     # check every net that leaves its column has a track
     tracks = data.get("tracks", {})
     if not isinstance(tracks, dict):

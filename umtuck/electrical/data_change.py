@@ -19,6 +19,10 @@ STEPS = 50
 GROUND = ("VGND", "VNB")
 SUPPLY = ("VPB", "VPWR")
 
+# the pull-up body tie: the cells' VPWR, or PC through a 0 V source that reads the body current
+BODY = "VPWR"
+BODIES = ("VPWR", "PC")
+
 # sampled points as (tag, time within the cycle in phases), the first two judged
 SAMPLES = (("e", 2.0), ("h", 2.5), ("r", 4.0))
 JUDGED = {"e": "end of evaluate", "h": "mid-hold"}
@@ -106,8 +110,10 @@ def subcircuit(path):
     return name, list(ports)
 
 
-def nodes(cell, ports):
-    """The deck's node for each port of the netlist's subcircuit."""
+def nodes(cell, ports, body=BODY):
+    """The deck's node for each port of the netlist's subcircuit; VPB goes to node vpb when the body is on PC."""
+    if body not in BODIES:
+        raise DataChangeError(f"body tie {body!r} is neither of {', '.join(BODIES)}")
     expected = set(cell.ports)
     if set(ports) != expected:
         extra = sorted(set(ports) - expected)
@@ -118,6 +124,8 @@ def nodes(cell, ports):
     for port in ports:
         if port in GROUND:
             found.append("0")
+        elif port == "VPB" and body == "PC":
+            found.append("vpb")
         elif port in SUPPLY:
             found.append("vpwr")
         elif port in cell.inputs or port in (cell.clock, logic.OUTPUT, logic.TWIN):
@@ -145,15 +153,16 @@ def name_of(index, cycle, rail, label):
     return f"r{index}_c{cycle}_{rail}_{label}"
 
 
-def deck(cell, netlist, ports, header_text, settle, judged, load_f=LOAD_F, ramps_ns=RAMPS, steps=STEPS):
-    """The deck of one cell at one corner, every ramp in its control block, and the results it echoes."""
-    cycles = settle + judged
-    lines = [f"* data change of {cell.name}, {len(judged)} judged cycles after {len(settle)} settling",
-             header_text.rstrip("\n"),
+def circuit(cell, netlist, ports, header_text, cycles, load_f, phase_ns, body=BODY):
+    """Lines of a deck up to its control block: supplies, PC of phase tr, pipelined inputs, the cell and its loads."""
+    lines = [header_text.rstrip("\n"),
              f".include {Path(netlist).resolve()}",
-             f".param tr={ramps_ns[-1]:g}n",
+             f".param tr={phase_ns:g}n",
              "Vvpwr vpwr 0 {vdd}",
              "Vpc pc 0 PULSE(0 {vdd} {tr} {tr} {tr} {tr} {4*tr})"]
+    placed = nodes(cell, ports, body)
+    if body == "PC":
+        lines.append("Vbody pc vpb 0")
 
     # drive each input rail with pipelined data
     for port in cell.inputs:
@@ -167,9 +176,18 @@ def deck(cell, netlist, ports, header_text, settle, judged, load_f=LOAD_F, ramps
         lines.append("+ )")
 
     # place the cell with its loads
-    lines += [f"Xcell {' '.join(nodes(cell, ports))} {cell.name}",
-              f"Cy y 0 {load_f:.6g}", f"Cy_n y_n 0 {load_f:.6g}",
-              ".control", "set num_threads=1"]
+    lines += [f"Xcell {' '.join(placed)} {cell.name}",
+              f"Cy y 0 {load_f:.6g}", f"Cy_n y_n 0 {load_f:.6g}"]
+    return lines
+
+
+def deck(cell, netlist, ports, header_text, settle, judged, load_f=LOAD_F, ramps_ns=RAMPS, steps=STEPS, body=BODY):
+    """The deck of one cell at one corner, every ramp in its control block, and the results it echoes."""
+    cycles = settle + judged
+    lines = [f"* data change of {cell.name}, {len(judged)} judged cycles after {len(settle)} settling, "
+             f"body on {body}"]
+    lines += circuit(cell, netlist, ports, header_text, cycles, load_f, ramps_ns[-1], body)
+    lines += [".control", "set num_threads=1"]
 
     # run every ramp and echo its samples
     expect = []
@@ -244,7 +262,7 @@ def pick(per_ramp):
     return figure
 
 
-def shortest_ramp(cell, netlist, header_text, folder, load_f=LOAD_F, ramps_ns=RAMPS, steps=STEPS):
+def shortest_ramp(cell, netlist, header_text, folder, load_f=LOAD_F, ramps_ns=RAMPS, steps=STEPS, body=BODY):
     """Shortest working PC ramp of a dual-rail cell in ns, and the verdict of each ramp.
 
     Runs one ngspice process in folder. Raises NoFigure, which carries the
@@ -262,7 +280,7 @@ def shortest_ramp(cell, netlist, header_text, folder, load_f=LOAD_F, ramps_ns=RA
     settle, judged = order(cell)
     if steps < 1:
         raise DataChangeError("a phase needs one time step or more")
-    text, expect = deck(cell, netlist, ports, header_text, settle, judged, load_f, ramps_ns, steps)
+    text, expect = deck(cell, netlist, ports, header_text, settle, judged, load_f, ramps_ns, steps, body)
     results = ngspice.run(folder, text, expect, name="data_change")
     per_ramp = readings(cell, settle, judged, results, ramps_ns)
     return pick(per_ramp), per_ramp
@@ -305,6 +323,8 @@ def main(argv=None):
     parser.add_argument("--load", type=float, default=LOAD_F * 1e15, help="load on each output in fF")
     parser.add_argument("--ramps", type=float, nargs="+", default=list(RAMPS), help="PC ramps in ns")
     parser.add_argument("--steps", type=int, default=STEPS, help="largest time step as a share of the phase")
+    parser.add_argument("--body", choices=BODIES, default=BODY,
+                        help="net of the pull-up bodies (PC only in simulation; the cells tie VPB to VPWR)")
     args = parser.parse_args(argv)
 
     # check the inputs
@@ -335,10 +355,10 @@ def main(argv=None):
     folder = Path(args.dir) / "ngspice"
     settle, judged = order(cell)
     print(f"data change: {name}, {len(judged)} judged cycles after {len(settle)} settling, "
-          f"{args.load:g} fF on each output, {len(args.ramps)} ramps, in {folder}", flush=True)
+          f"{args.load:g} fF on each output, {len(args.ramps)} ramps, body on {args.body}, in {folder}", flush=True)
     try:
         figure, per_ramp = shortest_ramp(cell, args.netlist, header_text, folder, args.load * 1e-15, args.ramps,
-                                         args.steps)
+                                         args.steps, args.body)
     except NoFigure as error:
         for ramp in error.per_ramp:
             print(describe(cell, ramp))

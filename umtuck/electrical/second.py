@@ -9,7 +9,8 @@ import numpy
 from liberty.parser import parse_liberty
 
 from umtuck import source
-from umtuck.electrical import balance, characterise, constraints, input_load, logic, ngspice, second_constraints
+from umtuck.electrical import (balance, characterise, constraints, cycle_energy, input_load, logic, ngspice,
+                               second_constraints)
 from umtuck.errors import InputError
 
 # within this share, so a factor of two or a swapped edge is caught
@@ -19,6 +20,10 @@ ENERGY_TOLERANCE = 0.25
 AC_FREQUENCY_HZ = 1e6
 AC_POINTS = 19
 LOAD_TOLERANCE = 0.30
+CYCLE_TOLERANCE = 0.10
+
+# the buffer's input value in each cycle of the second energy deck, the first two settling
+CYCLE_VALUES = (1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1)
 
 # gate of sky130_fd_pr__nfet_01v8 in the kit's bin for W 0.42 to 0.55 um and L 0.15 to 0.18 um
 TOXE_M = 4.148e-9
@@ -225,6 +230,52 @@ def load_check(netlists, cells, corner, out):
     return [agree("umt_pfal_buf_1 A input load, tt, fF", measured * 1e15, by_hand * 1e15, LOAD_TOLERANCE)]
 
 
+def buffer_cycles(netlist, corner, phase_ns, load_f, folder):
+    """Energy from PC of each cycle of the buffer after the settling ones, from a deck written apart from the
+    energy bench, integrated by numpy; with whether each cycle flips the output."""
+    vdd, step = corner.vdd, phase_ns / 100
+    rails = {"a": [], "a_n": []}
+    for cycle, value in enumerate(CYCLE_VALUES):
+        start = 4 * cycle * phase_ns
+        high = "a" if value else "a_n"
+        rails[high] += [(start, 0), (start + phase_ns, vdd), (start + 2 * phase_ns, vdd), (start + 3 * phase_ns, 0)]
+    deck = [f"* second opinion: umt_pfal_buf_1 energy per cycle at {corner.name}", ngspice.header(corner).rstrip(),
+            f".include {Path(netlist).resolve()}", f"Vsupply supply 0 {vdd}",
+            f"Vclock clock 0 PULSE(0 {vdd} {phase_ns}n {phase_ns}n {phase_ns}n {phase_ns}n {4 * phase_ns}n)"]
+    for rail, points in rails.items():
+        deck.append(f"V{rail} {rail} 0 PWL(0 0 " + " ".join(f"{time:g}n {volts:g}" for time, volts in points) + ")")
+    deck += ["Xbuffer a a_n clock 0 0 supply supply y y_n umt_pfal_buf_1", f"Cy y 0 {load_f}", f"Cy_n y_n 0 {load_f}",
+             ".control", "set wr_singlescale", f"tran {step}n {4 * len(CYCLE_VALUES) * phase_ns}n 0 {step}n",
+             "wrdata cycles.txt v(clock) i(vclock)", "echo RESULT done 1", "quit", ".endc", ".end"]
+    ngspice.run(folder, "\n".join(deck) + "\n", ["done"], name="cycles")
+    time, clock, current = waveform(Path(folder) / "cycles.txt", 3)
+    power = -clock * current
+    found = []
+    for cycle in range(2, len(CYCLE_VALUES)):
+        start, stop = 4 * cycle * phase_ns * 1e-9, 4 * (cycle + 1) * phase_ns * 1e-9
+        inside = (time >= start - 1e-15) & (time <= stop + 1e-15)
+        energy = numpy.trapezoid(power[inside], time[inside])
+        found.append((CYCLE_VALUES[cycle] != CYCLE_VALUES[cycle - 1], energy))
+    return found
+
+
+def cycle_energy_check(netlists, cells, corner, out):
+    """The buffer's energy per repeated and per flipped cycle at a 25 ns phase, against a deck of its own."""
+    netlist = netlists / "umt_pfal_buf_1.spice"
+    buffer = logic.load(Path(cells) / "umt_pfal_buf_1")
+    cycles, _ = cycle_energy.measure(buffer, netlist, ngspice.header(corner), out / "cycle_energy")
+    bench = cycle_energy.split(cycles)
+    print(f"second: umt_pfal_buf_1 energy per cycle at a {cycle_energy.PHASE_NS:g} ns phase, tt, by numpy from a "
+          f"deck of its own")
+    found = buffer_cycles(netlist, corner, cycle_energy.PHASE_NS, cycle_energy.LOAD_F, out / "cycles")
+    checks = []
+    for kind, flipped in (("repeated", False), ("flipped", True)):
+        energies = [energy for each, energy in found if each == flipped]
+        checks.append(agree(f"umt_pfal_buf_1 energy per {kind} cycle, fJ", bench[kind] * 1e15,
+                            sum(energies) / len(energies) * 1e15, CYCLE_TOLERANCE))
+    return checks
+
+
 def constraint_checks(result, netlists, out):
     """The setup and hold of A at the middle transition, by plain sweeps of its arrival and its fall."""
     middle = len(result["transitions_ns"]) // 2
@@ -265,7 +316,9 @@ def main(argv=None):
         checks += energy_checks(result, corner)
         checks += load_check(netlists, args.cells, corner, out)
         checks += constraint_checks(result, netlists, out)
+        checks += cycle_energy_check(netlists, args.cells, corner, out)
     except (SecondError, second_constraints.SecondError, constraints.ConstraintError, ngspice.NgspiceError,
+            cycle_energy.EnergyError,
             balance.BalanceError, input_load.InputLoadError, characterise.CharacteriseError, InputError, KeyError,
             ValueError) as error:
         print(f"second: error: {error}", file=sys.stderr)

@@ -32,12 +32,12 @@ module umt_pfal_and2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A)) = (0.438566, 0);
-        (posedge PC => (Y_N -: A)) = (0.238267, 0);
-        $setuphold(posedge PC, A, 1.71283, 9.33058);
-        $setuphold(posedge PC, A_N, 0.858142, 8.66855);
-        $setuphold(posedge PC, B, 1.7215, 9.18409);
-        $setuphold(posedge PC, B_N, 0.852894, 8.55606);
+        (posedge PC => (Y +: A)) = (0.337749, 0);
+        (posedge PC => (Y_N -: A)) = (0.178948, 0);
+        $setuphold(posedge PC, A, 1.0498, 8.6731);
+        $setuphold(posedge PC, A_N, 0.390625, 8.25195);
+        $setuphold(posedge PC, B, 1.15967, 8.54492);
+        $setuphold(posedge PC, B_N, 0.390625, 8.12378);
     endspecify
 endmodule
 `endcelldefine

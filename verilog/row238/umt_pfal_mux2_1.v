@@ -34,14 +34,14 @@ module umt_pfal_mux2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A0)) = (0.49927, 0);
-        (posedge PC => (Y_N -: A0)) = (0.499947, 0);
-        $setuphold(posedge PC, A0, 1.7315, 9.29598);
-        $setuphold(posedge PC, A0_N, 1.74641, 9.30003);
-        $setuphold(posedge PC, A1, 1.74371, 9.30003);
-        $setuphold(posedge PC, A1_N, 1.74641, 9.30003);
-        $setuphold(posedge PC, S, 1.85478, 9.56447);
-        $setuphold(posedge PC, S_N, 1.85207, 9.56447);
+        (posedge PC => (Y +: A0)) = (0.394318, 0);
+        (posedge PC => (Y_N -: A0)) = (0.394799, 0);
+        $setuphold(posedge PC, A0, 1.17187, 8.69141);
+        $setuphold(posedge PC, A0_N, 1.18408, 8.69141);
+        $setuphold(posedge PC, A1, 1.17187, 8.69141);
+        $setuphold(posedge PC, A1_N, 1.17187, 8.69141);
+        $setuphold(posedge PC, S, 1.15967, 8.91113);
+        $setuphold(posedge PC, S_N, 1.15967, 8.89282);
     endspecify
 endmodule
 `endcelldefine

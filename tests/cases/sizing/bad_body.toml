@@ -1,0 +1,8 @@
+# a body tie that is neither VPWR nor PC
+
+[[variant]]
+name = "wide"
+tree = [0.65, 0.15]
+latch = [0.52, 0.15]
+pull = [0.58, 0.15]
+body = "VGND"

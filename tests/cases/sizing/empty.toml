@@ -1,0 +1,3 @@
+# no variant at all
+
+title = "empty"

@@ -1,0 +1,4 @@
+# garbled
+
+[[variant]
+name = "x"

@@ -1,0 +1,7 @@
+# a negative width
+
+[[variant]]
+name = "wide"
+tree = [-0.65, 0.15]
+latch = [0.52, 0.15]
+pull = [0.58, 0.15]

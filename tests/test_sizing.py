@@ -1,0 +1,100 @@
+# Sizing study
+
+import pytest
+
+from umtuck.electrical import data_change
+from umtuck.errors import InputError
+from umtuck.study import sizing
+
+CASES = "tests/cases/sizing"
+WIDE = sizing.Variant("wide", "", {"tree": (0.65, 0.15), "latch": (0.42, 0.2), "pull": (0.58, 0.2)})
+
+
+# study file
+
+def test_the_study_loads(root):
+    variants = sizing.load(root / "benches" / "sizing_study.toml")
+    names = [variant.name for variant in variants]
+    print("variants:", " ".join(names))
+    assert names[0] == "today" and variants[0].sizes == {"tree": (0.52, 0.15), "latch": (0.52, 0.15),
+                                                         "pull": (0.55, 0.15)}
+    assert {variant.body for variant in variants} == {"VPWR", "PC"}
+
+
+@pytest.mark.parametrize("case, words", [("unknown_key", "unknown key fingers"), ("no_latch", "needs latch"),
+                                         ("twice", "given twice"), ("bad_body", "body 'VGND'"),
+                                         ("negative", "both positive"), ("empty", "no \\[\\[variant\\]\\]"),
+                                         ("garbled", "garbled study"), ("missing", "missing")])
+def test_a_bad_study_file_is_refused(root, case, words):
+    with pytest.raises(InputError, match=words) as error:
+        sizing.load(root / CASES / f"{case}.toml")
+    print("refused:", error.value)
+
+
+# resizing
+
+def test_each_class_takes_its_size(root):
+    text = (root / "cells/umt_pfal_mux2_1/umt_pfal_mux2_1.spice").read_text()
+    resized = sizing.resize(text, WIDE)
+    for line in resized.splitlines():
+        if line.startswith("XM"):
+            print(line)
+    assert "XMP1 Y Y_N PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.58 l=0.2" in resized
+    assert "XMN1 Y Y_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.2" in resized
+    assert "XMN4 n3 S PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in resized
+    assert "XMN10 Y A0 n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in resized
+    assert resized.count(" w=") == text.count(" w=")
+
+
+def test_an_unread_device_line_fails(root):
+    text = (root / "cells/umt_pfal_buf_1/umt_pfal_buf_1.spice").read_text()
+    with pytest.raises(sizing.StudyError, match="device line not read"):
+        sizing.resize(text.replace("w=0.", "W = 0.", 1), WIDE)
+
+
+def test_a_cell_without_a_class_fails(root):
+    text = (root / "cells/umt_inv_1/umt_inv_1.spice").read_text()
+    with pytest.raises(sizing.StudyError, match="no latch"):
+        sizing.resize(text, WIDE)
+
+
+# figures
+
+def test_rail_means_pair_each_rail_with_its_complement():
+    cases = {"A": [("B=0", 1e-15, 3e-15), ("B=1", 2e-15, 5e-15)], "B": [("A=1", 4e-15, 4e-15)]}
+    means = sizing.rail_means(cases)
+    assert means == pytest.approx({"A": 1.5e-15, "A_N": 4e-15, "B": 4e-15, "B_N": 4e-15})
+    with pytest.raises(sizing.StudyError, match="input A has no load"):
+        sizing.rail_means({"A": []})
+
+
+def test_residual_is_read_at_the_phase():
+    ramps = [data_change.Ramp(20.0, 1.8, (), 0.86), data_change.Ramp(25.0, 1.8, (), 0.85)]
+    assert sizing.residual_at(ramps) == 0.85
+    with pytest.raises(sizing.StudyError, match="no 25 ns ramp"):
+        sizing.residual_at(ramps[:1])
+
+
+# drawing and extraction
+
+def test_a_variant_the_generator_refuses_is_recorded(root, tmp_path):
+    variant = sizing.Variant("latch_long", "", {"tree": (0.52, 0.15), "latch": (0.52, 0.2), "pull": (0.55, 0.15)})
+    sizing.write_variant("umt_pfal_buf_1", variant, tmp_path / "root", root)
+    sites = sizing.draw("umt_pfal_buf_1", tmp_path / "root", root)
+    print(sites)
+    assert all(text.startswith("refused:") and "one poly length" in text for text in sites.values())
+
+
+def test_a_width_past_row272_is_refused_there_only(root, tmp_path):
+    variant = sizing.Variant("tree_row238", "", {"tree": (0.68, 0.15), "latch": (0.52, 0.15),
+                                                 "pull": (0.55, 0.15)})
+    sizing.write_variant("umt_pfal_buf_1", variant, tmp_path / "root", root)
+    sites = sizing.draw("umt_pfal_buf_1", tmp_path / "root", root)
+    print(sites)
+    assert isinstance(sites["row238"], int) and "does not fit row272" in sites["row272"]
+
+
+def test_extraction_without_a_layout_fails(root, tmp_path):
+    sizing.write_variant("umt_pfal_buf_1", WIDE, tmp_path / "root", root)
+    with pytest.raises(sizing.StudyError, match="signoff extract of umt_pfal_buf_1"):
+        sizing.extract("umt_pfal_buf_1", tmp_path / "root")

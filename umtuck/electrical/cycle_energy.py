@@ -1,0 +1,119 @@
+# Energy per cycle
+
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+from umtuck.electrical import data_change, logic, ngspice
+
+PHASE_NS = 25.0
+LOAD_F = data_change.LOAD_F
+STEPS = 100
+
+
+class EnergyError(ValueError):
+    pass
+
+
+class Cycle(NamedTuple):
+    index: int
+    previous: dict
+    vector: dict
+    flipped: bool
+    energy_j: float
+
+
+class Body(NamedTuple):
+    """Current out of the pull-up bodies while they sit on PC: peak forward current and its mean over the
+    judged cycles, in A."""
+    peak_a: float
+    mean_a: float
+
+
+def deck(cell, netlist, ports, header_text, settle, judged, load_f=LOAD_F, phase_ns=PHASE_NS, steps=STEPS,
+         body=data_change.BODY):
+    """A deck that echoes the energy drawn from PC and VPWR in each judged cycle, wait to recover."""
+    cycles = settle + judged
+    lines = [f"* energy per cycle of {cell.name}, {len(judged)} judged cycles after {len(settle)} settling, "
+             f"{phase_ns:g} ns phase, body on {body}"]
+    lines += data_change.circuit(cell, netlist, ports, header_text, cycles, load_f, phase_ns, body)
+    step = phase_ns / steps
+    stop = 4 * len(cycles) * phase_ns
+    lines += [".control", "set num_threads=1",
+              f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
+              "let power = -v(pc)*i(vpc) - v(vpwr)*i(vvpwr)"]
+
+    # integrate each judged cycle
+    expect = []
+    for offset in range(len(judged)):
+        start = 4 * (len(settle) + offset) * phase_ns
+        name = f"e{offset}"
+        lines += [f"meas tran {name} integ power from={start:.6g}n to={start + 4 * phase_ns:.6g}n",
+                  f"echo RESULT {name} $&{name}"]
+        expect.append(name)
+
+    # read the body current that leaves VPB, forward through the pull-ups' drain junctions
+    if body == "PC":
+        first = 4 * len(settle) * phase_ns
+        lines += ["let forward = i(vbody)*-1",
+                  f"meas tran body_peak max forward from={first:.6g}n to={stop:.6g}n",
+                  f"meas tran body_charge integ forward from={first:.6g}n to={stop:.6g}n",
+                  "echo RESULT body_peak $&body_peak", "echo RESULT body_charge $&body_charge"]
+        expect += ["body_peak", "body_charge"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", expect
+
+
+def cycles_of(cell, settle, judged, results):
+    """Judged cycles with their energy; a missing, non-finite or negative energy raises EnergyError."""
+    found = []
+    for offset, vector in enumerate(judged):
+        name = f"e{offset}"
+        if name not in results:
+            raise EnergyError(f"ngspice gave no energy for judged cycle {offset}")
+        energy = results[name]
+        if not math.isfinite(energy) or energy < 0:
+            raise EnergyError(f"judged cycle {offset} draws {energy} J, not an energy")
+        previous = (settle + judged)[len(settle) + offset - 1]
+        flipped = logic.value(cell, logic.OUTPUT, vector) != logic.value(cell, logic.OUTPUT, previous)
+        found.append(Cycle(len(settle) + offset, previous, vector, flipped, energy))
+    return found
+
+
+def body_of(results, judged_ns):
+    """The body current figures from the echoed peak and charge."""
+    for name in ("body_peak", "body_charge"):
+        if name not in results or not math.isfinite(results[name]):
+            raise EnergyError(f"ngspice gave no {name}")
+    return Body(results["body_peak"], results["body_charge"] / (judged_ns * 1e-9))
+
+
+def split(cycles):
+    """Mean energy of the cycles that repeat the output value and of those that flip it, in J."""
+    means = {}
+    for kind, flipped in (("repeated", False), ("flipped", True)):
+        energies = [cycle.energy_j for cycle in cycles if cycle.flipped == flipped]
+        if not energies:
+            raise EnergyError(f"no {kind} cycle was judged")
+        means[kind] = sum(energies) / len(energies)
+    return means
+
+
+def measure(cell, netlist, header_text, folder, load_f=LOAD_F, phase_ns=PHASE_NS, steps=STEPS,
+            body=data_change.BODY):
+    """Energy of every judged cycle of a dual-rail cell with pipelined inputs, and the body current when the
+    bodies sit on PC (else None). Every legal vector follows every legal vector once."""
+    if not isinstance(cell, logic.Cell):
+        cell = logic.load(Path(cell))
+    if not cell.dual_rail:
+        raise EnergyError(f"{cell.name} is no dual-rail cell")
+    if not (math.isfinite(phase_ns) and phase_ns > 0) or steps < 1:
+        raise EnergyError("the phase must be positive and take one time step or more")
+    name, ports = data_change.subcircuit(netlist)
+    if name != cell.name:
+        raise EnergyError(f"{netlist}: subcircuit {name} is not {cell.name}")
+    settle, judged = data_change.order(cell)
+    text, expect = deck(cell, netlist, ports, header_text, settle, judged, load_f, phase_ns, steps, body)
+    results = ngspice.run(folder, text, expect, name="cycle_energy")
+    found = cycles_of(cell, settle, judged, results)
+    return found, body_of(results, 4 * len(judged) * phase_ns) if body == "PC" else None
