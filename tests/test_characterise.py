@@ -103,3 +103,17 @@ def test_command_refuses_a_missing_netlist(root, tmp_path, capsys):
 
 def test_rounding_of_the_first_transition():
     assert characterise.dual_transitions(4.0)[0] == math.ceil(0.6 * 1.25 * 4.0 * 2) / 2
+
+
+def test_bodies_on_pc_go_through_a_reading_source(root):
+    corner = ngspice.corners()["tt"]
+    buffer = logic.load(root / NETLISTS / "umt_pfal_buf_1")
+    netlist = root / NETLISTS / "umt_pfal_buf_1" / "umt_pfal_buf_1.spice"
+    text = characterise.Deck(buffer, netlist, corner, body="PC").text()
+    assert "Vbody PC VPB 0" in text and "Vvpb" not in text and "Vvpwr VPWR 0 {vdd}" in text
+    assert "Vvpb VPB 0 {vdd}" in characterise.Deck(buffer, netlist, corner).text()
+    inverter = logic.load(root / NETLISTS / "umt_inv_1")
+    for cell, path, body in ((inverter, root / NETLISTS / "umt_inv_1" / "umt_inv_1.spice", "PC"),
+                             (buffer, netlist, "nokit")):
+        with pytest.raises(characterise.CharacteriseError, match="no body tie"):
+            characterise.Deck(cell, path, corner, body=body)

@@ -86,9 +86,17 @@ def test_split_needs_both_kinds(buffer):
 
 def test_body_figures_must_be_echoed():
     with pytest.raises(cycle_energy.EnergyError, match="body_charge"):
-        cycle_energy.body_of({"body_peak": 1e-7}, 100)
-    body = cycle_energy.body_of({"body_peak": 1e-7, "body_charge": 2e-15}, 100)
+        cycle_energy.body_of({"w0": 1e-7, "w1": 2e-7}, 2, 100)
+    with pytest.raises(cycle_energy.EnergyError, match="w1"):
+        cycle_energy.body_of({"w0": 1e-7, "w1": math.nan, "body_charge": 2e-15}, 2, 100)
+    body = cycle_energy.body_of({"w0": 1e-7, "w1": 2e-7, "body_charge": 2e-15}, 2, 100)
     assert body.mean_a == pytest.approx(2e-8)
+
+
+@pytest.mark.parametrize("waits", [(1e-7, 3e-7), (3e-7, 1e-7)])
+def test_body_peak_is_the_greatest_wait_in_either_order(waits):
+    results = {"w0": waits[0], "w1": waits[1], "body_charge": 0.0}
+    assert cycle_energy.body_of(results, 2, 100).peak_a == 3e-7
 
 
 # refusals

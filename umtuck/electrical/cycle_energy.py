@@ -24,8 +24,8 @@ class Cycle(NamedTuple):
 
 
 class Body(NamedTuple):
-    """Current out of the pull-up bodies while they sit on PC: peak forward current and its mean over the
-    judged cycles, in A."""
+    """Current out of the pull-up bodies while they sit on PC, in A: its peak while PC is low in a judged
+    cycle's wait, and its mean over the judged cycles."""
     peak_a: float
     mean_a: float
 
@@ -52,14 +52,19 @@ def deck(cell, netlist, ports, header_text, settle, judged, load_f=LOAD_F, phase
                   f"echo RESULT {name} $&{name}"]
         expect.append(name)
 
-    # read the body current that leaves VPB, forward through the pull-ups' drain junctions
+    # read the body current that leaves VPB, forward through the pull-ups' drain junctions, in each wait
     if body == "PC":
         first = 4 * len(settle) * phase_ns
         lines += ["let forward = i(vbody)*-1",
-                  f"meas tran body_peak max forward from={first:.6g}n to={stop:.6g}n",
                   f"meas tran body_charge integ forward from={first:.6g}n to={stop:.6g}n",
-                  "echo RESULT body_peak $&body_peak", "echo RESULT body_charge $&body_charge"]
-        expect += ["body_peak", "body_charge"]
+                  "echo RESULT body_charge $&body_charge"]
+        expect.append("body_charge")
+        for offset in range(len(judged)):
+            start = 4 * (len(settle) + offset) * phase_ns
+            name = f"w{offset}"
+            lines += [f"meas tran {name} max forward from={start:.6g}n to={start + phase_ns:.6g}n",
+                      f"echo RESULT {name} $&{name}"]
+            expect.append(name)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", expect
 
@@ -80,12 +85,14 @@ def cycles_of(cell, settle, judged, results):
     return found
 
 
-def body_of(results, judged_ns):
-    """The body current figures from the echoed peak and charge."""
-    for name in ("body_peak", "body_charge"):
+def body_of(results, judged, judged_ns):
+    """The body current figures from the echoed peak of each wait and the charge of the judged cycles."""
+    names = ["body_charge"] + [f"w{offset}" for offset in range(judged)]
+    for name in names:
         if name not in results or not math.isfinite(results[name]):
             raise EnergyError(f"ngspice gave no {name}")
-    return Body(results["body_peak"], results["body_charge"] / (judged_ns * 1e-9))
+    peak = max(results[name] for name in names[1:])
+    return Body(peak, results["body_charge"] / (judged_ns * 1e-9))
 
 
 def split(cycles):
@@ -116,4 +123,4 @@ def measure(cell, netlist, header_text, folder, load_f=LOAD_F, phase_ns=PHASE_NS
     text, expect = deck(cell, netlist, ports, header_text, settle, judged, load_f, phase_ns, steps, body)
     results = ngspice.run(folder, text, expect, name="cycle_energy")
     found = cycles_of(cell, settle, judged, results)
-    return found, body_of(results, 4 * len(judged) * phase_ns) if body == "PC" else None
+    return found, body_of(results, len(judged), 4 * len(judged) * phase_ns) if body == "PC" else None

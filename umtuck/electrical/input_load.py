@@ -16,12 +16,12 @@ class InputLoadError(RuntimeError):
     pass
 
 
-def measure(cell, netlist, corner, folder, header=None, transition_ns=TRANSITION_NS):
+def measure(cell, netlist, corner, folder, header=None, transition_ns=TRANSITION_NS, body="VPWR"):
     """Each input rail's charge over swing at every vector that raises it, by the characteriser's own points,
     as balance cases: for each true rail, (the other inputs, C(P), C(P_N)) in farads."""
     if not cell.dual_rail:
         raise InputLoadError(f"{cell.name} is not a dual-rail cell")
-    deck = characterise.Deck(cell, netlist, corner, header=header)
+    deck = characterise.Deck(cell, netlist, corner, header=header, body=body)
     entries = characterise.input_capacitance(deck, cell, transition_ns)
     found = deck.run(folder)
     states, _ = characterise.capacitances_of(entries, found, cell.inputs, corner.vdd)

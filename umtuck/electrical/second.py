@@ -25,7 +25,8 @@ CYCLE_TOLERANCE = 0.10
 # the buffer's input value in each cycle of the second energy deck, the first two settling
 CYCLE_VALUES = (1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1)
 
-# gate of sky130_fd_pr__nfet_01v8 in the kit's bin for W 0.42 to 0.55 um and L 0.15 to 0.18 um
+# gate of sky130_fd_pr__nfet_01v8 in the kit's bins for L 0.15 to 0.18 um and W 0.42 to 0.55 um or 0.55 to 1 um,
+# which carry the same values
 TOXE_M = 4.148e-9
 EPSROX = 3.9
 CGSO_F_PER_M = 2.449068e-10

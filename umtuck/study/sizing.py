@@ -179,10 +179,9 @@ def measure(cell, netlist, variant, folder):
             found[f"body_peak_{corner}"] = body.peak_a
             found[f"body_mean_{corner}"] = body.mean_a
 
-    # read each input rail's pin capacitance, which the body tie leaves alone
-    if variant.body == data_change.BODY:
-        cases = input_load.measure(cell, netlist, ngspice.corners()["tt"], folder / "pins")
-        found["pins"] = rail_means(cases)
+    # read each input rail's pin capacitance
+    cases = input_load.measure(cell, netlist, ngspice.corners()["tt"], folder / "pins", body=variant.body)
+    found["pins"] = rail_means(cases)
     return found
 
 
@@ -239,18 +238,16 @@ def table(records, variants, run):
                 lines += [f"   * - {record['cell']}", f"     - {record['variant']}", f"     - {kind}",
                           f"     - {text}"]
 
-    # body current with the bodies on PC
-    lines += ["", ".. list-table:: Current out of the pull-up bodies on PC, at a 25 ns phase with 20 fF: peak (uA) "
-                  "and mean over the judged cycles (nA)",
-              "   :header-rows: 1", "", "   * - cell", "     - variant", "     - netlist",
-              "     - tt peak, mean", "     - ss peak, mean"]
+    # body current with the bodies on PC, where the netlist has the drains' junctions
+    lines += ["", ".. list-table:: Current out of the pull-up bodies on PC in the extracted cells, at a 25 ns phase "
+                  "with 20 fF: peak while PC is low (uA) and mean over the judged cycles (nA)",
+              "   :header-rows: 1", "", "   * - cell", "     - variant", "     - tt peak, mean", "     - ss peak, mean"]
     for record in records:
-        for kind in ("schematic", "extracted"):
-            found = record.get(kind, {})
-            if "body_peak_tt" in found:
-                lines += [f"   * - {record['cell']}", f"     - {record['variant']}", f"     - {kind}"]
-                lines += [f"     - {found[f'body_peak_{corner}'] * 1e6:.3f}, {found[f'body_mean_{corner}'] * 1e9:.1f}"
-                          for corner in CORNERS]
+        found = record.get("extracted", {})
+        if "body_peak_tt" in found:
+            lines += [f"   * - {record['cell']}", f"     - {record['variant']}"]
+            lines += [f"     - {found[f'body_peak_{corner}'] * 1e6:.3f}, {found[f'body_mean_{corner}'] * 1e9:.1f}"
+                      for corner in CORNERS]
 
     # generator refusals
     refusals = [(record["cell"], record["variant"], row, sites) for record in records
