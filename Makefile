@@ -13,8 +13,6 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 BLOCK := first
 CHARACTERISED := umt_pfal_buf_1 umt_pfal_and2_1 umt_pfal_mux2_1 umt_inv_1
 LIBRARY := umt_row238
-# the pending row that lists the driven pipeline stage's data-change disagreement
-PIPELINE_MISS := second:data-change-pipeline
 
 # run a step and print its time
 define timed
@@ -123,13 +121,7 @@ second-opinions: | $(PYTHON)
 	$(PYTHON) -m umtuck.electrical.second --results build/row238/char --netlists build/row238/extracted \
 	  --lib build/row238/lib/$(LIBRARY)__tt_025C_1v80.lib --out build/second
 	$(PYTHON) -m umtuck.electrical.second_data_change --netlist build/row238/extracted/umt_pfal_buf_1.spice \
-	  --corner ss --stage X1 --out build/second/data_change_x1
-	@$(PYTHON) -m umtuck.electrical.second_data_change --netlist build/row238/extracted/umt_pfal_buf_1.spice \
-	  --corner ss --stage X2 --out build/second/data_change_x2; status=$$?; \
-	listed=$$(grep -c '^$(PIPELINE_MISS) ' signoff/pending); \
-	if [ $$status -eq 1 ] && [ $$listed -eq 1 ]; then echo "second data change: X2 disagrees, listed as $(PIPELINE_MISS)"; \
-	elif [ $$status -eq 0 ] && [ $$listed -ne 0 ]; then echo "error: X2 agrees, so $(PIPELINE_MISS) must leave signoff/pending"; exit 1; \
-	elif [ $$status -ne 0 ]; then exit $$status; fi
+	  --corner ss --out build/second/data_change
 
 # run the sizing study outside CI, and write its tables for doc/sizing.rst
 sizing-study: | $(PYTHON)

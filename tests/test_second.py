@@ -231,3 +231,13 @@ def test_second_energy_deck_judges_both_kinds_of_cycle():
     pairs = {(values[index - 1], values[index]) for index in range(2, len(values))}
     print("pairs after settling:", sorted(pairs))
     assert pairs == {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+def test_junction_current_leaves_the_bodies_and_grows_with_the_residual(root, tmp_path):
+    # the extracted buffer of the pipeline case, which has its drains' areas
+    netlist = root / "tests/cases/second_data_change/umt_pfal_buf_1.spice"
+    corner = ngspice.corners()["ss"]
+    currents = [second.junction_current(netlist, corner, volts, tmp_path / f"v{index}")
+                for index, volts in enumerate((0.0, 0.45, 0.55))]
+    print("body current at 0, 0.45 and 0.55 V:", [f"{current * 1e9:.2f} nA" for current in currents])
+    assert abs(currents[0]) < 1e-9 and 1e-9 < currents[1] < currents[2]

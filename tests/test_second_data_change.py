@@ -294,16 +294,25 @@ def fake(monkeypatch, x2, x1, bench):
         monkeypatch.setattr(second, "bench", lambda *args, **kwargs: (bench, []))
 
 
-@pytest.mark.parametrize("x2, bench, code", [(11, 11, 0), (8, 11, 0), (14, 11, 0), (7, 11, 1), (15, 11, 1),
-                                             (20, 10, 1), (10, 20, 1)])
-def test_both_figures_are_printed_and_a_disagreement_exits_1(root, tmp_path, monkeypatch, capsys, x2, bench, code):
-    fake(monkeypatch, x2, 11, bench)
+@pytest.mark.parametrize("x1, x2, bench, code", [(11, 11, 11, 0), (8, 8, 11, 0), (14, 11, 11, 0), (7, 7, 11, 1),
+                                                  (15, 7, 11, 1), (11, 7, 11, 0), (20, 20, 10, 1), (10, 10, 20, 1)])
+def test_the_pipeline_figure_takes_both_stages(root, tmp_path, monkeypatch, capsys, x1, x2, bench, code):
+    # a stage driven by a failing stage may read right earlier, so the figure is where both stages read right
+    fake(monkeypatch, x2, x1, bench)
     found = run(root, tmp_path)
     out = capsys.readouterr().out
     print(out)
+    whole = max(x1, x2)
     assert found == code
-    assert f"x2_ramp_ns = {x2}\n" in out and f"bench_ramp_ns = {bench}\n" in out and "x1_ramp_ns = 11\n" in out
+    assert f"pipeline_ramp_ns = {whole}\n" in out and f"bench_ramp_ns = {bench}\n" in out
+    assert f"x1_ramp_ns = {x1}\n" in out and f"x2_ramp_ns = {x2}\n" in out
     assert "input_residual_v = 0.8500" in out and ("PASS" if code == 0 else "FAIL") in out.splitlines()[-1]
+
+
+def test_together_refuses_stages_at_other_ramps():
+    verdicts = {"X1": [verdict(10, True)], "X2": [verdict(11, True)]}
+    with pytest.raises(SecondError, match="same ramps"):
+        second.together(verdicts)
 
 
 def test_pipeline_without_a_figure_fails(root, tmp_path, monkeypatch, capsys):
@@ -329,24 +338,15 @@ def test_bench_without_a_figure_fails(root, tmp_path, monkeypatch, capsys):
 # ngspice
 
 def test_extracted_buffer_at_its_edge_at_ss(root, tmp_path):
-    # X1 sees ideal inputs, as the bench does, and must share its edge; X2 sees X1's residual
+    # X1 sees ideal inputs, as the bench does, and shares its edge. Below it X2 reads right only because
+    # X1 leaves both of its rails part way up, so the pipeline's figure is where both stages read right.
     corner = ngspice.corners()["ss"]
     started = time.monotonic()
-    verdicts = second.pipeline(root / NETLIST, tmp_path / "pipeline", corner, (6, 7, 10, 11))
-    figure, per_ramp = second.bench(root / NETLIST, tmp_path / "bench", corner, ramps_ns=(10, 11))
+    verdicts = second.pipeline(root / NETLIST, tmp_path / "pipeline", corner, (5, 8, 9))
+    figure, per_ramp = second.bench(root / NETLIST, tmp_path / "bench", corner, ramps_ns=(8, 9))
     print(f"both runs in {time.monotonic() - started:.1f} s")
-    assert [each.passed for each in verdicts["X1"]] == [False, False, False, True]
-    assert [each.passed for each in per_ramp] == [False, True] and figure == 11
-    assert [each.passed for each in verdicts["X2"]] == [False, True, True, True]
+    assert [each.passed for each in verdicts["X1"]] == [False, False, True]
+    assert [each.passed for each in verdicts["X2"]] == [True, True, True]
+    assert [each.passed for each in second.together(verdicts)] == [False, False, True]
+    assert [each.passed for each in per_ramp] == [False, True] and figure == 9
     assert 0.7 < verdicts["X1"][-1].residual_v < 1.0
-
-
-@pytest.mark.parametrize("x1, bench, code", [(11, 11, 0), (15, 11, 1), (7, 11, 1), (40, 11, 2)])
-def test_stage_x1_compares_the_stage_that_ideal_rails_drive(root, tmp_path, monkeypatch, capsys, x1, bench, code):
-    fake(monkeypatch, 7, x1, bench)
-    found = run(root, tmp_path, "--stage", "X1")
-    captured = capsys.readouterr()
-    print(captured.out[-300:], captured.err)
-    assert found == code
-    if code != 2:
-        assert f"the pipeline's X1 at {x1} ns" in captured.out.splitlines()[-1]

@@ -142,3 +142,15 @@ def test_a_gate_column_draws_one_length(cell_copy, row238, tmp_path, rules, latc
         expect_fault(folder, row238, "one poly length", tmp_path, rules)
     else:
         assert load(folder, row238).devices["XMN1"].l == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("width, refused", [("0.653", True), ("0.655", False)])
+def test_a_size_off_the_manufacturing_grid_is_refused(cell_copy, row238, tmp_path, rules, width, refused):
+    folder = cell_copy(BUFFER)
+    spice = folder / f"{BUFFER}.spice"
+    spice.write_text(re.sub(r"(XMN3 Y A PC VNB sky130_fd_pr__nfet_01v8) w=[0-9.]+", rf"\1 w={width}",
+                            spice.read_text()))
+    if refused:
+        expect_fault(folder, row238, "off the 0.005 um manufacturing grid", tmp_path, rules)
+    else:
+        assert load(folder, row238).devices["XMN3"].w == pytest.approx(0.655)

@@ -13,6 +13,7 @@ KIT_DEVICES = {
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 ROLES = ("low", "pad", "high", "pc", "pc_strap", "pc_top", "met1_low", "met1_pad", "met1_high", "met1_top")
 NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$", re.IGNORECASE)
+SIZE_GRID = 0.005
 
 
 @dataclass(frozen=True)
@@ -139,6 +140,9 @@ def _device(path, number, words):
         sizes[key] = float(params[key])
         if sizes[key] <= 0:
             raise InputError(path, number, f"device {words[0]} {key.upper()} must be positive")
+        if abs(sizes[key] / SIZE_GRID - round(sizes[key] / SIZE_GRID)) > 1e-6:
+            raise InputError(path, number, f"device {words[0]} {key.upper()}={params[key]} um is off the "
+                                           f"{SIZE_GRID:g} um manufacturing grid")
     return Device(name=words[0], kind=KIT_DEVICES[model], model=model, drain=drain, gate=gate, source=source,
                   body=body, w=sizes["w"], l=sizes["l"], line=number)
 

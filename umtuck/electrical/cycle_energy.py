@@ -43,27 +43,23 @@ def deck(cell, netlist, ports, header_text, settle, judged, load_f=LOAD_F, phase
               f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
               "let power = -v(pc)*i(vpc) - v(vpwr)*i(vvpwr)"]
 
-    # integrate each judged cycle
+    # read the body current that leaves VPB, forward through the pull-ups' drain junctions
     expect = []
-    for offset in range(len(judged)):
-        start = 4 * (len(settle) + offset) * phase_ns
-        name = f"e{offset}"
-        lines += [f"meas tran {name} integ power from={start:.6g}n to={start + 4 * phase_ns:.6g}n",
-                  f"echo RESULT {name} $&{name}"]
-        expect.append(name)
-
-    # read the body current that leaves VPB, forward through the pull-ups' drain junctions, in each wait
     if body == "PC":
         first = 4 * len(settle) * phase_ns
         lines += ["let forward = i(vbody)*-1",
                   f"meas tran body_charge integ forward from={first:.6g}n to={stop:.6g}n",
                   "echo RESULT body_charge $&body_charge"]
         expect.append("body_charge")
-        for offset in range(len(judged)):
-            start = 4 * (len(settle) + offset) * phase_ns
-            name = f"w{offset}"
-            lines += [f"meas tran {name} max forward from={start:.6g}n to={start + phase_ns:.6g}n",
-                      f"echo RESULT {name} $&{name}"]
+
+    # integrate each judged cycle, and take the body current's peak in its wait
+    for offset in range(len(judged)):
+        start = 4 * (len(settle) + offset) * phase_ns
+        measures = [(f"e{offset}", f"integ power from={start:.6g}n to={start + 4 * phase_ns:.6g}n")]
+        if body == "PC":
+            measures.append((f"w{offset}", f"max forward from={start:.6g}n to={start + phase_ns:.6g}n"))
+        for name, text in measures:
+            lines += [f"meas tran {name} {text}", f"echo RESULT {name} $&{name}"]
             expect.append(name)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", expect

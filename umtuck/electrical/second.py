@@ -9,8 +9,8 @@ import numpy
 from liberty.parser import parse_liberty
 
 from umtuck import source
-from umtuck.electrical import (balance, characterise, constraints, cycle_energy, input_load, logic, ngspice,
-                               second_constraints)
+from umtuck.electrical import (balance, characterise, constraints, cycle_energy, data_change, input_load, logic,
+                               ngspice, second_constraints)
 from umtuck.errors import InputError
 
 # within this share, so a factor of two or a swapped edge is caught
@@ -21,6 +21,7 @@ AC_FREQUENCY_HZ = 1e6
 AC_POINTS = 19
 LOAD_TOLERANCE = 0.30
 CYCLE_TOLERANCE = 0.10
+BODY_TOLERANCE = 0.25
 
 # the buffer's input value in each cycle of the second energy deck, the first two settling
 CYCLE_VALUES = (1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1)
@@ -277,6 +278,38 @@ def cycle_energy_check(netlists, cells, corner, out):
     return checks
 
 
+def junction_current(netlist, corner, drain_v, folder):
+    """Current out of the buffer's pull-up bodies at DC, from a deck of its own: PC, the bodies, A and A_N at
+    0 V, Y held at drain_v and Y_N at 0 V."""
+    deck = [f"* second opinion: umt_pfal_buf_1 body current at {corner.name}", ngspice.header(corner).rstrip(),
+            f".include {Path(netlist).resolve()}", f"Vsupply supply 0 {corner.vdd}", "Vclock clock 0 0",
+            "Vbody clock bodies 0", f"Vy y 0 {drain_v:.6g}", "Vy_n y_n 0 0",
+            "Xbuffer 0 0 clock 0 0 bodies supply y y_n umt_pfal_buf_1",
+            ".control", "op", "let leaving = i(vbody)*-1", "echo RESULT leaving $&leaving", ".endc", ".end"]
+    return ngspice.run(folder, "\n".join(deck) + "\n", ["leaving"], name="junction")["leaving"]
+
+
+def body_current_check(netlists, cells, out):
+    """The buffer's peak body current with the bodies on PC, at ss and a 25 ns phase, against the DC current of
+    its drain junction at the residual that the data-change bench leaves."""
+    corner = ngspice.corners()["ss"]
+    netlist = netlists / "umt_pfal_buf_1.spice"
+    buffer = logic.load(Path(cells) / "umt_pfal_buf_1")
+    header = ngspice.header(corner)
+    _, body = cycle_energy.measure(buffer, netlist, header, out / "body_current", body="PC")
+    try:
+        _, per_ramp = data_change.shortest_ramp(buffer, netlist, header, out / "body_residual",
+                                                ramps_ns=(cycle_energy.PHASE_NS,), body="PC")
+    except data_change.NoFigure as error:
+        raise SecondError(f"umt_pfal_buf_1 with the bodies on PC fails at {cycle_energy.PHASE_NS:g} ns: {error}")
+    residual = per_ramp[0].residual_v
+    print(f"second: umt_pfal_buf_1 body current at ss with the bodies on PC, by DC with Y held at the "
+          f"{residual:.3f} V residual")
+    leaving = junction_current(netlist, corner, residual, out / "junction")
+    return [agree("umt_pfal_buf_1 peak body current while PC is low, uA", body.peak_a * 1e6, leaving * 1e6,
+                  BODY_TOLERANCE)]
+
+
 def constraint_checks(result, netlists, out):
     """The setup and hold of A at the middle transition, by plain sweeps of its arrival and its fall."""
     middle = len(result["transitions_ns"]) // 2
@@ -318,8 +351,9 @@ def main(argv=None):
         checks += load_check(netlists, args.cells, corner, out)
         checks += constraint_checks(result, netlists, out)
         checks += cycle_energy_check(netlists, args.cells, corner, out)
+        checks += body_current_check(netlists, args.cells, out)
     except (SecondError, second_constraints.SecondError, constraints.ConstraintError, ngspice.NgspiceError,
-            cycle_energy.EnergyError,
+            cycle_energy.EnergyError, data_change.DataChangeError,
             balance.BalanceError, input_load.InputLoadError, characterise.CharacteriseError, InputError, KeyError,
             ValueError) as error:
         print(f"second: error: {error}", file=sys.stderr)

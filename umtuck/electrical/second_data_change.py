@@ -243,6 +243,24 @@ def pick(verdicts):
     return figure
 
 
+def together(verdicts):
+    """Per-ramp verdicts of the whole pipeline: a ramp passes when every stage reads right at it.
+
+    A stage whose driver fails sees both input rails part way up in its wait,
+    which drains its old output, so it can read right at ramps where a stage
+    driven by a working gate fails. Only the pipeline as a whole gives a figure."""
+    stages = list(verdicts)
+    ramps = [[verdict.ramp_ns for verdict in verdicts[stage]] for stage in stages]
+    if not stages or any(each != ramps[0] for each in ramps):
+        raise SecondError("the stages were not judged at the same ramps")
+    found = []
+    for index, ramp in enumerate(ramps[0]):
+        last = verdicts[stages[-1]][index]
+        failures = tuple(failure for stage in stages for failure in verdicts[stage][index].failures)
+        found.append(Verdict(ramp, last.peak_v, failures, verdicts[stages[0]][index].residual_v))
+    return found
+
+
 def ramp_step(ramps_ns, first, second):
     """The gap below the longer figure in the ramp list, which bounds how far the list rounds either figure."""
     ordered = sorted(float(ramp) for ramp in ramps_ns)
@@ -335,9 +353,6 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the cell sources")
     parser.add_argument("--ramps", type=float, nargs="+", default=list(RAMPS), help="PC ramps in ns")
-    parser.add_argument("--stage", choices=("X1", "X2"), default="X2",
-                        help="stage whose figure is compared: X2, driven by X1, or X1, driven by ideal rails as in "
-                             "the bench")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
@@ -354,32 +369,31 @@ def main(argv=None):
 
         # pipeline first, then the bench at the same ramps
         verdicts = pipeline(args.netlist, out / "pipeline", corner, ramps, report=progress)
-        second = pick(verdicts["X2"])
-        try:
-            first = f"{pick(verdicts['X1']):g}"
-        except SecondError as error:
-            if args.stage == "X1":
-                raise
-            first = f"none ({error})"
-        print(f"second data change: pipeline figures X1 {first} ns, X2 {second:g} ns; running the bench",
-              flush=True)
+        figure_of = {}
+        for stage in STAGES:
+            try:
+                figure_of[stage] = f"{pick(verdicts[stage]):g}"
+            except SecondError as error:
+                figure_of[stage] = f"none ({error})"
+        whole = pick(together(verdicts))
+        print(f"second data change: pipeline figure {whole:g} ns (X1 alone {figure_of['X1']} ns, X2 alone "
+              f"{figure_of['X2']} ns); running the bench", flush=True)
         figure, _ = bench(args.netlist, out / "bench", corner, args.cells, ramps, report=progress)
     except (SecondError, ngspice.NgspiceError, data_change.DataChangeError, InputError) as error:
         print(f"second data change: error: {error}", file=sys.stderr)
         return 2
 
-    # compare the chosen stage, and give the residual on X2's inputs at its figure
-    kept = next(verdict for verdict in verdicts["X1"] if verdict.ramp_ns == second).residual_v
-    compared = second if args.stage == "X2" else float(first)
-    step = ramp_step(ramps, figure, compared)
-    ok = agree(figure, compared, step)
-    print(f"x2_ramp_ns = {second:g}")
-    print(f"x1_ramp_ns = {first}")
+    # compare, and give the residual that X2's inputs keep at the pipeline's figure
+    kept = next(verdict for verdict in verdicts["X1"] if verdict.ramp_ns == whole).residual_v
+    step = ramp_step(ramps, figure, whole)
+    ok = agree(figure, whole, step)
+    print(f"pipeline_ramp_ns = {whole:g}")
+    print(f"x1_ramp_ns = {figure_of['X1']}")
+    print(f"x2_ramp_ns = {figure_of['X2']}")
     print(f"bench_ramp_ns = {figure:g}")
     print(f"input_residual_v = {kept:.4f}")
-    print(f"second data change: {'PASS' if ok else 'FAIL'}, the pipeline's {args.stage} at {compared:g} ns against "
-          f"the bench's {figure:g} ns, allowed {allowed(figure, step):g} ns ({step:g} ns step plus "
-          f"{SHARE * 100:.0f} %)")
+    print(f"second data change: {'PASS' if ok else 'FAIL'}, the pipeline's {whole:g} ns against the bench's "
+          f"{figure:g} ns, allowed {allowed(figure, step):g} ns ({step:g} ns step plus {SHARE * 100:.0f} %)")
     return 0 if ok else 1
 
 

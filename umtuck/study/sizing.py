@@ -22,6 +22,10 @@ CORNERS = ("tt", "ss")
 PHASE_NS = 25.0
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)\s*$")
 KEYS = {"name", "about", "body"} | set(CLASSES)
+GRID = 0.005
+
+# least W and L of the kit's nfet_01v8 and pfet_01v8_hvt as this library draws them, in um
+LEAST = (0.42, 0.15)
 
 
 class StudyError(ValueError):
@@ -61,6 +65,13 @@ def load(path=STUDY):
                 isinstance(number, (int, float)) and not isinstance(number, bool) and number > 0 for number in value)
             if not good:
                 raise InputError(path, line, f"variant {name} needs {kind} = [W, L] in um, both positive")
+            for number, least, what in zip(value, LEAST, "WL"):
+                if abs(number / GRID - round(number / GRID)) > 1e-6:
+                    raise InputError(path, line, f"variant {name}: {kind} {what} {number:g} um is off the "
+                                                 f"{GRID:g} um grid")
+                if number < least - 1e-9:
+                    raise InputError(path, line, f"variant {name}: {kind} {what} {number:g} um is below the "
+                                                 f"least {least:g} um")
             sizes[kind] = (float(value[0]), float(value[1]))
         body = entry.get("body", data_change.BODY)
         if body not in data_change.BODIES:
@@ -117,8 +128,8 @@ def draw(cell, root, project=ROOT):
         row = row_template.load(project / "templates" / f"{name}.toml", rules)
         try:
             drawn, placement, _ = build.build_cell(cell, row, rules, root / "build", root=root)
-        except (InputError, ValueError) as error:
-            found[name] = f"refused: {error.fault if isinstance(error, InputError) else error}"
+        except InputError as error:
+            found[name] = f"refused: {error.fault}"
             continue
         found[name] = placement.sites if placement else drawn.sites
     return found
@@ -169,15 +180,20 @@ def measure(cell, netlist, variant, folder):
         found[f"ramp_{corner}"] = figure
         found[f"residual_{corner}"] = residual_at(per_ramp)
 
-    # take the energy of repeated and flipped values, and the body current at each corner
-    for corner in CORNERS:
-        cycles, body = cycle_energy.measure(cell, netlist, headers[corner], folder / f"energy_{corner}",
-                                            phase_ns=PHASE_NS, body=variant.body)
-        if corner == "tt":
-            found.update({f"energy_{kind}": value for kind, value in cycle_energy.split(cycles).items()})
-        if body is not None:
-            found[f"body_peak_{corner}"] = body.peak_a
-            found[f"body_mean_{corner}"] = body.mean_a
+    # take the energy of repeated and flipped values at tt
+    cycles, _ = cycle_energy.measure(cell, netlist, headers["tt"], folder / "energy_tt", phase_ns=PHASE_NS,
+                                     body=variant.body)
+    found.update({f"energy_{kind}": value for kind, value in cycle_energy.split(cycles).items()})
+
+    # read the body current at each corner, at the block's phase and at the cell's own shortest ramp
+    if variant.body == "PC":
+        for corner in CORNERS:
+            phases = {"": PHASE_NS, "_fast": found[f"ramp_{corner}"] or PHASE_NS}
+            for tag, phase in phases.items():
+                _, body = cycle_energy.measure(cell, netlist, headers[corner], folder / f"body_{corner}{tag}",
+                                               phase_ns=phase, body=variant.body)
+                found[f"body_peak_{corner}{tag}"] = body.peak_a
+                found[f"body_mean_{corner}{tag}"] = body.mean_a
 
     # read each input rail's pin capacitance
     cases = input_load.measure(cell, netlist, ngspice.corners()["tt"], folder / "pins", body=variant.body)
@@ -199,6 +215,10 @@ def study(cell, variant, folder, project=ROOT):
         record["extracted"] = measure(logic_cell, netlist, variant, folder / "extracted")
     print(f"sizing: {cell} {variant.name}: done", flush=True)
     return record
+
+
+def fast_label(ramp_ns):
+    return f" ({ramp_ns:g} ns)" if ramp_ns else f" (no figure, so at {PHASE_NS:g} ns)"
 
 
 def figure(value, scale=1.0, digits=1, none="fails"):
@@ -239,15 +259,18 @@ def table(records, variants, run):
                           f"     - {text}"]
 
     # body current with the bodies on PC, where the netlist has the drains' junctions
-    lines += ["", ".. list-table:: Current out of the pull-up bodies on PC in the extracted cells, at a 25 ns phase "
-                  "with 20 fF: peak while PC is low (uA) and mean over the judged cycles (nA)",
-              "   :header-rows: 1", "", "   * - cell", "     - variant", "     - tt peak, mean", "     - ss peak, mean"]
+    lines += ["", ".. list-table:: Current out of the pull-up bodies on PC in the extracted cells with 20 fF: peak "
+                  "while PC is low (uA) and mean over the judged cycles (nA), at a 25 ns phase and at a phase of the "
+                  "cell's own shortest ramp",
+              "   :header-rows: 1", "", "   * - cell", "     - variant", "     - corner", "     - at 25 ns",
+              "     - at its shortest ramp"]
     for record in records:
         found = record.get("extracted", {})
-        if "body_peak_tt" in found:
-            lines += [f"   * - {record['cell']}", f"     - {record['variant']}"]
-            lines += [f"     - {found[f'body_peak_{corner}'] * 1e6:.3f}, {found[f'body_mean_{corner}'] * 1e9:.1f}"
-                      for corner in CORNERS]
+        for corner in CORNERS if "body_peak_tt" in found else ():
+            lines += [f"   * - {record['cell']}", f"     - {record['variant']}", f"     - {corner}"]
+            lines += [f"     - {found[f'body_peak_{corner}{tag}'] * 1e6:.3f}, "
+                      f"{found[f'body_mean_{corner}{tag}'] * 1e9:.1f}{where}"
+                      for tag, where in (("", ""), ("_fast", fast_label(found[f"ramp_{corner}"])))]
 
     # generator refusals
     refusals = [(record["cell"], record["variant"], row, sites) for record in records
