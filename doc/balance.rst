@@ -60,7 +60,7 @@ Input load
 
 ``umtuck.electrical.input_load`` measures each input rail's pin capacitance as the characteriser measures it for the Liberty, with the same deck and points. The cell is driven as in a pipeline. For every legal vector the rails that are high rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each high rail's charge over the swing is read on its own source, with 5 fF on each output. A rail's load at a vector is the mean of its rise and its fall, and its pin capacitance is the mean over the vectors that raise it, which is the Liberty's figure. The input transition is 15 ns, the power clock's in the block (0.6 of a 25 ns phase).
 
-The figure compares each rail's pin capacitance with its complement rail's. Beside it the command gives the worst single case, a rail at one vector against its complement at the same vector with that pair flipped. That case shows how the load depends on the other inputs' data. In the mux it reaches 16.4 % on A0 and A1, against 4.1 % between their means, because the data device's drain sits at the held output, high for one rail and low for the other. The spread report, not this figure, judges that dependence.
+The figure compares each rail's pin capacitance with its complement rail's. Beside it the command gives the worst single case, a rail at one vector against its complement at the same vector with that pair flipped. That case shows how the load depends on the other inputs' data. In the mux it reaches 15.5 % on A0 and 15.6 % on A1 at tt in the run named under Results, against 3.3 % and 3.5 % between their means, because the data device's drain sits at the held output, high for one rail and low for the other. The spread report, not this figure, judges that dependence.
 
 The command reads ``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_CORNER``, runs ngspice with one thread in ``$SIGNOFF_DIR``, and prints for each input pair P:
 
@@ -88,7 +88,7 @@ Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss
 Results
 -------
 
-These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit cd1f7f3, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
+These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit b12c734, with the series devices at 0.65 um and the pull-ups at 0.58 um (see "Sizing and the pull-up body tie") and the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -99,35 +99,37 @@ These figures come from ``make extract``, the balance command and the input-load
      - inputs, worst pair
      - input load, worst pair, tt and ss
    * - umt_pfal_buf_1, row238
-     - 0.99 %, 7.5 aF
-     - 2.68 %, 20.5 aF
+     - 0.89 %, 6.8 aF
+     - 2.66 %, 20.3 aF
      - 1.67 % (A), 0.2 aF
-     - 0.10 % and 0.10 % (A), 0.7 aF
+     - 0.02 % and 0.02 % (A), 0.2 aF
    * - umt_pfal_and2_1, row238
-     - 0.85 %, 8.5 aF
-     - 3.19 %, 32.3 aF
+     - 1.08 %, 10.7 aF
+     - 3.55 %, 35.8 aF
      - 42.45 % (A), 4.7 aF
-     - 5.25 % and 4.14 % (A), 41 aF
+     - 5.30 % and 4.11 % (A), 47 aF
    * - umt_pfal_mux2_1, row238
-     - 0.06 %, 0.7 aF
-     - 2.13 %, 23.1 aF
+     - 0.10 %, 1.1 aF
+     - 2.13 %, 23.0 aF
      - 17.18 % (A0), 1.9 aF
-     - 4.11 % and 4.07 % (A1), 31 aF
+     - 3.45 % and 3.41 % (A1), 30 aF
    * - umt_pfal_buf_1, row272
-     - 2.53 %, 19.1 aF
-     - 3.96 %, 30.0 aF
-     - 3.91 % (A), 0.5 aF
-     - 0.04 % and 0.04 % (A), 0.3 aF
+     - 2.43 %, 18.3 aF
+     - 3.98 %, 30.3 aF
+     - 3.90 % (A), 0.5 aF
+     - 0.02 % and 0.02 % (A), 0.2 aF
    * - umt_pfal_and2_1, row272
-     - 1.16 %, 11.9 aF
-     - 4.08 %, 42.3 aF
+     - 1.41 %, 14.3 aF
+     - 4.67 %, 48.3 aF
      - 45.16 % (A), 4.7 aF
-     - 4.90 % and 3.79 % (A), 37 aF
+     - 4.93 % and 4.05 % (A), 43 aF
    * - umt_pfal_mux2_1, row272
-     - 0.66 %, 7.4 aF
-     - 2.76 %, 31.3 aF
+     - 0.71 %, 8.0 aF
+     - 2.76 %, 31.2 aF
      - 13.10 % (A0), 1.3 aF
-     - 4.33 % and 4.28 % (A1), 32 aF
+     - 3.56 % and 3.53 % (A1), 32 aF
+
+The wider devices moved the whole-wire and clock-charge figures a little, because the wider diffusion lies closer to the runs. The and2's clock charge in row272 rose from 4.08 % to 4.67 %, and its input load in row272 from 4.90 % to 4.93 %, both near the limit.
 
 The pin capacitances behind the input-load figure, at tt in row238, are these. The wire-only part is the netlist's capacitance from the rail to every other net, and the worst case is a rail at one vector against its complement at the same other inputs.
 
@@ -139,35 +141,35 @@ The pin capacitances behind the input-load figure, at tt in row238, are these. T
      - wire only (fF)
      - worst case (fF)
    * - umt_pfal_buf_1, A and A_N
-     - 0.7560, 0.7568
-     - 0.2178, 0.2185
+     - 0.8734, 0.8736
+     - 0.2004, 0.2006
      - the same
    * - umt_pfal_and2_1, A and A_N
-     - 0.7306, 0.7711
-     - 0.2468, 0.2591
-     - 0.6972, 0.7984 at B=1
+     - 0.8397, 0.8868
+     - 0.2257, 0.2378
+     - 0.8076, 0.9115 at B=1
    * - umt_pfal_and2_1, B and B_N
-     - 0.7698, 0.7541
-     - 0.2402, 0.2429
-     - 0.8431, 0.7266 at A=0
+     - 0.8904, 0.8711
+     - 0.2201, 0.2228
+     - 0.9710, 0.8461 at A=0
    * - umt_pfal_mux2_1, A0 and A0_N
-     - 0.7494, 0.7196
-     - 0.2681, 0.2460
-     - 0.8619, 0.7207 at A1=0 S=1
+     - 0.8667, 0.8383
+     - 0.2467, 0.2258
+     - 0.9886, 0.8355 at A1=0 S=1
    * - umt_pfal_mux2_1, A1 and A1_N
-     - 0.7197, 0.7505
-     - 0.2465, 0.2699
-     - 0.7217, 0.8632 at A0=1 S=0
+     - 0.8381, 0.8680
+     - 0.2257, 0.2487
+     - 0.8360, 0.9901 at A0=1 S=0
    * - umt_pfal_mux2_1, S and S_N
-     - 2.4586, 2.4310
-     - 1.5098, 1.4823
-     - 2.4726, 2.4186 at A0=0 A1=0
+     - 2.6794, 2.6523
+     - 1.4701, 1.4431
+     - 2.6931, 2.6402 at A0=0 A1=0
 
-The buffer joins its power clock to the pull-ups through the met1 strap at the latch (the role pc_strap). Before, its left n-row PC contact climbed in li1 to the PC run above the p diffusion, and that run ended at the latch's pull-up, so the column and the run lay on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A. That join gave 17.73 % (clock charge) and 79.1 % (inputs) in row238. The planted fault ``buffer_clock_column`` gives the buffer that join again, and the clock-charge row must fail on it. The strap costs no site, but it closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 with the li1 join, and 102 and 2 in row272, against 265 and 35.
+The buffer joins its power clock to the pull-ups through the met1 strap at the latch (the role pc_strap). Before, its left n-row PC contact climbed in li1 to the PC run above the p diffusion, and that run ended at the latch's pull-up, so the column and the run lay on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A. That join gave 17.73 % (clock charge) and 79.1 % (inputs) in row238. The planted fault ``buffer_clock_column`` gives the buffer that join again, and the clock-charge row must fail on it (17.71 % with the wider devices, in the run named under Results). The strap costs no site, but it closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 with the li1 join, and 102 and 2 in row272, against 265 and 35.
 
-The mux joins its power clock with the role pc_top. Its PC contacts at both row ends climb in li1 to a met1 line on track 1.87, which takes the pull-ups' contact, so that PC's met1 is a mirror image of itself about the pad row. The Y_N tree repeats the Y tree in the same order, so S joins columns 1 and 17 on the low track and S_N columns 7 and 23 on the high track. Each select run is then as long as the other and lies 0.34 um from one of PC's lines. PC couples 0.635 fF to S and 0.637 fF to S_N, and S has a pin capacitance of 2.459 fF against 2.431 fF on S_N at tt. An earlier drawing in this change, with mirrored trees, S on the top track and the clock's li1 run above the p diffusion climbing at both row ends, gave 47.9 % (inputs), 25.7 % (input load) and 5.08 % (clock charge) in row238. The second climb costs row272 one site (21, against 20 with one climb), and row238 keeps 16.
+The mux joins its power clock with the role pc_top. Its PC contacts at both row ends climb in li1 to a met1 line on track 1.87, which takes the pull-ups' contact, so that PC's met1 is a mirror image of itself about the pad row. The Y_N tree repeats the Y tree in the same order, so S joins columns 1 and 17 on the low track and S_N columns 7 and 23 on the high track. Each select run is then as long as the other and lies 0.34 um from one of PC's lines. PC couples 0.636 fF to S and 0.637 fF to S_N, and S has a pin capacitance of 2.679 fF against 2.652 fF on S_N at tt. An earlier drawing in this change, with mirrored trees, S on the top track and the clock's li1 run above the p diffusion climbing at both row ends, gave 47.9 % (inputs), 25.7 % (input load) and 5.08 % (clock charge) in row238. The second climb costs row272 one site (21, against 20 with one climb), and row238 keeps 16.
 
-The arrangements of the output runs that the tracks allow were each drawn and measured in both rows, with both assignments of the selects to the low and high tracks. The figures below are row238's (row272's in parentheses) and come from ``make extract``, the balance command and the input-load command at tt on copies of the placement outside CI. Every arrangement took 16 sites in row238 and 21 in row272, kept a via landing on every li1 pin, and missed the inputs row on A0 or A1 (17.18 % or 17.27 % in row238, 12.80 % or 13.10 % in row272). Two more arrangements (Y high with Y_N low over the latch and high out to its tree, and Y high out to its tree and low over the latch with Y_N high) take 17 sites in row238 and 22 in row272, and were not measured.
+The arrangements of the output runs that the tracks allow were each drawn and measured in both rows, with both assignments of the selects to the low and high tracks. The figures below are row238's (row272's in parentheses) and come from ``make extract``, the balance command and the input-load command at tt on copies of the placement outside CI, with the devices as they were before the sizing study (tree nMOS 0.52 um, pull-ups 0.55 um). Every arrangement took 16 sites in row238 and 21 in row272, kept a via landing on every li1 pin, and missed the inputs row on A0 or A1 (17.18 % or 17.27 % in row238, 12.80 % or 13.10 % in row272). Two more arrangements (Y high with Y_N low over the latch and high out to its tree, and Y high out to its tree and low over the latch with Y_N high) take 17 sites in row238 and 22 in row272, and were not measured.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +198,7 @@ The arrangements of the output runs that the tracks allow were each drawn and me
 
 An output that runs out to its tree on the high track while its twin runs on the low track couples more to VPB and less to VGND than its twin (Y high and Y_N low, S high: 104 against 68 aF to VPB, 91 against 153 aF to VGND), and misses the whole-wire row. Only the arrangements with both outputs on the low track out to their trees meet the whole-wire row, and two of them meet the clock-charge row in both rows.
 
-The mux now misses its inputs row on its data pairs, by 1.9 aF (A0) and 1.2 aF (A1) of about 10 aF. With the trees repeated, each output's run passes one data pad of its tree on its way to the latch (Y over A0, Y_N over A1_N), and that pad lies under the run, while the other pad of the tree (A1, A0_N) has no run over it. The pads with no run over them couple 10.5 and 11.1 aF to PC and the covered ones 9.2 and 9.3 aF. The covered pads also lie flat, but laying every data pad flat, tried outside CI, widened the miss to 25.3 % (A0). The mirrored trees had both rails of a pair alike and gave 0.0 %. The pad under a run also couples to that output, 22 aF more wire in row238, so the data pairs differ by 4.1 % to 4.3 % in input load, within the limit but near it.
+The mux now misses its inputs row on its data pairs, by 1.9 aF (A0) and 1.2 aF (A1) of about 10 aF. With the trees repeated, each output's run passes one data pad of its tree on its way to the latch (Y over A0, Y_N over A1_N), and that pad lies under the run, while the other pad of the tree (A1, A0_N) has no run over it. The pads with no run over them couple 10.5 and 11.1 aF to PC and the covered ones 9.2 and 9.3 aF. The covered pads also lie flat, but laying every data pad flat, tried outside CI, widened the miss to 25.3 % (A0). The mirrored trees had both rails of a pair alike and gave 0.0 %. The pad under a run also couples to that output, 21 to 23 aF more wire in row238, so the data pairs differ by 3.4 % to 3.6 % in input load, within the limit.
 
 The and2 misses its input-load row on A in row238 at tt, by device more than by wire: A's wire is only 12 aF more than A_N's, and its pin capacitance is 41 aF less. A's device connects PC to the series tree's inner node, and A_N's connects PC to Y_N, so their channels see different drains while the latch holds a value. In row272 the same pair gives 4.90 %, within the limit.
 
@@ -207,7 +209,7 @@ Hand check
 
 The row238 buffer's figures were summed by hand from its extracted netlist. Y has eight capacitors: 36.62 (A), 21.35 (A_N), 139.86 (PC), 56.55 (VGND), 149.37 (VNB), 57.69 (VPB), 25.82 (VPWR) and 263.57 aF (Y_N), 750.83 aF in all. Y_N has 21.39, 37.36, 133.38, 96.00, 137.71, 50.44, 18.52 and 263.57 aF to the same nets, 758.37 aF in all. The whole-wire difference is 7.54 aF and the mismatch 0.99 %. For the clock charge, Y keeps 750.83 - 139.86 = 610.97 aF and gains PC's 133.38 aF to Y_N, 744.35 aF, and Y_N keeps 758.37 - 133.38 = 624.99 aF and gains 139.86 aF, 764.85 aF. The difference is 20.50 aF and the mismatch 2.68 %. PC couples 13.14 aF to A and 12.92 aF to A_N, 1.67 %. The command prints the same figures.
 
-The input load of the buffer's A is compared with a hand sum in ``make second-opinions``. A gates one nfet of W 0.52 um and L 0.15 um between PC and Y. The kit's model bin for that size has toxe 4.148 nm, dlc 9.88 nm and cgso and cgdo of 0.245 fF/um each, so the channel holds 8.33 fF/um2 times 0.52 um times 0.130 um, 0.563 fF, and the overlaps 0.255 fF. A rises while PC is low, and the channel forms to 0 V. It falls while PC and Y are high, and the channel is off from the start. So half the figure's points count the channel, and the gate adds half of 0.563 fF plus 0.255 fF, 0.537 fF, to A's 0.218 fF of wire, 0.754 fF in all. The bench gave 0.756 fF at tt, 0.2 % above, and the step fails outside 30 %, which catches a factor of 2.
+The input load of the buffer's A is compared with a hand sum in ``make second-opinions``. A gates one nfet of W 0.65 um and L 0.15 um between PC and Y. The kit's model bins for that length and widths of 0.42 to 1 um have toxe 4.148 nm, dlc 9.88 nm and cgso and cgdo of 0.245 fF/um each, so the channel holds 8.33 fF/um2 times 0.65 um times 0.130 um, 0.704 fF, and the overlaps 0.318 fF. A rises while PC is low, and the channel forms to 0 V. It falls while PC and Y are high, and the channel is off from the start. So half the figure's points count the channel, and the gate adds half of 0.704 fF plus 0.318 fF, 0.671 fF, to A's 0.200 fF of wire, 0.871 fF in all. The bench gave 0.873 fF at tt, 0.3 % above, and the step fails outside 30 %, which catches a factor of 2.
 
 Second opinion
 --------------
@@ -240,7 +242,7 @@ The ratio is 0.87 on both outputs. As extracted, the two outputs draw 0.035 fC (
 Limits of the figures
 ---------------------
 
-The 5 % wire row catches a Y_N route 0.68 um longer, the length that a jog of one li1 pitch out and back adds. The planted fault ``y_n_route_longer`` does this, and the faults check of signoff sees the buffer's row fail at 9.90 %. It does not catch a route one pitch (0.34 um) longer, the planted fault ``y_n_route_one_pitch``, which leaves the buffer at 4.998 % (printed 5.00) and is a listed miss in ``signoff/pending``. Both patches were also applied to a copy of the project outside CI, with the cells as drawn now, and all three cells of row238 extracted: the longer route gave 9.90 %, 5.86 % and 8.47 % (buffer, and2, mux), and the one-pitch route 4.998 %, 2.62 % and 4.43 %.
+The 5 % wire row catches a Y_N route 0.68 um longer, the length that a jog of one li1 pitch out and back adds. The planted fault ``y_n_route_longer`` does this, and the faults check of signoff sees the buffer's row fail at 9.37 % in the run named under Results. It does not catch a route one pitch (0.34 um) longer, the planted fault ``y_n_route_one_pitch``, which leaves the buffer at 4.63 % and is a listed miss in ``signoff/pending``. Both patches were also applied to a copy of the project outside CI, with the devices as they were before the sizing study, and all three cells of row238 extracted: the longer route gave 9.90 %, 5.86 % and 8.47 % (buffer, and2, mux), and the one-pitch route 4.998 %, 2.62 % and 4.43 %.
 
 The clock-charge row catches the buffer's old li1 join of the clock: the planted fault ``buffer_clock_column`` gives the buffer the role pc again, and the faults check of signoff sees balance_clock_pfal_buf_1 fail.
 

@@ -108,7 +108,7 @@ An inserted buffer therefore fails twice, once as an added instance and once as 
 Results
 -------
 
-These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit cd1f7f3, on eight cores, with the buffer joined by its strap and the mux by its top line.
+These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit b12c734, on eight cores, with the buffer joined by its strap, the mux by its top line and the devices as the sizing study chose them. The run at cd1f7f3, before the sizing study, gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -103,12 +103,14 @@ Each figure is found by 12 steps of bisection inside a bracket set in ramps (set
 Data change
 -----------
 
-The data-change bench (``umtuck.electrical.data_change``) gives the shortest PC ramp, 0 to 100 % in one phase, at which every cycle reads right. The inputs are pipelined, as from the gate of the phase before: the rail that carries the cycle's value rises during the cell's wait, stays high through evaluate, falls during hold and stays low through recover, while the other rail stays at 0 V. So the output that was high keeps a residual after recover. Every legal vector is run after every legal vector, in a de Bruijn order after two settling cycles, and both rails are judged at the end of evaluate and in mid-hold at 80 % and 20 % of the PC peak, with 20 fF on each output. The ramps tried are 2 to 16 ns in 1 ns steps, then 18, 20, 25 and 30 ns. The figure is the shortest of them at which it and every longer one read right, and a cell whose longest ramp fails has no figure and fails the run. The bench is a sign-off bench with a spec row of at most 10 ns for each dual-rail cell, and the characteriser runs it first to start the tables.
+The data-change bench (``umtuck.electrical.data_change``) gives the shortest PC ramp, 0 to 100 % in one phase, at which every cycle reads right. The inputs are pipelined, as from the gate of the phase before: the rail that carries the cycle's value rises during the cell's wait, stays high through evaluate, falls to 0 V during hold and stays low through recover, while the other rail stays at 0 V. So the output that was high keeps a residual after recover. Every legal vector is run after every legal vector, in a de Bruijn order after two settling cycles, and both rails are judged at the end of evaluate and in mid-hold at 80 % and 20 % of the PC peak, with 20 fF on each output, which is the outputs' max_capacitance in the Liberty. The ramps tried are 2 to 16 ns in 1 ns steps, then 18, 20, 25 and 30 ns. The figure is the shortest of them at which it and every longer one read right, and a cell whose longest ramp fails has no figure and fails the run. The bench is a sign-off bench with a spec row of at most 10 ns for each dual-rail cell, and the characteriser runs it first to start the tables. Its ``--body PC`` option ties the pull-up bodies to PC in the deck, for the sizing study only (see "Sizing and the pull-up body tie").
+
+A gate driven by another PFAL gate sees its old input fall to the driver's residual, not to 0 V, but a driver that reads right pulls that rail down in its own evaluate, which is the driven gate's wait. So the driven gate meets the same contest as in the bench, and the pipeline of the second opinion below gives the bench's figure.
 
 Results
 -------
 
-The figures below come from the fresh-clone run of ``.ci/run`` at commit cd1f7f3 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The data-change figures of the sign-off's own run of the bench in that run are the same.
+The figures below come from the fresh-clone run of ``.ci/run`` at commit b12c734 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The data-change figures of the sign-off's own run of the bench in that run are the same.
 
 .. list-table:: Shortest working ramp, 20 fF, and the first PC transition of the tables
    :header-rows: 1
@@ -119,18 +121,18 @@ The figures below come from the fresh-clone run of ``.ci/run`` at commit cd1f7f3
      - first transition, tt and ss
    * - umt_pfal_buf_1
      - 4 ns
-     - 11 ns
-     - 3.0 and 8.5 ns
+     - 9 ns
+     - 3.0 and 7.0 ns
    * - umt_pfal_and2_1
-     - 7 ns
-     - 16 ns
-     - 5.5 and 12.0 ns
+     - 6 ns
+     - 13 ns
+     - 4.5 and 10.0 ns
    * - umt_pfal_mux2_1
-     - 8 ns
-     - 18 ns
-     - 6.0 and 13.5 ns
+     - 6 ns
+     - 15 ns
+     - 4.5 and 11.5 ns
 
-Every cell misses the 10 ns limit at ss, and the three rows stand on the pending list. The recovered rail keeps 0.86 V at tt and 0.79 V at ss. The buffer's figure at tt fell from 5 to 4 ns when its power clock moved to the strap (see "Output balance").
+With the series devices at 0.65 um and the pull-ups at 0.58 um, the buffer meets the 10 ns limit at ss, and the and2 and the mux miss it, so their ss rows stand on the pending list. Before the sizing study the figures at ss were 11, 16 and 18 ns. The planted fault ``buffer_narrow_tree`` narrows the buffer's tree devices back to 0.52 um, and the buffer's data-change row must fail on it. The recovered rail keeps 0.85 V at tt and 0.79 V at ss at a 30 ns ramp.
 
 Second opinions
 ---------------
@@ -161,10 +163,23 @@ Second opinions
    * - umt_pfal_buf_1 input load of A, tt, as the input-load bench measures it
      - A's wire from the netlist plus its gate's channel and overlaps from the kit's model values, by hand
      - 30 %
+   * - umt_pfal_buf_1 energy per repeated and per flipped cycle, 25 ns phase, 20 fF, tt
+     - a deck of its own with its own data pattern, integrated by numpy from ``wrdata``
+     - 10 %
+   * - umt_pfal_buf_1 data-change figure, ss
+     - a pipeline of two buffers on four-phase trapezoids (X1 driven by ideal rails, X2 by X1), judged from ``wrdata``, whose figure is the shortest ramp at which both stages read right
+     - one ramp step and 25 %
+   * - umt_pfal_buf_1 peak body current while PC is low, bodies on PC, 25 ns phase, ss
+     - the DC current out of the bodies with Y held at the residual that the data-change bench leaves, from a deck of its own
+     - 25 %
+
+The energy meter of ``umtuck.electrical.cycle_energy`` is also held to the hand formula of a capacitor charged through a resistor by a ramp (tests/test_cycle_energy.py, within 1 %).
+
+In the pipeline, X2 on its own reads right at ramps where X1 fails, because a failing X1 leaves both of its rails part way up in X2's wait and they drain X2's old output. A stage driven by a gate that works does not gain this, so the pipeline's figure is taken where both stages read right, and it is the bench's 9 ns at ss in the run named above.
 
 What the sign-off checks
 ------------------------
 
-signoff's logic, liberty and arcs checks judge the library. Its arcs check simulates each delay and slew table again and compares pin capacitance and leakage. It does not simulate the constraints of a cell that has ``vectors``, nor the energy of the PC pin, because no allowed sequence shows it. Both are the project's to check, and the constraint bench's tests and the second opinions above do so at one point each. The data-change figure has no second opinion yet, and the pending list holds it.
+signoff's logic, liberty and arcs checks judge the library. Its arcs check simulates each delay and slew table again and compares pin capacitance and leakage. It does not simulate the constraints of a cell that has ``vectors``, nor the energy of the PC pin, because no allowed sequence shows it. Both are the project's to check, and the constraint bench's tests and the second opinions above do so at one point each.
 
 The source cells in row272 are not characterised, so their logic, liberty and arcs rows stay on the pending list.

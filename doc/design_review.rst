@@ -360,7 +360,7 @@ Review of the measured cells
      - The recovered output keeps a residual, which a flipped value must overpower, so the series-tree cells need more than 10 ns at ss, and a flipped value costs about three times a repeated one.
      - breaks a requirement
      - Sizing chosen by a study with the data-change bench; the spread report splits repeated and flipped cycles.
-     - the data-change spec rows data_change_pfal_* at tt and ss (5, 7 and 8 ns at tt; 11, 16 and 18 ns at ss, all three ss rows listed misses on the pending list); the sizing study is not built yet, and the spread report is pending (spread)
+     - the data-change spec rows data_change_pfal_* at tt and ss (4, 6 and 6 ns at tt; 9, 13 and 15 ns at ss after the sizing study, with the and2 and mux ss rows listed misses on the pending list); ``make sizing-study`` (doc/sizing.rst) with the energy of repeated and flipped values per variant; tests/test_cycle_energy.py and the second opinion of the energy per cycle; the spread report is pending (spread)
    * - R18
      - An input rail that carries more wire than its complement unbalances the gate that drives it, and no figure covers it.
      - breaks a requirement
@@ -380,12 +380,12 @@ Review of the measured cells
      - Sizing alone does not bring the and2 under 10 ns at ss.
      - breaks a requirement
      - A study of sizing and the body tie; the ss rows stay listed misses until a drawn change meets them.
-     - the ss rows on the pending list; the study is not built yet
+     - ``make sizing-study`` (doc/sizing.rst): on the extracted cells the best sizing that both rows draw gives 13 ns (and2) and 15 ns (mux) at ss, and the bodies on PC give 6 and 7 ns; the ss rows of the and2 and the mux stay on the pending list with both figures
    * - R22
      - Widening only the series devices loads one rail of each pair more than the other.
      - costs a later redesign
      - The input-load figure uses the characteriser's pin capacitance; sizing keeps equal gate area on both rails.
-     - the input-load figure reads each rail's charge over swing by the characteriser's own points, and prints the wire-only part beside it; the and2 misses on A in row238 (5.25 % at tt), mostly by device, with its wire 12 aF apart, and stands on the pending list
+     - the sizing study sets every tree device of a variant to one size, so both rails of each pair keep equal gate area (tests/test_sizing.py); the input-load figure reads each rail's charge over swing by the characteriser's own points, and prints the wire-only part beside it; the and2 misses on A in row238 (5.30 % at tt with the 0.65 um tree), mostly by device, with its wire 12 aF apart, and stands on the pending list
    * - R23
      - Comparing a dense cell's whole deviation with its source's penalises compaction.
      - costs a later redesign
@@ -491,3 +491,60 @@ The mux's second placement (the Y_N tree repeating the Y tree, S on met1 on the 
 
 The reviewer found nothing in these: drc, lvs, abutment, lef and routed of signoff; the top line's 0.155 um to the VPWR rail and a router via on it at exactly 0.14 um; neighbours' VPWR tabs at least 0.20 um in x from the line's ends; the flipped row above; pin access in both rows and the router's access to A1, A0_N, S, S_N and PC in the block; the refusals of pc_top; the fault mux_select_swap, still caught by lvs; and the balance and input-load figures, which it reproduced. It noted that PC couples 0.64 fF to each select, so S is a 2.46 fF pin against about 0.74 fF for a data pin, and each PC rise moves about 2.3 fC through these couplings, the same for either select value.
 
+
+Review of the sizing study
+--------------------------
+
+The sizing study, the energy per cycle, the body tie on PC in simulation, the wider devices and the pipeline second opinion of the data-change figure had a review by a fresh reviewer, who read only the specification and the plan and then read and ran the change at commit c5b37d8 in a copy of its own (one cell at one corner at a time, with the study's trial output for the rest). Findings J1 to J8 are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - The second opinion's driven stage X2 read right from 5 ns against the bench's 9 ns at ss only because its driver X1 was failing and left both of X2's input rails part way up in X2's wait. In a chain of three extracted buffers at ss, the stage driven by a working stage fails from 5 to 8 ns and reads right from 9 ns, as the bench does (at 8 ns it ends evaluate at 0.23 and 1.08 V against the bench's 0.235 and 1.069 V). The listed miss, its Makefile case and its test rested on that.
+     - costs a later redesign
+     - The pipeline's figure is the shortest ramp at which both stages read right; the listed miss, the Makefile case and the second run are gone.
+     - tests/test_second_data_change.py (the figure takes both stages in eight orders of X1, X2 and the bench; at ss X2 alone reads right at 5 ns while the pipeline's figure is the bench's 9 ns); ``make second-opinions``
+   * - J2
+     - The second-opinions target took any exit status 1 of the X2 run, a Python crash among them, as the listed disagreement and passed.
+     - breaks a requirement
+     - Gone with J1: the target runs the comparison once and fails on any non-zero status.
+     - ``make second-opinions``
+   * - J3
+     - The body current was read at a 25 ns phase only, while bodies on PC are meant for 5 to 7 ns phases, and the current grows as the phase shortens (buffer at ss 0.94 uA peak at 25 ns, 2.70 uA at 10 ns and 4.08 uA at 7 ns).
+     - costs a later redesign
+     - The study reads the body current at the block's 25 ns phase and at a phase of each cell's own shortest ramp, at tt and ss, and the guide quotes the larger.
+     - ``make sizing-study`` (doc/sizing.rst); tests/test_sizing.py (the table's two phases)
+   * - J4
+     - The body current had no second opinion, and the subcircuits' rows were wrong because the subcircuits give the drains no area (0.976 uA at tt and 0.066 uA at ss, against 0.296 and 0.938 uA extracted).
+     - breaks a requirement
+     - ``make second-opinions`` compares the peak with the DC current out of the bodies with Y held at the bench's residual, from a deck of its own; the study prints body currents of extracted cells only.
+     - ``make second-opinions``; tests/test_second.py (the junction current grows with the residual); tests/test_cycle_energy.py (the peak is the greatest wait in either order)
+   * - J5
+     - The study took every ValueError of the generator as a refusal, so a crash in the generator read as "refused" and the variant went on to its subcircuit only.
+     - costs a later redesign
+     - The study takes only the generator's InputError (with its RoutingError) as a refusal.
+     - tests/test_sizing.py (both refusals recorded)
+   * - J6
+     - The study file took any positive W and L, so a 0.653 um tree was drawn with a diffusion edge off the 5 nm grid, and an L of 0.10 um was drawn.
+     - minor
+     - The study file refuses sizes off the 0.005 um grid and below 0.42 by 0.15 um, and the generator refuses a W or L off the manufacturing grid.
+     - tests/test_sizing.py and tests/test_source.py (0.653 um refused, 0.655 um drawn; L 0.10 um refused)
+   * - J7
+     - The guide was not in the commit, named a run that had not made its tables, and rounded two ranges (the residual falls 2 to 3 mV at tt, and the buffer's flipped value gains 1.04 fJ).
+     - minor
+     - The guide names the run of ``make sizing-study`` that wrote its tables, and its ranges are read from them.
+     - doc/sizing.rst
+   * - J8
+     - Nothing tested the generated tables, the study ran an ss energy deck for every variant and threw it away, and the Makefile ran the pipeline and the bench twice.
+     - minor
+     - A table test, the ss energy deck only for the body current, and one pipeline run.
+     - tests/test_sizing.py (the tables name the run and each refusal)
+
+The reviewer found nothing in these: the energy second opinion (12.614 against 12.633 fJ repeated, 33.12 against 33.13 fJ flipped), the committed tests of the affected parts, the guide's figures against the study's output apart from J7, equal gate area on both rails of each pair, row272's input-load row with the wider devices, and the refusal of a gate column of two lengths in either order. It also ran a 0.65 um latch nMOS on the and2 subcircuit at ss with the wider tree and pull-ups, which gave 11 ns as the 0.52 um latch does.

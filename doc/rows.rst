@@ -63,7 +63,7 @@ Both rows take their columns from the same rule-derived constraint graph. Row272
 
 You can draw a row on another column grid without a template of its own, for example ``python -m umtuck.build --row row272 --grid 0.005 --out build/grid``. The grid must be a positive whole multiple of 0.005 um, and any other value stops the build with exit status 2. ``make draw`` draws the six cells of row272 on the 0.005 um grid into build/grid/row272/gds, and ``make own-rules`` runs the project's rule script on them with the row272 template. These copies get no Magic views, no LEF and no signoff DRC or LVS. ``make area`` reads their widths from the boundary (235/4) of each GDS and prints them beside both rows. Its verdict still holds each row238 cell to the area of the same cell in row272.
 
-The figures below come from the area step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit cd1f7f3, whose own-rules step found no violation in the grid copies.
+The figures below come from the area step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit b12c734, whose own-rules step found no violation in the grid copies.
 
 .. list-table::
    :header-rows: 1

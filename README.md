@@ -18,9 +18,11 @@ Run the tests and the sign-off:
 make check
 ```
 
-`make check` runs pytest, builds the library (and row272 once more on the 0.005 um manufacturing grid, into `build/grid/`), runs the project's own rule script on every drawn GDS, compares each cell's area in the dense row with its source and prints the sites of both rows and of row272 on the manufacturing grid, looks for a via landing on every li1 pin of each cell LEF (`umtuck.access`), extracts both rows with `signoff extract` (into `build/ROW/extracted/`), simulates the extracted buffer's clock charge with its PC couplings exchanged (`make clock-charge`, see "Output balance"), characterises the row238 cells at tt and ss with ngspice and writes their Liberty and Verilog (`make characterise liberty verilog`, see "Characterisation, Liberty and Verilog"), compares one figure of each kind that signoff does not simulate again with a second method (`make second-opinions`), places and routes the first block in row238 with OpenROAD (`make block`, see "The first block") and runs `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells). It prints each step's time and then the pending list. `make views` copies the built LEFs to `lef/ROW/`, and the row238 Liberty and Verilog to `lib/row238/` and `verilog/row238/`, for commit.
+`make check` runs pytest, builds the library (and row272 once more on the 0.005 um manufacturing grid, into `build/grid/`), runs the project's own rule script on every drawn GDS, compares each cell's area in the dense row with its source and prints the sites of both rows and of row272 on the manufacturing grid, looks for a via landing on every li1 pin of each cell LEF (`umtuck.access`), extracts both rows with `signoff extract` (into `build/ROW/extracted/`), simulates the extracted buffer's clock charge with its PC couplings exchanged (`make clock-charge`, see "Output balance"), characterises the row238 cells at tt and ss with ngspice and writes their Liberty and Verilog (`make characterise liberty verilog`, see "Characterisation, Liberty and Verilog"), compares one figure of each kind that signoff does not simulate again with a second method (`make second-opinions`, which also runs a pipeline of two buffers against the data-change figure), places and routes the first block in row238 with OpenROAD (`make block`, see "The first block") and runs `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells). It prints each step's time and then the pending list. `make views` copies the built LEFs to `lef/ROW/`, and the row238 Liberty and Verilog to `lib/row238/` and `verilog/row238/`, for commit.
 
 Within `signoff run`, each dual-rail cell's balance (whole wire, clock charge and inputs) is three spec rows on the figures that `python -m umtuck.electrical.balance` prints for the cell's extracted netlist, and a fourth on the input load that `python -m umtuck.electrical.input_load` simulates at each corner (see "Output balance"), and its shortest working power-clock ramp is a spec row on the data-change bench (`python -m umtuck.electrical.data_change`). The row238 configuration also judges the Liberty and Verilog views with signoff's logic, liberty and arcs checks, and plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
+
+`make sizing-study` runs the study of device sizes and the pull-up body tie against the data-change figure, outside `make check` (about 10 minutes on 8 cores), and writes the tables of `doc/sizing_results.rst` (see "Sizing and the pull-up body tie").
 
 The Verilog models are read from the Liberty with liberty-parser from PyPI, which the first make step installs with the package.
 
@@ -33,14 +35,15 @@ The project's sign-off is `signoff`, a tested command installed on the machine (
 | folder | contents |
 |---|---|
 | umtuck/ | the package: templates, rules, source, compactor, tracks, drawing, pin access, area, a routed block's cell set |
-| umtuck/electrical/ | the electrical wing: the ngspice driver, the cells' logic, the characteriser, the constraint and data-change benches, the Liberty and Verilog writers, the second opinions, and the balance check with its clock-charge simulation |
+| umtuck/electrical/ | the electrical wing: the ngspice driver, the cells' logic, the characteriser, the constraint and data-change benches, the energy per cycle, the Liberty and Verilog writers, the second opinions, and the balance check with its clock-charge simulation |
+| umtuck/study/ | studies that draw cells and measure them, over both wings: the sizing study |
 | magic/ | Magic Tcl that writes the .mag and LEF of a drawn GDS |
 | templates/, rules/ | row templates, the rule table and the KLayout script for rules the kit's decks don't code |
 | cells/ | source subcircuits, placements and logic |
-| benches/ | SPICE benches |
+| benches/ | SPICE benches and the sizing study's variants |
 | block/ | the first four-phase block: its netlist, model, OpenROAD flow and GDS merge |
 | lef/ | committed LEF views, one folder a row |
 | lib/, verilog/ | committed Liberty and Verilog views of row238 |
 | signoff/ | the sign-off configurations of both rows, their locked limits and the pending list |
-| doc/ | the guide to the rows as drawn, the output balance, characterisation, the first block, and the design review |
+| doc/ | the guide to the rows as drawn, the output balance, characterisation, the sizing study, the first block, and the design review |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere, tests/faults the planted faults |
