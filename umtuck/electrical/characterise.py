@@ -49,7 +49,7 @@ def dual_transitions(shortest_ramp_ns, last=None, points=None):
 class Deck:
     """One ngspice process for one cell at one corner: a circuit with parameters and a list of points."""
 
-    def __init__(self, cell, netlist, corner, pdk_root=None, header=None, body="VPWR"):
+    def __init__(self, cell, netlist, corner, pdk_root=None, header=None, body=data_change.BODY):
         self.cell, self.corner = cell, corner
         self.vdd = corner.vdd
         self.names, self.control = [], []
@@ -60,7 +60,7 @@ class Deck:
                  (header or ngspice.header(corner, pdk_root)).rstrip(), f".include {Path(netlist).resolve()}"]
 
         # supplies, with the pull-up bodies on PC through a 0 V source when asked
-        if body not in ("VPWR", "PC") or (body == "PC" and not cell.dual_rail):
+        if body not in data_change.BODIES or (body == "PC" and not cell.dual_rail):
             raise CharacteriseError(f"{cell.name}: no body tie {body!r}")
         lines.append("Vvpwr VPWR 0 {vdd}")
         lines.append("Vvpb VPB 0 {vdd}" if body == "VPWR" else f"Vbody {cell.clock} VPB 0")

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from umtuck.electrical import balance, characterise, logic, ngspice
+from umtuck.electrical import balance, characterise, data_change, logic, ngspice
 from umtuck.errors import InputError
 
 # the block's PC transition, 0.6 of its 25 ns phase
@@ -16,7 +16,7 @@ class InputLoadError(RuntimeError):
     pass
 
 
-def measure(cell, netlist, corner, folder, header=None, transition_ns=TRANSITION_NS, body="VPWR"):
+def measure(cell, netlist, corner, folder, header=None, transition_ns=TRANSITION_NS, body=data_change.BODY):
     """Each input rail's charge over swing at every vector that raises it, by the characteriser's own points,
     as balance cases: for each true rail, (the other inputs, C(P), C(P_N)) in farads."""
     if not cell.dual_rail:

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from umtuck import build, rules as rule_table, template as row_template
+from umtuck import build, rules as rule_table, source, template as row_template
 from umtuck.electrical import cycle_energy, data_change, input_load, logic, ngspice
 from umtuck.errors import InputError, line_of, read_toml
 
@@ -19,10 +19,9 @@ CELLS = ("umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1")
 CLASSES = ("tree", "latch", "pull")
 ROWS = ("row238", "row272")
 CORNERS = ("tt", "ss")
-PHASE_NS = 25.0
+PHASE_NS = cycle_energy.PHASE_NS
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)\s*$")
 KEYS = {"name", "about", "body"} | set(CLASSES)
-GRID = 0.005
 
 # least W and L of the kit's nfet_01v8 and pfet_01v8_hvt as this library draws them, in um
 LEAST = (0.42, 0.15)
@@ -66,9 +65,9 @@ def load(path=STUDY):
             if not good:
                 raise InputError(path, line, f"variant {name} needs {kind} = [W, L] in um, both positive")
             for number, least, what in zip(value, LEAST, "WL"):
-                if abs(number / GRID - round(number / GRID)) > 1e-6:
+                if abs(number / source.SIZE_GRID - round(number / source.SIZE_GRID)) > 1e-6:
                     raise InputError(path, line, f"variant {name}: {kind} {what} {number:g} um is off the "
-                                                 f"{GRID:g} um grid")
+                                                 f"{source.SIZE_GRID:g} um grid")
                 if number < least - 1e-9:
                     raise InputError(path, line, f"variant {name}: {kind} {what} {number:g} um is below the "
                                                  f"least {least:g} um")
@@ -96,11 +95,11 @@ def resize(text, variant, path="subcircuit"):
             match = DEVICE.match(line)
             if not match:
                 raise StudyError(f"{path}:{number}: device line not read: {line.strip()}")
-            name, drain, gate, source, body, model = match.groups()[:6]
+            name, drain, gate, source_net, body, model = match.groups()[:6]
             kind = device_class(model, gate)
             found.add(kind)
             width, length = variant.sizes[kind]
-            line = f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g}"
+            line = f"{name} {drain} {gate} {source_net} {body} {model} w={width:g} l={length:g}"
         lines.append(line)
     missing = [kind for kind in CLASSES if kind not in found]
     if missing:
