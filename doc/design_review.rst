@@ -530,7 +530,7 @@ The sizing study, the energy per cycle, the body tie on PC in simulation, the wi
      - The study took every ValueError of the generator as a refusal, so a crash in the generator read as "refused" and the variant went on to its subcircuit only.
      - costs a later redesign
      - The study takes only the generator's InputError (with its RoutingError) as a refusal.
-     - tests/test_sizing.py (both refusals recorded)
+     - tests/test_sizing.py (both refusals recorded, and a crash of the generator raised)
    * - J6
      - The study file took any positive W and L, so a 0.653 um tree was drawn with a diffusion edge off the 5 nm grid, and an L of 0.10 um was drawn.
      - minor

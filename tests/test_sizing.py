@@ -119,3 +119,13 @@ def test_tables_name_the_run_and_each_refusal():
     assert "A 0.500, A_N 0.510" in text and "     - 1.000, 35.0" in text and "not drawn" not in text
     assert "     - 0.900, 15.0 (4 ns)" in text and "     - 2.000, 70.0 (no figure, so at 25 ns)" in text
     assert "- umt_pfal_buf_1 wide in row272: too wide" in text
+
+
+def test_a_crash_in_the_generator_is_no_refusal(root, tmp_path, monkeypatch):
+    def crash(*args, **kwargs):
+        raise ValueError("math domain error")
+
+    sizing.write_variant("umt_pfal_buf_1", WIDE, tmp_path / "root", root)
+    monkeypatch.setattr(sizing.build, "build_cell", crash)
+    with pytest.raises(ValueError, match="math domain error"):
+        sizing.draw("umt_pfal_buf_1", tmp_path / "root", root)
