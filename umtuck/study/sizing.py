@@ -164,8 +164,9 @@ def residual_at(per_ramp, ramp_ns=PHASE_NS):
     raise StudyError(f"the data-change run has no {ramp_ns:g} ns ramp")
 
 
-def measure(cell, netlist, variant, folder):
-    """Every figure of one variant of one cell on one netlist."""
+def measure(cell, netlist, variant, folder, junctions=True):
+    """Every figure of one variant of one cell on one netlist; the body current only where the netlist gives the
+    drains their junctions."""
     found = {}
     headers = {name: ngspice.header(corner) for name, corner in ngspice.corners().items() if name in CORNERS}
 
@@ -180,19 +181,21 @@ def measure(cell, netlist, variant, folder):
         found[f"residual_{corner}"] = residual_at(per_ramp)
 
     # take the energy of repeated and flipped values at tt
-    cycles, _ = cycle_energy.measure(cell, netlist, headers["tt"], folder / "energy_tt", phase_ns=PHASE_NS,
-                                     body=variant.body)
+    cycles, body = cycle_energy.measure(cell, netlist, headers["tt"], folder / "energy_tt", phase_ns=PHASE_NS,
+                                        body=variant.body)
     found.update({f"energy_{kind}": value for kind, value in cycle_energy.split(cycles).items()})
 
     # read the body current at each corner, at the block's phase and at the cell's own shortest ramp
-    if variant.body == "PC":
+    if body is not None and junctions:
+        runs = {("tt", ""): body}
         for corner in CORNERS:
-            phases = {"": PHASE_NS, "_fast": found[f"ramp_{corner}"] or PHASE_NS}
-            for tag, phase in phases.items():
-                _, body = cycle_energy.measure(cell, netlist, headers[corner], folder / f"body_{corner}{tag}",
-                                               phase_ns=phase, body=variant.body)
-                found[f"body_peak_{corner}{tag}"] = body.peak_a
-                found[f"body_mean_{corner}{tag}"] = body.mean_a
+            for tag, phase in (("", PHASE_NS), ("_fast", found[f"ramp_{corner}"] or PHASE_NS)):
+                if (corner, tag) not in runs:
+                    runs[corner, tag] = cycle_energy.measure(cell, netlist, headers[corner],
+                                                             folder / f"body_{corner}{tag}", phase_ns=phase,
+                                                             body=variant.body)[1]
+                found[f"body_peak_{corner}{tag}"] = runs[corner, tag].peak_a
+                found[f"body_mean_{corner}{tag}"] = runs[corner, tag].mean_a
 
     # read each input rail's pin capacitance
     cases = input_load.measure(cell, netlist, ngspice.corners()["tt"], folder / "pins", body=variant.body)
@@ -208,7 +211,7 @@ def study(cell, variant, folder, project=ROOT):
     record = {"cell": cell, "variant": variant.name, "sites": draw(cell, root, project)}
     logic_cell = logic.load(root / "cells" / cell)
     print(f"sizing: {cell} {variant.name}: drawn {record['sites']}", flush=True)
-    record["schematic"] = measure(logic_cell, spice, variant, folder / "schematic")
+    record["schematic"] = measure(logic_cell, spice, variant, folder / "schematic", junctions=False)
     if all(isinstance(sites, int) for sites in record["sites"].values()):
         netlist = extract(cell, root)
         record["extracted"] = measure(logic_cell, netlist, variant, folder / "extracted")
