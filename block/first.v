@@ -1,9 +1,9 @@
 // First four-phase block of umtuck cells
 
-module first (a, b, c, d, s, PC0, PC1, PC2, PC3, y, y_n);
+module first (a, b, c, d, s, PC0, PC1, PC2, PC3, y, y_n, f, f_n);
   input a, b, c, d, s;
   input PC0, PC1, PC2, PC3;
-  output y, y_n;
+  output y, y_n, f, f_n;
 
   wire a_n, b_n, c_n, d_n, s_n;
   wire ab, ab_n, cd, cd_n, s0, s0_n;
@@ -34,4 +34,5 @@ module first (a, b, c, d, s, PC0, PC1, PC2, PC3, y, y_n);
 
   // phase 3
   umt_pfal_mux2_1 p3_mux (.A0(q2), .A0_N(q2_n), .A1(m2), .A1_N(m2_n), .S(s2), .S_N(s2_n), .PC(PC3), .Y(y), .Y_N(y_n));
+  umt_pfal_ao21_1 p3_ao (.A1(m2), .A1_N(m2_n), .A2(s2_n), .A2_N(s2), .B1(q2), .B1_N(q2_n), .PC(PC3), .Y(f), .Y_N(f_n));
 endmodule

@@ -4,7 +4,7 @@ import itertools
 import sys
 
 INPUTS = ("a", "b", "c", "d", "s")
-OUTPUTS = ("y", "y_n")
+OUTPUTS = ("y", "y_n", "f", "f_n")
 
 # phase time: one ramp of each power clock, 0 to 100 %, at 10 MHz
 PHASE_NS = 25.0
@@ -39,9 +39,10 @@ def stages(vector):
 
     # phase 3
     y = m2 if s2 else q2
+    f = (m2 & (1 - s2)) | q2
 
     true_rails = ({"ab": ab, "cd": cd, "s0": s0}, {"m1": m1, "cd1": cd1, "s1": s1},
-                  {"q2": q2, "m2": m2, "s2": s2}, {"y": y})
+                  {"q2": q2, "m2": m2, "s2": s2}, {"y": y, "f": f})
     return [rails | {f"{name}_n": 1 - value for name, value in rails.items()} for rails in true_rails]
 
 
@@ -49,7 +50,7 @@ def outputs(vector, phase):
     """The block's output rails in one phase of the cycle; None where they are not judged."""
     state = OUTPUT_STATE[phase]
     if state == "recover":
-        return {"y": None, "y_n": None}
+        return dict.fromkeys(OUTPUTS)
     final = stages(vector)[3]
     rails = {name: final[name] for name in OUTPUTS}
     if state == "wait":
@@ -69,7 +70,7 @@ def sequence(applied):
         for phase in range(len(OUTPUT_STATE)):
             source = cycle if phase == 3 else cycle - 1
             if source < 0:
-                rails = {"y": 0, "y_n": 0}
+                rails = dict.fromkeys(OUTPUTS, 0)
             elif source >= len(applied):
                 break
             else:
@@ -79,7 +80,7 @@ def sequence(applied):
 
 
 def main():
-    print("a b c d s  phase  state     y y_n")
+    print("a b c d s  phase  state     " + " ".join(OUTPUTS))
     for vector in vectors():
         for phase in range(len(OUTPUT_STATE)):
             rails = outputs(vector, phase)

@@ -19,8 +19,10 @@ LOGIC = {
     "umt_pfal_buf_1": lambda pins: {"Y": pins["A"]},
     "umt_pfal_and2_1": lambda pins: {"Y": pins["A"] & pins["B"]},
     "umt_pfal_mux2_1": lambda pins: {"Y": pins["A1"] if pins["S"] else pins["A0"]},
+    "umt_pfal_ao21_1": lambda pins: {"Y": (pins["A1"] & pins["A2"]) | pins["B1"]},
 }
-TRUE_INPUTS = {"umt_pfal_buf_1": ("A",), "umt_pfal_and2_1": ("A", "B"), "umt_pfal_mux2_1": ("A0", "A1", "S")}
+TRUE_INPUTS = {"umt_pfal_buf_1": ("A",), "umt_pfal_and2_1": ("A", "B"), "umt_pfal_mux2_1": ("A0", "A1", "S"),
+               "umt_pfal_ao21_1": ("A1", "A2", "B1")}
 
 
 @pytest.fixture(scope="module")
@@ -69,29 +71,33 @@ def evaluate(netlist, vector):
     return values
 
 
-# model, worked by hand: y = s ? (c & d) : (a & b & c & d)
-@pytest.mark.parametrize("bits, y", [
-    ((1, 1, 0, 1, 0), 0),  # ab 1, cd 0, s 0: m1 = ab = 1, q2 = m1 & cd1 = 0, y = q2
-    ((0, 0, 1, 1, 1), 1),  # ab 0, cd 1, s 1: m1 = cd = 1, m2 = 1, y = m2
+# model, worked by hand: y = s ? (c & d) : (a & b & c & d), f = (m2 & !s2) | q2
+@pytest.mark.parametrize("bits, y, f", [
+    ((1, 1, 0, 1, 0), 0, 1),  # ab 1, cd 0, s 0: m1 = ab = 1, q2 = m1 & cd1 = 0, y = q2, f = m2 & !s2
+    ((0, 0, 1, 1, 1), 1, 1),  # ab 0, cd 1, s 1: m1 = cd = 1, m2 = 1, y = m2, f = q2
+    ((0, 1, 1, 1, 0), 0, 0),  # ab 0, cd 1, s 0: m1 = ab = 0, q2 = 0, y = q2, f = 0
 ])
-def test_model_outputs_by_hand(model, bits, y):
+def test_model_outputs_by_hand(model, bits, y, f):
     vector = dict(zip(model.INPUTS, bits))
-    assert model.outputs(vector, 3) == {"y": y, "y_n": 1 - y}
-    assert model.outputs(vector, 0) == {"y": y, "y_n": 1 - y}
-    assert model.outputs(vector, 1) == {"y": None, "y_n": None}
-    assert model.outputs(vector, 2) == ({"y": 0, "y_n": None} if y == 0 else {"y": None, "y_n": 0})
+    assert model.outputs(vector, 3) == {"y": y, "y_n": 1 - y, "f": f, "f_n": 1 - f}
+    assert model.outputs(vector, 0) == {"y": y, "y_n": 1 - y, "f": f, "f_n": 1 - f}
+    assert model.outputs(vector, 1) == {"y": None, "y_n": None, "f": None, "f_n": None}
+    wait = {"y": 0, "y_n": None} if y == 0 else {"y": None, "y_n": 0}
+    wait |= {"f": 0, "f_n": None} if f == 0 else {"f": None, "f_n": 0}
+    assert model.outputs(vector, 2) == wait
 
 
 def test_sequence_by_hand(model):
-    # two vectors of the test above, one a cycle: y is 0 from phase 3 of cycle 0, then 1 from phase 3 of cycle 1
+    # two vectors of the test above, one a cycle: y is 0 from phase 3 of cycle 0, then 1 from phase 3 of cycle 1,
+    # and f is 1 in both
     first, second = (dict(zip(model.INPUTS, bits)) for bits in ((1, 1, 0, 1, 0), (0, 0, 1, 1, 1)))
     steps = {(cycle, phase): rails for cycle, phase, rails in model.sequence([first, second])}
-    assert steps[0, 0] == steps[0, 2] == {"y": 0, "y_n": 0}
-    assert steps[0, 3] == steps[1, 0] == {"y": 0, "y_n": 1}
-    assert steps[1, 1] == {"y": None, "y_n": None}
-    assert steps[1, 2] == {"y": 0, "y_n": None}
-    assert steps[1, 3] == steps[2, 0] == {"y": 1, "y_n": 0}
-    assert steps[2, 2] == {"y": None, "y_n": 0}
+    assert steps[0, 0] == steps[0, 2] == {"y": 0, "y_n": 0, "f": 0, "f_n": 0}
+    assert steps[0, 3] == steps[1, 0] == {"y": 0, "y_n": 1, "f": 1, "f_n": 0}
+    assert steps[1, 1] == {"y": None, "y_n": None, "f": None, "f_n": None}
+    assert steps[1, 2] == {"y": 0, "y_n": None, "f": None, "f_n": 0}
+    assert steps[1, 3] == steps[2, 0] == {"y": 1, "y_n": 0, "f": 1, "f_n": 0}
+    assert steps[2, 2] == {"y": None, "y_n": 0, "f": None, "f_n": 0}
     assert max(steps) == (2, 2)
 
 
@@ -122,12 +128,12 @@ def test_each_gate_takes_its_inputs_from_the_phase_before(first):
                 assert true_net in static and complement_net in static
             else:
                 assert phase_of_net[true_net] == phase_of_net[complement_net] == phase - 1
-            assert complement_net == f"{true_net}_n"
+            assert f"{true_net}_n" == complement_net or true_net == f"{complement_net}_n"
 
 
 def test_block_uses_every_first_cell_but_taps_and_fill(first):
     masters = {master for master, _ in first.instances.values()}
-    assert masters == {"umt_inv_1", "umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1"}
+    assert masters == {"umt_inv_1", "umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_ao21_1"}
     assert {f"PC{phase}" for phase in range(4)} <= first.ports
 
 
@@ -155,10 +161,10 @@ def test_connected_fill_and_added_port_fail(root, first):
 
 def test_supply_pin_on_a_clock_fails(root, first):
     routed = cellset.read(root / CASES / "routed.v")
-    routed.instances["TAP_TAPCELL_ROW_0_12"][1]["VPWR"] = "PC0"
+    routed.instances["TAP_TAPCELL_ROW_0_14"][1]["VPWR"] = "PC0"
     routed.instances["p0_and_ab"][1]["VPB"] = "PC1"
     found = cellset.compare(first, routed, PHYSICAL, SUPPLIES)
-    assert found == ["TAP_TAPCELL_ROW_0_12/VPWR is on PC0, not VPWR", "p0_and_ab/VPB is on PC1, not VPWR"]
+    assert found == ["TAP_TAPCELL_ROW_0_14/VPWR is on PC0, not VPWR", "p0_and_ab/VPB is on PC1, not VPWR"]
 
 
 def test_swapped_supplies_fail(root, first):
@@ -182,7 +188,7 @@ def test_cell_set_command_fails_and_passes(root, edited, capsys):
     assert cellset.main([source, str(edited(f"{CASES}/routed.v", *MISSING_CELL)), *common]) == 1
     assert "FAIL, 1 fault" in capsys.readouterr().out
     assert cellset.main([source, str(root / CASES / "routed.v"), *common]) == 0
-    assert "added 3 umt_fill_1, 16 umt_tap_1" in capsys.readouterr().out
+    assert "added 3 umt_fill_1, 18 umt_tap_1" in capsys.readouterr().out
     assert cellset.main([source, str(root / CASES / "routed.v"), "--supply", "VPWR"]) == 1
     assert "not PIN=NET" in capsys.readouterr().out
 

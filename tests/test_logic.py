@@ -8,7 +8,7 @@ from umtuck.electrical import logic
 from umtuck.errors import InputError
 
 CASES = "tests/cases/logic"
-DUAL_RAIL = ["umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1"]
+DUAL_RAIL = ["umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_ao21_1"]
 
 # truth tables of Y over the true rails (dual-rail) or the inputs, in port order
 TRUTH = {
@@ -18,6 +18,11 @@ TRUTH = {
         (0, 0, 0): 0, (0, 0, 1): 0,
         (0, 1, 0): 0, (0, 1, 1): 1,
         (1, 0, 0): 1, (1, 0, 1): 0,
+        (1, 1, 0): 1, (1, 1, 1): 1}),
+    "umt_pfal_ao21_1": (("A1", "A2", "B1"), {
+        (0, 0, 0): 0, (0, 0, 1): 1,
+        (0, 1, 0): 0, (0, 1, 1): 1,
+        (1, 0, 0): 0, (1, 0, 1): 1,
         (1, 1, 0): 1, (1, 1, 1): 1}),
     "umt_inv_1": (("A",), {(0,): 1, (1,): 0}),
 }

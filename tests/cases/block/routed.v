@@ -7,6 +7,8 @@ module first (PC0,
     b,
     c,
     d,
+    f,
+    f_n,
     s,
     y,
     y_n,
@@ -20,6 +22,8 @@ module first (PC0,
  input b;
  input c;
  input d;
+ output f;
+ output f_n;
  input s;
  output y;
  output y_n;
@@ -51,39 +55,43 @@ module first (PC0,
  wire s_n;
 
  umt_fill_1 FILLER_0_1 ();
- umt_fill_1 FILLER_0_10 ();
- umt_fill_1 FILLER_0_2 ();
- umt_tap_1 PHY_EDGE_ROW_0_Left_6 (.VGND(VGND),
+ umt_fill_1 FILLER_0_12 ();
+ umt_fill_1 FILLER_0_28 ();
+ umt_tap_1 PHY_EDGE_ROW_0_Left_7 (.VGND(VGND),
     .VPWR(VPWR));
  umt_tap_1 PHY_EDGE_ROW_0_Right_0 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 PHY_EDGE_ROW_1_Left_7 (.VGND(VGND),
+ umt_tap_1 PHY_EDGE_ROW_1_Left_8 (.VGND(VGND),
     .VPWR(VPWR));
  umt_tap_1 PHY_EDGE_ROW_1_Right_1 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 PHY_EDGE_ROW_2_Left_8 (.VGND(VGND),
+ umt_tap_1 PHY_EDGE_ROW_2_Left_9 (.VGND(VGND),
     .VPWR(VPWR));
  umt_tap_1 PHY_EDGE_ROW_2_Right_2 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 PHY_EDGE_ROW_3_Left_9 (.VGND(VGND),
+ umt_tap_1 PHY_EDGE_ROW_3_Left_10 (.VGND(VGND),
     .VPWR(VPWR));
  umt_tap_1 PHY_EDGE_ROW_3_Right_3 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 PHY_EDGE_ROW_4_Left_10 (.VGND(VGND),
+ umt_tap_1 PHY_EDGE_ROW_4_Left_11 (.VGND(VGND),
     .VPWR(VPWR));
  umt_tap_1 PHY_EDGE_ROW_4_Right_4 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 PHY_EDGE_ROW_5_Left_11 (.VGND(VGND),
+ umt_tap_1 PHY_EDGE_ROW_5_Left_12 (.VGND(VGND),
     .VPWR(VPWR));
  umt_tap_1 PHY_EDGE_ROW_5_Right_5 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 TAP_TAPCELL_ROW_0_12 (.VGND(VGND),
+ umt_tap_1 PHY_EDGE_ROW_6_Left_13 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 TAP_TAPCELL_ROW_2_13 (.VGND(VGND),
+ umt_tap_1 PHY_EDGE_ROW_6_Right_6 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 TAP_TAPCELL_ROW_4_14 (.VGND(VGND),
+ umt_tap_1 TAP_TAPCELL_ROW_0_14 (.VGND(VGND),
     .VPWR(VPWR));
- umt_tap_1 TAP_TAPCELL_ROW_5_15 (.VGND(VGND),
+ umt_tap_1 TAP_TAPCELL_ROW_2_15 (.VGND(VGND),
+    .VPWR(VPWR));
+ umt_tap_1 TAP_TAPCELL_ROW_4_16 (.VGND(VGND),
+    .VPWR(VPWR));
+ umt_tap_1 TAP_TAPCELL_ROW_6_17 (.VGND(VGND),
     .VPWR(VPWR));
  umt_inv_1 inv_a (.A(a),
     .VGND(VGND),
@@ -206,6 +214,19 @@ module first (PC0,
     .VPWR(VPWR),
     .Y(s2),
     .Y_N(s2_n));
+ umt_pfal_ao21_1 p3_ao (.A1(m2),
+    .A1_N(m2_n),
+    .A2(s2_n),
+    .A2_N(s2),
+    .B1(q2),
+    .B1_N(q2_n),
+    .PC(PC3),
+    .VGND(VGND),
+    .VNB(VGND),
+    .VPB(VPWR),
+    .VPWR(VPWR),
+    .Y(f),
+    .Y_N(f_n));
  umt_pfal_mux2_1 p3_mux (.A0(q2),
     .A0_N(q2_n),
     .A1(m2),
