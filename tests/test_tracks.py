@@ -346,3 +346,208 @@ def test_clock_top_role_is_refused_beside_a_vpwr_tab(cell_copy, row238, rules):
                      .replace('PC = "pc_strap"', 'PC = "pc_top"'))
     with pytest.raises(tracks.RoutingError, match="met1 line would lie 0.1 um from the met1 tab of a VPWR tie, where met1.spacing needs 0.14 um"):
         plan_copy(folder, row238, rules)
+
+
+XOR = "umt_pfal_xor2_1"
+
+
+def load_xor(folder, row):
+    return source.load(folder / f"{XOR}.spice", folder / f"{XOR}.place.toml", row)
+
+
+def xor_copy(cell_copy, *replacements):
+    folder = cell_copy(XOR)
+    place = folder / f"{XOR}.place.toml"
+    text = place.read_text()
+    for old, new in replacements:
+        assert old in text, old
+        text = text.replace(old, new)
+    place.write_text(text)
+    return folder, place
+
+
+def test_xor_outputs_join_tree_contacts_on_met1_lines(root, row238, rules):
+    routing = tracks.plan(load_xor(root / "cells" / XOR, row238), row238, rules)
+    runs = {net: [(run.layer, run.y, run.first, run.last) for run in routing.trunks[net]] for net in ("Y", "Y_N")}
+    print("xor output runs:", runs)
+    assert runs["Y"] == [("met1", 0.51, 0, 8), ("li1", 1.53, 8, 11)]
+    assert runs["Y_N"] == [("li1", 0.85, 9, 12), ("met1", 0.51, 12, 20)]
+    assert sorted(routing.line_mcons) == [(0, 0.51), (8, 0.51), (12, 0.51), (20, 0.51)]
+
+    # the outer contacts keep their li1 below the low track, the latch's reach both rows
+    li1 = {(feature.place, feature.net): feature for feature in routing.features if feature.layer == "li1"}
+    for place, net in ((0, "Y"), (20, "Y_N")):
+        assert li1[(place, net)].y1 == pytest.approx(0.595)
+        assert li1[(place, net)].y1 <= row238.low - 0.085 - rules.value("li.spacing") + 1e-9
+    for place, net in ((8, "Y"), (12, "Y_N")):
+        assert li1[(place, net)].y0 <= row238.pc_met1 - 0.085 + 1e-9 and li1[(place, net)].y1 > row238.high
+
+    # each line's mcons sit in met1 as tall as the power clock's line
+    lines = [feature for feature in routing.features if feature.kind == "line"]
+    assert sorted((feature.place, feature.net) for feature in lines) == [(0, "Y"), (8, "Y"), (12, "Y_N"),
+                                                                         (20, "Y_N")]
+    for feature in lines:
+        assert (feature.rects[0].y0, feature.rects[0].y1) == pytest.approx((0.395, 0.625))
+        assert feature.rects[0].half == pytest.approx(0.145)
+
+
+def test_xor_trees_are_equally_wide(root, row238, row272, rules):
+    for row in (row238, row272):
+        cell = load_xor(root / "cells" / XOR, row)
+        routing = tracks.plan(cell, row, rules)
+        xs = draw.compact(cell, routing, row, rules).xs
+        print(row.name, "Y tree", xs[8] - xs[0], "Y_N tree", xs[20] - xs[12])
+        assert xs[8] - xs[0] == pytest.approx(xs[20] - xs[12])
+        assert xs[5] - xs[3] == pytest.approx(xs[17] - xs[15])
+
+
+def test_met1_line_on_a_gate_is_refused(cell_copy, row238, rules):
+    folder, place = xor_copy(cell_copy, ('Y = [["met1_bottom", 0, 8], ["high", 8, 11]]', 'Y = "met1_bottom"'))
+    with pytest.raises(tracks.RoutingError, match="the met1 line of Y on track 0.51 um joins contacts of row n "
+                                                  "only, but Y has a gate at place 11") as error:
+        tracks.plan(load_xor(folder, row238), row238, rules)
+    assert error.value.line == place.read_text().splitlines().index('Y = "met1_bottom"') + 1
+
+
+@pytest.mark.parametrize("run, words", [
+    ('["met1_bottum", 0, 8]', "net Y has unknown track role 'met1_bottum'"),
+    ('["met1_bottom", 8, 0]', "not \\[role, first, last\\] with first before last"),
+])
+def test_garbled_line_run_is_refused(cell_copy, row238, run, words):
+    folder, _ = xor_copy(cell_copy, ('["met1_bottom", 0, 8]', run))
+    with pytest.raises(source.InputError, match=words):
+        load_xor(folder, row238)
+
+
+def test_met1_line_over_the_clock_line_is_refused(cell_copy, row238, rules):
+    # the and2's clock line on track 0.51 runs from place 4 to 12, past Y's contact at 6
+    folder = cell_copy("umt_pfal_and2_1")
+    place = folder / "umt_pfal_and2_1.place.toml"
+    place.write_text(place.read_text().replace('Y = [["low", 0, 6], ["high", 6, 9]]',
+                                               'Y = [["met1_bottom", 0, 6], ["high", 6, 9]]'))
+    cell = source.load(folder / "umt_pfal_and2_1.spice", place, row238)
+    with pytest.raises(tracks.RoutingError, match="the met1 line of Y from place 0 to 6 overlaps the line of PC on "
+                                                  "track 0.51 um, from place 4 to 12"):
+        tracks.plan(cell, row238, rules)
+
+
+def two_lines(folder, row, devices, n_row):
+    """A cell of n devices only, whose outputs Y and Y_N join on met1 lines."""
+    spice = folder / "lines.spice"
+    spice.write_text("* lines\n.subckt lines Y Y_N VGND VNB\n" + "".join(
+        f"XM{index} {drain} g{index} {source_net} VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15\n"
+        for index, (drain, source_net) in enumerate(devices, 1)) + ".ends\n")
+    place = folder / "lines.place.toml"
+    place.write_text(f"n = {n_row}\np = {[''] * len(n_row)}\n"
+                     '[tracks]\nY = "met1_bottom"\nY_N = "met1_bottom"\n')
+    return source.load(spice, place, row)
+
+
+def test_two_met1_lines_that_overlap_are_refused(tmp_path, row238, rules):
+    cell = two_lines(tmp_path, row238, [("Y", "Y_N"), ("Y_N", "Y"), ("Y", "Y_N")],
+                     ["Y", "XM1", "Y_N", "XM2", "Y", "XM3", "Y_N"])
+    with pytest.raises(tracks.RoutingError, match="runs of Y and Y_N share track 0.51 um"):
+        tracks.plan(cell, row238, rules)
+
+
+def test_met1_line_keeps_spacing_from_the_next_line(tmp_path, row238, rules):
+    cell = two_lines(tmp_path, row238, [("Y", "n1"), ("n1", "Y"), ("Y_N", "n2"), ("n2", "Y_N")],
+                     ["Y", "XM1", "~n1", "XM2", "Y", "", "Y_N", "XM3", "~n2", "XM4", "Y_N"])
+    routing = tracks.plan(cell, row238, rules)
+    xs = dict(draw.compact(cell, routing, row238, rules).xs)
+    print("two lines at", xs)
+    tracks.check_runs(cell, routing, xs, rules)
+
+    # two mcon landings 0.145 um wide each side and met1.spacing apart
+    xs[6] = xs[4] + 0.43
+    tracks.check_runs(cell, routing, xs, rules)
+    xs[6] = xs[4] + 0.425
+    with pytest.raises(tracks.RoutingError, match="run of Y on track 0.51 um passes the line of Y_N"):
+        tracks.check_runs(cell, routing, xs, rules)
+
+
+def test_xor_clock_climbs_to_its_run_with_no_line(root, row238, rules):
+    routing = tracks.plan(load_xor(root / "cells" / XOR, row238), row238, rules)
+    (clock,) = routing.trunks["PC"]
+    assert (clock.layer, clock.y, clock.first, clock.last) == ("li1", row238.pc, 4, 16)
+    assert routing.clock_contacts == [] and routing.clock_pad == -1
+    climbs = {feature.place: feature for feature in routing.features if feature.net == "PC" and feature.layer == "li1"}
+    for place in (4, 16):
+        assert climbs[place].y0 < row238.low and climbs[place].y1 == pytest.approx(row238.pc + 0.085)
+
+    # each climb carries a pin pad, high where no met1 run passes, else on the pad track
+    assert routing.clock_pins == [(4, row238.high), (16, row238.pad)]
+    metal = [feature for feature in routing.features if feature.net == "PC" and feature.layer == "met1"]
+    assert sorted(feature.kind for feature in metal) == ["pin", "pin"]
+    for feature in metal:
+        rect = feature.rects[0]
+        assert 2 * rect.half * (rect.y1 - rect.y0) >= rules.value("met1.area") - 1e-9
+        assert rect.y0 > row238.low
+
+
+def test_clock_pin_pad_keeps_spacing_from_a_run(root, row238, rules):
+    cell = load_xor(root / "cells" / XOR, row238)
+    routing = tracks.plan(cell, row238, rules)
+    xs = dict(draw.compact(cell, routing, row238, rules).xs)
+
+    # the pad 0.185 um each side and A_N's riser 0.145 um, met1.spacing apart
+    xs[4] = xs[5] - 0.47
+    tracks.check_runs(cell, routing, xs, rules)
+    xs[4] = xs[5] - 0.465
+    with pytest.raises(tracks.RoutingError, match="run of A_N on track 1.53 um passes the pin of PC"):
+        tracks.check_runs(cell, routing, xs, rules)
+
+
+def test_clock_climb_across_a_run_is_refused(cell_copy, row238, rules):
+    # A in li1 on the low track passes the climb at place 4
+    folder, place = xor_copy(cell_copy, ('A = "met1_low"', 'A = "low"'))
+    with pytest.raises(tracks.RoutingError, match="contact li1 of PC at place 4 meets the run of A on track "
+                                                  "0.85 um") as error:
+        tracks.plan(load_xor(folder, row238), row238, rules)
+    assert error.value.line == place.read_text().splitlines().index('A = "low"') + 1
+
+
+def test_clock_climb_without_a_pull_up_is_refused(cell_copy, row238, rules):
+    folder = cell_copy(BUFFER)
+    spice = folder / f"{BUFFER}.spice"
+    spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
+                                                                                          "XMP2 Y_N Y VPWR"))
+    place = folder / f"{BUFFER}.place.toml"
+    place.write_text(place.read_text().replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
+                                               'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]')
+                     .replace('PC = "pc_strap"', 'PC = "pc_climb"'))
+    with pytest.raises(tracks.RoutingError, match="PC has the role pc_climb, but no contact in row p"):
+        plan_copy(folder, row238, rules)
+
+
+def test_clock_pin_with_every_track_passed_is_refused(root, row238, rules):
+    cell = load_xor(root / "cells" / XOR, row238)
+    state = tracks._Plan(cell, row238, rules)
+    state.routing.clock, state.climbs = "PC", [4]
+    state.routing.trunks = {"A": [tracks.Trunk("A", row238.low, 3, 15, "met1")],
+                            "B": [tracks.Trunk("B", row238.pad, 3, 7, "met1")],
+                            "A_N": [tracks.Trunk("A_N", row238.high, 3, 9, "met1")]}
+    with pytest.raises(tracks.RoutingError, match="met1 runs pass its climbing column at place 4 on the high, pad "
+                                                  "and low tracks"):
+        tracks._pin_clock(state)
+
+    # a run that stops one place short leaves the pad track open
+    state.routing.trunks["B"] = [tracks.Trunk("B", row238.pad, 5, 7, "met1")]
+    tracks._pin_clock(state)
+    assert state.routing.clock_pins == [(4, row238.pad)]
+
+
+def test_xor_lines_and_pin_pads_are_drawn(root, row238, rules):
+    cell = load_xor(root / "cells" / XOR, row238)
+    drawn, placement = draw.draw(cell, row238, rules)
+    xs = placement.xs
+    boxes = [polygon.bounding_box() for polygon in drawn.polygons
+             if (polygon.layer, polygon.datatype) == LAYERS["met1.pin"]]
+    lines = sorted((round(left, 3), round(right, 3)) for (left, bottom), (right, top) in boxes
+                   if bottom == pytest.approx(0.395) and top == pytest.approx(0.625))
+    print("met1 pins on track 0.51:", lines)
+    assert lines == [(round(xs[0], 3), round(xs[8], 3)), (round(xs[12], 3), round(xs[20], 3))]
+    pads = [box for box in boxes if box[0][1] > row238.low and box[1][1] < 1.7 and
+            (box[1][0] - box[0][0]) == pytest.approx(0.37)]
+    assert sorted(round((left + right) / 2, 3) for (left, _), (right, _) in pads) == \
+        [round(xs[4], 3), round(xs[16], 3)]

@@ -173,10 +173,9 @@ def _wires(canvas, cell, routing, xs, template, rules):
 
 
 def _met1_runs(canvas, routing, xs, rules):
-    """Met1 runs of gate nets, each with its risers and its pin label."""
+    """Met1 runs of gate nets, each with its risers, and met1 lines of contacts, each with its pin label."""
     mcon = rules.value("mcon.size") / 2
-    height = run_half_height(rules.value)
-    for place, y in routing.signal_mcons:
+    for place, y in routing.signal_mcons + routing.line_mcons:
         canvas.box("mcon", xs[place] - mcon, y - mcon, xs[place] + mcon, y + mcon)
     for feature in routing.features:
         if feature.layer == "met1" and feature.net != routing.clock:
@@ -185,6 +184,9 @@ def _met1_runs(canvas, routing, xs, rules):
                 canvas.box("met1", x - rect.half, rect.y0, x + rect.half, rect.y1)
     for trunk in all_runs(routing):
         if trunk.layer == "met1" and trunk.net != routing.clock:
+            height = run_half_height(rules.value)
+            if trunk.role == "met1_bottom":
+                height = mcon + rules.value("met1.mcon_enclose")
             run = (xs[trunk.first], trunk.y - height, xs[trunk.last], trunk.y + height)
             canvas.box("met1", *run)
             canvas.box("met1.pin", *run)
@@ -203,7 +205,8 @@ def _clock_pin(canvas, routing, xs, rules):
     # join the features whose mcons share a height, each line as tall as the first feature there
     lines = {}
     for (_, y), feature in zip(routing.clock_mcons, clock):
-        lines.setdefault(y, []).append(feature)
+        if feature.kind != "pin":
+            lines.setdefault(y, []).append(feature)
     shapes = []
     for y, features in lines.items():
         first = features[0].rects[0]

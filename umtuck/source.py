@@ -11,7 +11,8 @@ KIT_DEVICES = {
     "sky130_fd_pr__pfet_01v8_hvt": "p",
 }
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-ROLES = ("low", "pad", "high", "pc", "pc_strap", "pc_top", "met1_low", "met1_pad", "met1_high", "met1_top")
+ROLES = ("low", "pad", "high", "pc", "pc_strap", "pc_top", "pc_climb", "met1_bottom", "met1_low", "met1_pad",
+         "met1_high", "met1_top")
 NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$", re.IGNORECASE)
 SIZE_GRID = 0.005
 

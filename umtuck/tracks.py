@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 from umtuck.errors import InputError
 
 EPSILON = 1e-6
-CLOCK_ROLES = ("pc", "pc_strap", "pc_top")
+CLOCK_ROLES = ("pc", "pc_strap", "pc_top", "pc_climb")
+GATE_METAL = ("met1_low", "met1_pad", "met1_high", "met1_top")
 
 
 @dataclass(frozen=True)
@@ -42,6 +43,7 @@ class Trunk:
     first: int
     last: int
     layer: str = "li1"
+    role: str = ""
 
 
 @dataclass
@@ -66,7 +68,9 @@ class Routing:
     clock_pad: int = -1
     clock_tops: list = field(default_factory=list)
     clock_mcons: list = field(default_factory=list)
+    clock_pins: list = field(default_factory=list)
     signal_mcons: list = field(default_factory=list)
+    line_mcons: list = field(default_factory=list)
 
 
 class RoutingError(InputError):
@@ -77,8 +81,9 @@ def roles(template):
     """Height and layer of each track role."""
     return {"low": (template.low, "li1"), "pad": (template.pad, "li1"), "high": (template.high, "li1"),
             "pc": (template.pc, "li1"), "pc_strap": (template.pc, "li1"), "pc_top": (template.pc_met1_p, "met1"),
-            "met1_low": (template.low, "met1"),
-            "met1_pad": (template.pad, "met1"), "met1_high": (template.high, "met1"), "met1_top": (template.top, "met1")}
+            "pc_climb": (template.pc, "li1"), "met1_bottom": (template.pc_met1, "met1"),
+            "met1_low": (template.low, "met1"), "met1_pad": (template.pad, "met1"), "met1_high": (template.high, "met1"),
+            "met1_top": (template.top, "met1")}
 
 
 def plan(cell, template, rules):
@@ -87,8 +92,11 @@ def plan(cell, template, rules):
     places, gates = _places(cell)
     _join_clock(state, places)
     _lay_trunks(state, places)
+    _check_lines(state)
+    _pin_clock(state)
     stacks = _stack_contacts(state)
     _join_columns(state, stacks)
+    _line_metal(state)
     _clock_metal(state)
     _pad_gates(state, gates)
     _rise_to_runs(state)
@@ -108,6 +116,7 @@ class _Plan:
         self.enclose = self.value("li.licon_enclose")
         self.pitch = self.licon + self.value("licon.spacing")
         self.routing = Routing()
+        self.climbs = []
 
     def runs(self, net, place):
         """Runs of a net that pass a place."""
@@ -155,7 +164,7 @@ def _lay_trunks(state, places):
         runs = []
         for segment in segments:
             y, layer = role_y[segment.role]
-            if layer == "met1" and segment.role != "pc_top" and any(place % 2 == 0 for place in spots):
+            if segment.role in GATE_METAL and any(place % 2 == 0 for place in spots):
                 raise RoutingError(cell.placement, cell.line(net), f"net {net} has a diffusion contact, but a "
                                                                    "met1 run joins gate pads only")
             first = min(spots) if segment.first is None else segment.first
@@ -163,11 +172,41 @@ def _lay_trunks(state, places):
             if first not in spots or last not in spots:
                 raise RoutingError(cell.placement, cell.line(net), f"a run of {net} ends at place {first} or "
                                                                    f"{last}, where {net} has no contact or gate")
-            runs.append(Trunk(net=net, y=y, first=first, last=last, layer=layer))
+            if segment.role == "met1_bottom":
+                _check_line_places(state, net, spots, first, last)
+            runs.append(Trunk(net=net, y=y, first=first, last=last, layer=layer, role=segment.role))
         for place in sorted(spots):
             if not any(run.first <= place <= run.last for run in runs):
                 raise RoutingError(cell.placement, cell.line(net), f"no run of {net} reaches place {place}")
         state.routing.trunks[net] = runs
+
+
+def _check_line_places(state, net, spots, first, last):
+    """Refuse a met1 line on track 0.51 that would take a gate or a contact of row p alone."""
+    cell = state.cell
+    row = cell.rows["n"]
+    for place in sorted(spots):
+        if not first <= place <= last:
+            continue
+        if place % 2 == 1 or row.nets[place // 2] != net or not row.contacted[place // 2]:
+            what = "a gate" if place % 2 == 1 else "no contact in row n"
+            raise RoutingError(cell.placement, cell.line(net),
+                               f"the met1 line of {net} on track {state.template.pc_met1:g} um joins contacts of "
+                               f"row n only, but {net} has {what} at place {place}")
+
+
+def _check_lines(state):
+    """Refuse a met1 line on track 0.51 that would overlap the power clock's line there."""
+    cell, routing = state.cell, state.routing
+    if not routing.clock_contacts:
+        return
+    left, right = min(routing.clock_contacts), max(routing.clock_contacts)
+    for run in all_runs(routing):
+        if run.role == "met1_bottom" and run.first <= right and left <= run.last:
+            raise RoutingError(cell.placement, cell.line(run.net),
+                               f"the met1 line of {run.net} from place {run.first} to {run.last} overlaps the line "
+                               f"of {routing.clock} on track {state.template.pc_met1:g} um, from place {left} to "
+                               f"{right}")
 
 
 # Power clock
@@ -183,6 +222,10 @@ def _join_clock(state, places):
     role = next(segment.role for segment in cell.tracks[clock] if segment.role in CLOCK_ROLES)
     contacts, pull_ups = ([2 * index for index, net in enumerate(row.nets) if net == clock and row.contacted[index]]
                           for row in (cell.rows["n"], cell.rows["p"]))
+
+    if role == "pc_climb":
+        _climb_clock(state, clock, contacts, pull_ups)
+        return
 
     # Join the power clock's n-row contacts on met1, so that their li1 stays
     # below the low track, and tie that line to the li1 run at a cell end. The
@@ -209,6 +252,32 @@ def _join_clock(state, places):
         places[clock] = {place for place in places[clock] if place not in contacts}
 
 
+def _climb_clock(state, clock, contacts, pull_ups):
+    """Climb in li1 from every n-row contact to the clock's run above the p diffusion, with no line on track 0.51."""
+    cell = state.cell
+    for row, found in (("n", contacts), ("p", pull_ups)):
+        if not found:
+            raise RoutingError(cell.placement, cell.line(clock), f"{clock} has the role pc_climb, but no contact "
+                                                                 f"in row {row}")
+    state.climbs = contacts
+
+
+def _pin_clock(state):
+    """Give every climbing column a met1 pad on the first of the high, pad and low tracks that no met1 run passes."""
+    cell, routing, template = state.cell, state.routing, state.template
+    for place in state.climbs:
+        for y in (template.high, template.pad, template.low):
+            passing = [run for run in all_runs(routing) if run.net != routing.clock and run.layer == "met1" and
+                       abs(run.y - y) < EPSILON and run.first <= place <= run.last]
+            if not passing:
+                routing.clock_pins.append((place, y))
+                break
+        else:
+            raise RoutingError(cell.placement, cell.line(routing.clock),
+                               f"{routing.clock} has the role pc_climb, but met1 runs pass its climbing column at "
+                               f"place {place} on the high, pad and low tracks, where its pin pad would lie")
+
+
 def _join_clock_on_top(state, places, clock, contacts, pull_ups, ends):
     """Climb in li1 at both row ends to a met1 line on the top track, which also takes every pull-up contact."""
     cell, routing = state.cell, state.routing
@@ -233,6 +302,18 @@ def _join_clock_on_top(state, places, clock, contacts, pull_ups, ends):
     places[clock] = set(routing.clock_tops)
 
 
+def _line_metal(state):
+    """Enclose each mcon of a met1 line on track 0.51, which the line joins."""
+    routing, value = state.routing, state.value
+    mcon = value("mcon.size") / 2
+    height = mcon + value("met1.mcon_enclose")
+    reach = mcon + value("met1.mcon_enclose_one")
+    for place, y in routing.line_mcons:
+        net = state.cell.rows["n"].nets[place // 2]
+        routing.features.append(Feature(place=place, net=net, layer="met1", kind="line",
+                                        rects=[Rect(reach, y - height, y + height)]))
+
+
 def _clock_metal(state):
     """Enclose each clock mcon in met1, long enough for met1.area where it stands alone."""
     template, routing, value = state.template, state.routing, state.value
@@ -252,6 +333,12 @@ def _clock_metal(state):
         routing.clock_mcons.append((place, y))
         routing.features.append(Feature(place=place, net=routing.clock, layer="met1", kind="clock",
                                         rects=[reach]))
+
+    # keep each pin pad apart, so each is long enough for met1.area
+    for place, y in routing.clock_pins:
+        routing.clock_mcons.append((place, y))
+        routing.features.append(Feature(place=place, net=routing.clock, layer="met1", kind="pin",
+                                        rects=[Rect(alone, y - height / 2, y + height / 2)]))
 
 
 # Diffusion contacts and their columns
@@ -301,6 +388,8 @@ def _targets(state, kind, index, net):
     runs = state.runs(net, place)
     if kind == "n" and place in routing.clock_contacts and place not in routing.clock_joins:
         runs = []
+    lines = [run for run in runs if run.role == "met1_bottom"]
+    runs = [run for run in runs if run.role != "met1_bottom"]
 
     # leave out a clock run of one place, which its met1 pad replaces
     if net == routing.clock and routing.clock_pad >= 0:
@@ -308,6 +397,9 @@ def _targets(state, kind, index, net):
     targets = []
     if kind == "n" and place in routing.clock_contacts:
         targets.append(template.pc_met1)
+    if kind == "n" and lines:
+        targets.append(template.pc_met1)
+        routing.line_mcons.append((place, template.pc_met1))
     if kind == "p" and place == routing.clock_pad:
         targets.append(template.pc_met1_p)
     if net == "VGND":
@@ -348,7 +440,8 @@ def _join_columns(state, stacks):
                 column["low"].append(-state.half)
             elif net == "VPWR" and abs(target - template.vpwr_contact) < EPSILON:
                 column["high"].append(target + value("mcon.size") / 2)
-            elif net == routing.clock and target in (template.pc_met1, template.pc_met1_p):
+            elif (net == routing.clock and target in (template.pc_met1, template.pc_met1_p)) or \
+                    (kind == "n" and (place, target) in routing.line_mcons):
                 column["low"].append(target - value("mcon.size") / 2)
                 column["high"].append(target + value("mcon.size") / 2)
             elif any(abs(target - run.y) < EPSILON for run in state.runs(net, place)):
@@ -382,7 +475,7 @@ def _pad_gates(state, gates):
                       for trunk in state.foreign(net, place))
         rects = [Rect(pad_half, pad_low, pad_high) if crossed else Rect(half, tall_low, tall_high)]
         runs = state.runs(net, place)
-        if any(run.layer == "met1" for run in runs):
+        if any(run.role in GATE_METAL for run in runs):
             routing.signal_mcons.append((place, template.pad))
         heights = [run.y for run in runs if run.layer == "li1" and abs(run.y - template.pad) > EPSILON]
         if heights:
@@ -418,7 +511,7 @@ def _rise_to_runs(state):
     height = run_half_height(value)
     for place, y in routing.signal_mcons:
         net = routing.pads[place]
-        run = next(run for run in state.runs(net, place) if run.layer == "met1")
+        run = next(run for run in state.runs(net, place) if run.role in GATE_METAL)
         low, high = min(y - landing, run.y - height), max(y + landing, run.y + height)
         routing.features.append(Feature(place=place, net=net, layer="met1", kind="riser",
                                         rects=[Rect(reach, low, high)]))
@@ -471,8 +564,8 @@ def check_runs(cell, routing, xs, rules):
         left, right = xs[trunk.first] - end[trunk.layer], xs[trunk.last] + end[trunk.layer]
         half, gap = width[trunk.layer], space[trunk.layer]
 
-        # the clock's top line is as tall as the met1 round its mcons
-        if trunk.net == routing.clock and trunk.layer == "met1":
+        # the clock's top line and a line on track 0.51 are as tall as the met1 round their mcons
+        if (trunk.net == routing.clock and trunk.layer == "met1") or trunk.role == "met1_bottom":
             half = value("mcon.size") / 2 + value("met1.mcon_enclose")
         for feature in routing.features:
             if feature.layer != trunk.layer or feature.net == trunk.net:

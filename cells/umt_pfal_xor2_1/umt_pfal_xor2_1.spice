@@ -1,0 +1,17 @@
+* umt_pfal_xor2_1 source subcircuit
+* PFAL 2-input xor, Y = A ^ B. Each tree has two branches of two devices in
+* series, and the Y_N tree has the same shape as the Y tree.
+.subckt umt_pfal_xor2_1 A A_N B B_N PC VGND VNB VPB VPWR Y Y_N
+XMP1 Y Y_N PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.58 l=0.15
+XMP2 Y_N Y PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.58 l=0.15
+XMN1 Y Y_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMN2 Y_N Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMN3 Y B_N n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN4 n1 A PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN5 n2 A_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN6 Y B n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN7 Y_N B n3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN8 n3 A PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN9 n4 A_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN10 Y_N B_N n4 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
