@@ -1,5 +1,6 @@
 # Tracks in y and blockages
 
+import dataclasses
 import re
 
 import pytest
@@ -475,8 +476,8 @@ def test_xor_clock_climbs_to_its_run_with_no_line(root, row238, rules):
     for place in (4, 16):
         assert climbs[place].y0 < row238.low and climbs[place].y1 == pytest.approx(row238.pc + 0.085)
 
-    # each climb carries a pin pad, high where no met1 run passes, else on the pad track
-    assert routing.clock_pins == [(4, row238.high), (16, row238.pad)]
+    # each climb carries a pin pad on the pad track, between an A and an A_N landing
+    assert routing.clock_pins == [(4, row238.pad), (16, row238.pad)]
     metal = [feature for feature in routing.features if feature.net == "PC" and feature.layer == "met1"]
     assert sorted(feature.kind for feature in metal) == ["pin", "pin"]
     for feature in metal:
@@ -485,12 +486,26 @@ def test_xor_clock_climbs_to_its_run_with_no_line(root, row238, rules):
         assert rect.y0 > row238.low
 
 
-def test_clock_pin_pad_keeps_spacing_from_a_run(root, row238, rules):
+def test_clock_pin_pad_keeps_spacing_from_the_landings(root, row238, rules):
     cell = load_xor(root / "cells" / XOR, row238)
     routing = tracks.plan(cell, row238, rules)
-    xs = dict(draw.compact(cell, routing, row238, rules).xs)
+    placement = draw.compact(cell, routing, row238, rules)
 
-    # the pad 0.185 um each side and A_N's riser 0.145 um, met1.spacing apart
+    # the pad 0.185 um each side and a landing 0.145 um, met1.spacing apart
+    for first, second in ((3, 4), (4, 5), (15, 16), (16, 17)):
+        edge = placement.graph[first][second]
+        assert (edge["weight"], edge["rule"]) == (0.47, rules.name("met1.spacing"))
+        assert placement.xs[second] - placement.xs[first] >= 0.47 - 1e-9
+
+
+def test_clock_pin_pad_keeps_spacing_from_a_run(root, row238, rules):
+    # a pad on the high track at place 4 would face A_N's run, which starts at place 5
+    cell = load_xor(root / "cells" / XOR, row238)
+    routing = tracks.plan(cell, row238, rules)
+    routing.clock_pins = [(4, row238.high)]
+    (pin,) = [feature for feature in routing.features if feature.kind == "pin" and feature.place == 4]
+    pin.rects[0] = tracks.Rect(pin.rects[0].half, row238.high - 0.115, row238.high + 0.115)
+    xs = dict(draw.compact(cell, routing, row238, rules).xs)
     xs[4] = xs[5] - 0.47
     tracks.check_runs(cell, routing, xs, rules)
     xs[4] = xs[5] - 0.465
@@ -527,14 +542,14 @@ def test_clock_pin_with_every_track_passed_is_refused(root, row238, rules):
     state.routing.trunks = {"A": [tracks.Trunk("A", row238.low, 3, 15, "met1")],
                             "B": [tracks.Trunk("B", row238.pad, 3, 7, "met1")],
                             "A_N": [tracks.Trunk("A_N", row238.high, 3, 9, "met1")]}
-    with pytest.raises(tracks.RoutingError, match="met1 runs pass its climbing column at place 4 on the high, pad "
+    with pytest.raises(tracks.RoutingError, match="met1 runs pass its climbing column at place 4 on the pad, high "
                                                   "and low tracks"):
         tracks._pin_clock(state)
 
-    # a run that stops one place short leaves the pad track open
-    state.routing.trunks["B"] = [tracks.Trunk("B", row238.pad, 5, 7, "met1")]
+    # a run that stops one place short leaves its track open
+    state.routing.trunks["A_N"] = [tracks.Trunk("A_N", row238.high, 5, 9, "met1")]
     tracks._pin_clock(state)
-    assert state.routing.clock_pins == [(4, row238.pad)]
+    assert state.routing.clock_pins == [(4, row238.high)]
 
 
 def test_xor_lines_and_pin_pads_are_drawn(root, row238, rules):
@@ -551,3 +566,20 @@ def test_xor_lines_and_pin_pads_are_drawn(root, row238, rules):
             (box[1][0] - box[0][0]) == pytest.approx(0.37)]
     assert sorted(round((left + right) / 2, 3) for (left, _), (right, _) in pads) == \
         [round(xs[4], 3), round(xs[16], 3)]
+
+
+def test_clock_pin_sits_on_a_run_that_lies_on_a_free_track(root, row272, rules):
+    # row272's clock run on track 2.21 keeps met1.spacing from the rail and track 1.87, so one pad serves
+    routing = tracks.plan(load_xor(root / "cells" / XOR, row272), row272, rules)
+    assert routing.clock_pins == [(10, row272.pc)]
+    (pin,) = [feature for feature in routing.features if feature.net == "PC" and feature.layer == "met1"]
+    rect = pin.rects[0]
+    assert row272.height - row272.rail_width / 2 - rect.y1 == pytest.approx(0.155)
+    assert rect.y0 - (row272.top + 0.07) == pytest.approx(0.155)
+
+
+@pytest.mark.parametrize("rail, pins", [(0.51, [(10, 2.21)]), (0.52, [(4, 1.19), (16, 1.19)])])
+def test_clock_pin_leaves_the_run_just_past_the_rail_spacing(root, row272, rules, rail, pins):
+    row = dataclasses.replace(row272, rail_width=rail)
+    routing = tracks.plan(load_xor(root / "cells" / XOR, row), row, rules)
+    assert routing.clock_pins == pins

@@ -116,7 +116,7 @@ class _Plan:
         self.enclose = self.value("li.licon_enclose")
         self.pitch = self.licon + self.value("licon.spacing")
         self.routing = Routing()
-        self.climbs = []
+        self.climbs, self.pull_ups = [], []
 
     def runs(self, net, place):
         """Runs of a net that pass a place."""
@@ -259,14 +259,29 @@ def _climb_clock(state, clock, contacts, pull_ups):
         if not found:
             raise RoutingError(cell.placement, cell.line(clock), f"{clock} has the role pc_climb, but no contact "
                                                                  f"in row {row}")
-    state.climbs = contacts
+    state.climbs, state.pull_ups = contacts, pull_ups
 
 
 def _pin_clock(state):
-    """Give every climbing column a met1 pad on the first of the high, pad and low tracks that no met1 run passes."""
-    cell, routing, template = state.cell, state.routing, state.template
+    """Pad the climbing clock's run in met1 where it lies on a free track, else pad every climbing column."""
+    cell, routing, template, value = state.cell, state.routing, state.template, state.value
+    if not state.climbs:
+        return
+
+    # pad the middle pull-up once where the run's track keeps met1.spacing from the rail and the top track
+    reach = value("mcon.size") / 2 + value("met1.mcon_enclose") + value("met1.spacing")
+    on_track = any(abs(template.pc - y) < EPSILON for y in template.tracks)
+    below_rail = template.pc + reach <= template.height - template.rail_width / 2 + EPSILON
+    above_top = template.pc - reach >= template.top + run_half_height(value) - EPSILON
+    if on_track and below_rail and above_top:
+        routing.clock_pins.append((state.pull_ups[len(state.pull_ups) // 2], template.pc))
+        return
+
+    # Pad each climbing column on the first of the pad, high and low tracks
+    # that no met1 run passes. The pad track comes first, as a pad there sits
+    # between two gate landings, which each tree can give alike.
     for place in state.climbs:
-        for y in (template.high, template.pad, template.low):
+        for y in (template.pad, template.high, template.low):
             passing = [run for run in all_runs(routing) if run.net != routing.clock and run.layer == "met1" and
                        abs(run.y - y) < EPSILON and run.first <= place <= run.last]
             if not passing:
@@ -275,7 +290,7 @@ def _pin_clock(state):
         else:
             raise RoutingError(cell.placement, cell.line(routing.clock),
                                f"{routing.clock} has the role pc_climb, but met1 runs pass its climbing column at "
-                               f"place {place} on the high, pad and low tracks, where its pin pad would lie")
+                               f"place {place} on the pad, high and low tracks, where its pin pad would lie")
 
 
 def _join_clock_on_top(state, places, clock, contacts, pull_ups, ends):
