@@ -123,16 +123,16 @@ The mux's power clock climbs at both row ends, and in row272 the second climb on
 Supplies
 --------
 
-Every cell has the two 0.48 um met1 rails and an li1 VGND rail with one mcon a site. Row272 has an li1 VPWR rail of the same kind, so that its cells abut the kit's in rows flipped either way. Row238 has no li1 VPWR rail, because a cell whose power clock has the role pc puts the clock's li1 run just above the p diffusion, under the VPWR rail. In row238 that run (2.045 to 2.215 um) sits 0.33 um from the same run of the flipped row above, and a VPWR tie at 2.2 um keeps ct.2 from its own mirror and li.3 from that run. None of the dual-rail cells drawn now has that run: the buffer's strap, the and2's strap and the mux's top line join the pull-ups on met1, and their pull-up contacts' li1 ends at 2.115 um. The rail does not enclose a tie at 2.2 um, so the tie has a met1 tab down to 2.085 um. The tab keeps met1.spacing from a 0.14 um wire on track 1.87, but not from the met1 of a via there, so a via on track 1.87 must keep about 0.42 um in x from a tie. The tab is part of the VPWR pin in the LEF, so the router sees it.
+Every cell has the two 0.48 um met1 rails and an li1 VGND rail with one mcon a site. Row272 has an li1 VPWR rail of the same kind, so that its cells abut the kit's in rows flipped either way. Row238 has no li1 VPWR rail, because a cell whose power clock has the role pc puts the clock's li1 run just above the p diffusion, under the VPWR rail. In row238 that run (2.045 to 2.215 um) sits 0.33 um from the same run of the flipped row above, and a VPWR tie at 2.2 um keeps ct.2 from its own mirror and li.3 from that run. Of the dual-rail cells drawn now, only umt_pfal_xor2_1 has that run (see Met1 lines and a climbing clock). The buffer's strap, the and2's strap and the mux's top line join the pull-ups on met1, and their pull-up contacts' li1 ends at 2.115 um. The rail does not enclose a tie at 2.2 um, so the tie has a met1 tab down to 2.085 um. The tab keeps met1.spacing from a 0.14 um wire on track 1.87, but not from the met1 of a via there, so a via on track 1.87 must keep about 0.42 um in x from a tie. The tab is part of the VPWR pin in the LEF, so the router sees it.
 
 The pMOS bodies are on VPB, and umt_tap_1 ties the nwell to VPWR through an n tap and the substrate to VGND through a p tap, each in an implant island that the template gives as bands. In row272 the bands keep implant.spacing from the kit's nsdm and psdm beside the tap. The tap cell's schematic has only VGND and VPWR, as a tap's well labels would share those nets and lose their LEF pins.
 
 Routing inside a cell
 ---------------------
 
-A net whose contacts and pads are not all in one column gets a horizontal li1 run on a track role of its placement: low (0.85 um), pad (1.19 um), high (1.53 um), pc or pc_strap. The clock role pc_top and the met1 roles below draw no li1 run. Every contact and pad of the net joins the run with a vertical li1 strip at its column. A diffusion contact stacks its licons clear of any other net's run that passes over it, and a run may pass no other net's li1 on its track. A gate pad stands upright (li1 0.17 um wide) unless another net's run passes it on the low or high track, when it lies flat along the pad row.
+A net whose contacts and pads are not all in one column gets a horizontal li1 run on a track role of its placement: low (0.85 um), pad (1.19 um), high (1.53 um), pc, pc_strap or pc_climb. The clock role pc_top and the met1 roles below draw no li1 run. Every contact and pad of the net joins the run with a vertical li1 strip at its column. A diffusion contact stacks its licons clear of any other net's run that passes over it, and a run may pass no other net's li1 on its track. A gate pad stands upright (li1 0.17 um wide) unless another net's run passes it on the low or high track, when it lies flat along the pad row.
 
-The power clock has met1 inside every cell that has one, and a select net of umt_pfal_mux2_1 has met1 too (see Runs on met1). The power clock's contacts in the n row carry an mcon on track 0.51 and join on a met1 line there, which is the PC pin, so their li1 stops below the low track and other nets' runs pass over them. With the role pc, the pull-ups' PC contacts join the li1 run above the p diffusion, and that run comes down to the met1 line once, at the PC contact that ends the n row. With the role pc_top the PC contacts at both ends of the n row climb in li1 only to an mcon on track 1.87, and a second met1 line there joins them and an mcon over every pull-up PC contact, with no li1 run above the p diffusion. With the role pc_strap, or where no PC contact ends the n row, the line is strapped to the pull-ups instead (below). A cell whose power clock reaches only the pull-ups (the ECRL and 2N-2N2P buffers) has no met1 line, and its first pull-up PC contact carries an mcon on track 1.87 under a met1 pad of 0.37 by 0.23 um, which is its pin.
+The power clock has met1 inside every cell that has one, and a select net of umt_pfal_mux2_1 has met1 too (see Runs on met1). The power clock's contacts in the n row carry an mcon on track 0.51 and join on a met1 line there, which is the PC pin, so their li1 stops below the low track and other nets' runs pass over them. With the role pc, the pull-ups' PC contacts join the li1 run above the p diffusion, and that run comes down to the met1 line once, at the PC contact that ends the n row. With the role pc_top the PC contacts at both ends of the n row climb in li1 only to an mcon on track 1.87, and a second met1 line there joins them and an mcon over every pull-up PC contact, with no li1 run above the p diffusion. With the role pc_strap, or where no PC contact ends the n row, the line is strapped to the pull-ups instead (below). A cell whose power clock reaches only the pull-ups (the ECRL and 2N-2N2P buffers) has no met1 line, and its first pull-up PC contact carries an mcon on track 1.87 under a met1 pad of 0.37 by 0.23 um, which is its pin. With the role pc_climb there is no line on track 0.51 either, and every PC contact of the n row climbs in li1 to the run above the p diffusion (see Met1 lines and a climbing clock).
 
 The met1 line 0.395 to 0.625 um high keeps met1.spacing from a wire on track 0.85, but not from the met1 of a via there, so the router can put no via on track 0.85 along the line. Every other pin reaches track 1.19 or 1.53 as well.
 
@@ -159,3 +159,51 @@ The router reaches an li1 pin through an mcon whose met1 landing (L1M1_PR, 0.29 
 umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. The Y_N tree repeats the Y tree in the same order rather than mirroring it, so S has its pads in columns 1 and 17 and S_N in columns 7 and 23, and the two runs are equally long. S joins its pads on the low track and S_N on the high track, so S's risers fall and S_N's rise, and neither passes the other's run. A strap at the latch would cut both select runs, so the power clock has the role pc_top. Its PC contacts at both row ends climb in li1 to the top line, which spans the cell and takes the pull-ups' PC contact. Each select run then lies 0.34 um from one of PC's two met1 lines, and the clock's met1 is a mirror image of itself about the pad row. The climbing columns at the cell ends also couple PC to the neighbouring cell's pins, which no figure of a single cell shows.
 
 Over the latch S and S_N leave a met1 gap of 0.54 um, from 0.92 to 1.46 um, so Y and Y_N each take a via on track 1.19 there. An earlier drawing put S_N 0.23 um high on track 1.19 and left only 0.45 um gaps, and OpenROAD found no access point for Y or Y_N (review finding E1). No met1 track crosses the whole mux. Tracks 0.51 and 1.87 are closed by PC, track 0.85 by S from column 1 to 17 and track 1.53 by S_N from column 7 to 23, and the four select landings on track 1.19 cut that track too. Track 0.85 is open only right of S's last landing and track 1.53 only left of S_N's first, so every wire that crosses the mux must take met2 or above.
+
+Met1 lines and a climbing clock
+-------------------------------
+
+umt_pfal_xor2_1 has the same latch and pull-ups as the buffer, and two trees of the same shape, each a chain of four devices with its PC contact in the middle and its output at both ends. Below, each tree device is shown by its gate net:
+
+.. code-block:: text
+
+   n:  Y  B_N  ~n1  A  PC  A_N  ~n2  B  Y  XMN1  VGND  XMN2  Y_N  B  ~n3  A  PC  A_N  ~n4  B_N  Y_N
+   p:                                   Y  XMP1  PC    XMP2  Y_N
+
+The latch shares its output contacts with the trees, so no diffusion break is needed. Each input has a gate in both trees, and the Y_N tree repeats the order of the Y tree, so that B's pads at places 7 and 13 have no other landing between them. The four inputs join their pads on met1: A on met1_low, B on met1_pad, A_N on met1_high and B_N on met1_top. B_N's risers at places 1 and 19 cross track 1.53 outside A_N's run, which spans places 5 to 17. Y and Y_N cross the latch in li1 as in the buffer, Y on the high track and Y_N on the low track.
+
+The latch's output contacts are full-height li1 columns, so an output's outer contact cannot reach its latch contact in li1. The role met1_bottom joins n-row contacts on a met1 line on track 0.51, 0.23 um tall like the power clock's line there, and the line is the net's pin. Each contact carries an mcon on the line, and a contact that has no other run keeps its li1 below the low track, so other nets' met1 passes above it. The xor gives Y the runs ``[["met1_bottom", 0, 8], ["high", 8, 11]]`` and Y_N the runs ``[["low", 9, 12], ["met1_bottom", 12, 20]]``. A met1 line is refused if it takes a gate or a place that has no n-row contact of its net, if it overlaps another net's line, or if it overlaps the power clock's line on track 0.51.
+
+Both lines close track 0.51, so the power clock has the role pc_climb. Every PC contact of the n row climbs in li1 to the clock's run (2.13 um in row238, 2.21 um in row272), which also takes the pull-up PC contact. A climb that would cross another net's li1 run is refused, as is a cell with no PC contact in row n or in row p. The pin is found as follows:
+
+* Where the run lies on a met1 track that keeps met1.spacing from the rail and from a run on track 1.87, one met1 pad of 0.37 by 0.23 um sits on the run over the middle pull-up contact. In row272 that is track 2.21, so the pad lies over the latch, alike to both trees.
+* Otherwise every climbing column gets such a pad on the first of the pad, high and low tracks that no met1 run passes there, and a column with none is refused. In row238 both pads lie on track 1.19, each between an A and an A_N landing. Each pad keeps 0.47 um in x from those landings, and both trees are equally wide.
+
+The figures below come from ``make area`` and from ``umtuck.electrical.balance`` on the netlists of ``make extract``, run on branch xor. Row272 on the 0.005 um grid takes one site less than row238, because only row272's clock run lies on a free met1 track, so row238 pads both climbing columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row238
+     - row272
+   * - sites
+     - 15
+     - 19
+   * - sites on the 0.005 um grid
+     - 15
+     - 14
+   * - wire mismatch of Y and Y_N
+     - 3.55 %
+     - 3.49 %
+   * - clock-charge mismatch
+     - 0.66 %
+     - 2.91 %
+   * - PC to A and to A_N
+     - 0.184 and 0.188 fF (2.03 %)
+     - 0.100 and 0.105 fF (5.11 %)
+   * - PC to B and to B_N
+     - 0.018 and 0.125 fF (86.0 %)
+     - 0.016 and 0.171 fF (90.9 %)
+
+The B pair cannot be balanced in this placement. B_N's run on track 1.87 passes both climbing columns and lies beside the clock's run and pin, while B's run on track 1.19 spans only the latch and meets no li1 or met1 of PC. The pad track is the only one whose run may lie between B's pads at places 7 and 13, and the top track the only one whose risers at the row ends can cross track 1.53 outside A_N's run.
