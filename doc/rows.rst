@@ -152,7 +152,7 @@ A net's run may change track at a column where its li1 already spans both tracks
 Runs on met1
 ------------
 
-A cell whose li1 tracks are all cut can join a gate net on met1. Its placement gives the net the role met1_low, met1_pad, met1_high or met1_top, for met1 on track 0.85, 1.19, 1.53 or 1.87. Each gate pad of the net carries an mcon on the pad track under a met1 landing of 0.29 by 0.23 um, met1 rises (or, for met1_low, falls) from it to the run's track, and the run is a 0.14 um wire. A run on track 0.85 reaches down to 0.78 um and keeps 0.155 um from the power clock's line on track 0.51. Such a net has no li1 run and its pin is on met1. A met1 run joins gate pads only, and one that passes another net's met1 is refused.
+A cell whose li1 tracks are all cut can join a gate net on met1. Its placement gives the net the role met1_low, met1_pad, met1_high or met1_top, for met1 on track 0.85, 1.19, 1.53 or 1.87. Each gate pad of the net carries an mcon on the pad track under a met1 landing of 0.29 by 0.23 um, met1 rises (or, for met1_low, falls) from it to the run's track, and the run is a 0.14 um wire. A run on track 0.85 reaches down to 0.78 um and keeps 0.155 um from the power clock's line on track 0.51. Such a net has no li1 run and its pin is on met1. A run of these four roles joins gate pads only, and one that passes another net's met1 is refused. The role met1_bottom joins diffusion contacts instead (see Met1 lines and a climbing clock).
 
 The router reaches an li1 pin through an mcon whose met1 landing (L1M1_PR, 0.29 by 0.23 um, or turned) keeps 0.14 um from every other met1 of the cell. Over an li1 pin on a track, the met1 above and below must so leave a gap of at least 0.51 um. ``make check`` runs ``umtuck.access`` on every cell LEF of both rows, which finds such landings on the met1 tracks and fails a cell whose li1 pin has none.
 
