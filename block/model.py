@@ -4,7 +4,7 @@ import itertools
 import sys
 
 INPUTS = ("a", "b", "c", "d", "s")
-OUTPUTS = ("y", "y_n", "f", "f_n")
+OUTPUTS = ("y", "y_n", "f", "f_n", "x", "x_n")
 
 # phase time: one ramp of each power clock, 0 to 100 %, at 10 MHz
 PHASE_NS = 25.0
@@ -40,9 +40,10 @@ def stages(vector):
     # phase 3
     y = m2 if s2 else q2
     f = (m2 & (1 - s2)) | q2
+    x = q2 ^ m2
 
     true_rails = ({"ab": ab, "cd": cd, "s0": s0}, {"m1": m1, "cd1": cd1, "s1": s1},
-                  {"q2": q2, "m2": m2, "s2": s2}, {"y": y, "f": f})
+                  {"q2": q2, "m2": m2, "s2": s2}, {"y": y, "f": f, "x": x})
     return [rails | {f"{name}_n": 1 - value for name, value in rails.items()} for rails in true_rails]
 
 

@@ -19,10 +19,11 @@ LOGIC = {
     "umt_pfal_buf_1": lambda pins: {"Y": pins["A"]},
     "umt_pfal_and2_1": lambda pins: {"Y": pins["A"] & pins["B"]},
     "umt_pfal_mux2_1": lambda pins: {"Y": pins["A1"] if pins["S"] else pins["A0"]},
+    "umt_pfal_xor2_1": lambda pins: {"Y": pins["A"] ^ pins["B"]},
     "umt_pfal_ao21_1": lambda pins: {"Y": (pins["A1"] & pins["A2"]) | pins["B1"]},
 }
 TRUE_INPUTS = {"umt_pfal_buf_1": ("A",), "umt_pfal_and2_1": ("A", "B"), "umt_pfal_mux2_1": ("A0", "A1", "S"),
-               "umt_pfal_ao21_1": ("A1", "A2", "B1")}
+               "umt_pfal_xor2_1": ("A", "B"), "umt_pfal_ao21_1": ("A1", "A2", "B1")}
 
 
 @pytest.fixture(scope="module")
@@ -71,33 +72,33 @@ def evaluate(netlist, vector):
     return values
 
 
-# model, worked by hand: y = s ? (c & d) : (a & b & c & d), f = (m2 & !s2) | q2
-@pytest.mark.parametrize("bits, y, f", [
-    ((1, 1, 0, 1, 0), 0, 1),  # ab 1, cd 0, s 0: m1 = ab = 1, q2 = m1 & cd1 = 0, y = q2, f = m2 & !s2
-    ((0, 0, 1, 1, 1), 1, 1),  # ab 0, cd 1, s 1: m1 = cd = 1, m2 = 1, y = m2, f = q2
-    ((0, 1, 1, 1, 0), 0, 0),  # ab 0, cd 1, s 0: m1 = ab = 0, q2 = 0, y = q2, f = 0
+# model, worked by hand: y = s ? (c & d) : (a & b & c & d), f = (m2 & !s2) | q2, x = q2 ^ m2
+@pytest.mark.parametrize("bits, y, f, x", [
+    ((1, 1, 0, 1, 0), 0, 1, 1),  # ab 1, cd 0, s 0: m1 = ab = 1, q2 = m1 & cd1 = 0, y = q2, f = m2 & !s2, x = m2
+    ((0, 0, 1, 1, 1), 1, 1, 0),  # ab 0, cd 1, s 1: m1 = cd = 1, m2 = 1, y = m2, f = q2, x = q2 ^ m2
+    ((0, 1, 1, 1, 0), 0, 0, 0),  # ab 0, cd 1, s 0: m1 = ab = 0, q2 = 0, y = q2, f = 0, x = 0
 ])
-def test_model_outputs_by_hand(model, bits, y, f):
+def test_model_outputs_by_hand(model, bits, y, f, x):
     vector = dict(zip(model.INPUTS, bits))
-    assert model.outputs(vector, 3) == {"y": y, "y_n": 1 - y, "f": f, "f_n": 1 - f}
-    assert model.outputs(vector, 0) == {"y": y, "y_n": 1 - y, "f": f, "f_n": 1 - f}
-    assert model.outputs(vector, 1) == {"y": None, "y_n": None, "f": None, "f_n": None}
-    wait = {"y": 0, "y_n": None} if y == 0 else {"y": None, "y_n": 0}
-    wait |= {"f": 0, "f_n": None} if f == 0 else {"f": None, "f_n": 0}
+    rails = {"y": y, "y_n": 1 - y, "f": f, "f_n": 1 - f, "x": x, "x_n": 1 - x}
+    assert model.outputs(vector, 3) == rails
+    assert model.outputs(vector, 0) == rails
+    assert model.outputs(vector, 1) == dict.fromkeys(rails)
+    wait = {name: 0 if value == 0 else None for name, value in rails.items()}
     assert model.outputs(vector, 2) == wait
 
 
 def test_sequence_by_hand(model):
     # two vectors of the test above, one a cycle: y is 0 from phase 3 of cycle 0, then 1 from phase 3 of cycle 1,
-    # and f is 1 in both
+    # f is 1 in both, and x is 1, then 0
     first, second = (dict(zip(model.INPUTS, bits)) for bits in ((1, 1, 0, 1, 0), (0, 0, 1, 1, 1)))
     steps = {(cycle, phase): rails for cycle, phase, rails in model.sequence([first, second])}
-    assert steps[0, 0] == steps[0, 2] == {"y": 0, "y_n": 0, "f": 0, "f_n": 0}
-    assert steps[0, 3] == steps[1, 0] == {"y": 0, "y_n": 1, "f": 1, "f_n": 0}
-    assert steps[1, 1] == {"y": None, "y_n": None, "f": None, "f_n": None}
-    assert steps[1, 2] == {"y": 0, "y_n": None, "f": None, "f_n": 0}
-    assert steps[1, 3] == steps[2, 0] == {"y": 1, "y_n": 0, "f": 1, "f_n": 0}
-    assert steps[2, 2] == {"y": None, "y_n": 0, "f": None, "f_n": 0}
+    assert steps[0, 0] == steps[0, 2] == {"y": 0, "y_n": 0, "f": 0, "f_n": 0, "x": 0, "x_n": 0}
+    assert steps[0, 3] == steps[1, 0] == {"y": 0, "y_n": 1, "f": 1, "f_n": 0, "x": 1, "x_n": 0}
+    assert steps[1, 1] == {"y": None, "y_n": None, "f": None, "f_n": None, "x": None, "x_n": None}
+    assert steps[1, 2] == {"y": 0, "y_n": None, "f": None, "f_n": 0, "x": None, "x_n": 0}
+    assert steps[1, 3] == steps[2, 0] == {"y": 1, "y_n": 0, "f": 1, "f_n": 0, "x": 0, "x_n": 1}
+    assert steps[2, 2] == {"y": None, "y_n": 0, "f": None, "f_n": 0, "x": 0, "x_n": None}
     assert max(steps) == (2, 2)
 
 
@@ -133,7 +134,8 @@ def test_each_gate_takes_its_inputs_from_the_phase_before(first):
 
 def test_block_uses_every_first_cell_but_taps_and_fill(first):
     masters = {master for master, _ in first.instances.values()}
-    assert masters == {"umt_inv_1", "umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_ao21_1"}
+    assert masters == {"umt_inv_1", "umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_xor2_1",
+                       "umt_pfal_ao21_1"}
     assert {f"PC{phase}" for phase in range(4)} <= first.ports
 
 

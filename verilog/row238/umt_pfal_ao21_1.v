@@ -34,14 +34,14 @@ module umt_pfal_ao21_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A1)) = (0.361163, 0);
-        (posedge PC => (Y_N -: A1)) = (0.372933, 0);
+        (posedge PC => (Y +: A1)) = (0.36663, 0);
+        (posedge PC => (Y_N -: A1)) = (0.37295, 0);
         $setuphold(posedge PC, A1, 1.0498, 8.70972);
-        $setuphold(posedge PC, A1_N, 1.15967, 8.70972);
+        $setuphold(posedge PC, A1_N, 1.17187, 8.74634);
         $setuphold(posedge PC, A2, 1.17187, 8.59985);
-        $setuphold(posedge PC, A2_N, 1.14746, 8.56323);
+        $setuphold(posedge PC, A2_N, 1.17187, 8.59985);
         $setuphold(posedge PC, B1, 0.415039, 8.41675);
-        $setuphold(posedge PC, B1_N, 1.0376, 8.80127);
+        $setuphold(posedge PC, B1_N, 1.06201, 8.83789);
     endspecify
 endmodule
 `endcelldefine

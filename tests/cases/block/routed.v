@@ -10,6 +10,8 @@ module first (PC0,
     f,
     f_n,
     s,
+    x,
+    x_n,
     y,
     y_n,
     VGND,
@@ -25,6 +27,8 @@ module first (PC0,
  output f;
  output f_n;
  input s;
+ output x;
+ output x_n;
  output y;
  output y_n;
  inout VGND;
@@ -55,8 +59,8 @@ module first (PC0,
  wire s_n;
 
  umt_fill_1 FILLER_0_1 ();
- umt_fill_1 FILLER_0_12 ();
- umt_fill_1 FILLER_0_28 ();
+ umt_fill_1 FILLER_0_2 ();
+ umt_fill_1 FILLER_0_20 ();
  umt_tap_1 PHY_EDGE_ROW_0_Left_7 (.VGND(VGND),
     .VPWR(VPWR));
  umt_tap_1 PHY_EDGE_ROW_0_Right_0 (.VGND(VGND),
@@ -240,4 +244,15 @@ module first (PC0,
     .VPWR(VPWR),
     .Y(y),
     .Y_N(y_n));
+ umt_pfal_xor2_1 p3_xor (.A(q2),
+    .A_N(q2_n),
+    .B(m2),
+    .B_N(m2_n),
+    .PC(PC3),
+    .VGND(VGND),
+    .VNB(VGND),
+    .VPB(VPWR),
+    .VPWR(VPWR),
+    .Y(x),
+    .Y_N(x_n));
 endmodule
