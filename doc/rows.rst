@@ -59,11 +59,11 @@ In row272 psdm starts at 1.385 um rather than the kit's 1.355 um, so that a cont
 Column grid
 -----------
 
-Both rows take their columns from the same rule-derived constraint graph. Row272 rounds each column up to a 0.23 um grid, the half-site grid of the symbolic placement, and row238 rounds it up to the 0.005 um manufacturing grid. Drawn on the manufacturing grid, row272 takes the same number of sites as row238 for each of the six cells measured below. The whole saving in sites therefore comes from the source grid, and row238 adds only its lower height of 2.38 um against 2.72 um.
+Both rows take their columns from the same rule-derived constraint graph. Row272 rounds each column up to a 0.23 um grid, the half-site grid of the symbolic placement, and row238 rounds it up to the 0.005 um manufacturing grid. Drawn on the manufacturing grid, row272 takes the same number of sites as row238 for each cell measured below but umt_pfal_xor2_1, which takes one site less there (see Met1 lines and a climbing clock). The saving in sites therefore comes from the source grid, and row238 adds its lower height of 2.38 um against 2.72 um.
 
-You can draw a row on another column grid without a template of its own, for example ``python -m umtuck.build --row row272 --grid 0.005 --out build/grid``. The grid must be a positive whole multiple of 0.005 um, and any other value stops the build with exit status 2. ``make draw`` draws the six cells of row272 on the 0.005 um grid into build/grid/row272/gds, and ``make own-rules`` runs the project's rule script on them with the row272 template. These copies get no Magic views, no LEF and no signoff DRC or LVS. ``make area`` reads their widths from the boundary (235/4) of each GDS and prints them beside both rows. Its verdict still holds each row238 cell to the area of the same cell in row272.
+You can draw a row on another column grid without a template of its own, for example ``python -m umtuck.build --row row272 --grid 0.005 --out build/grid``. The grid must be a positive whole multiple of 0.005 um, and any other value stops the build with exit status 2. ``make draw`` draws every cell of row272 on the 0.005 um grid into build/grid/row272/gds, and ``make own-rules`` runs the project's rule script on them with the row272 template. These copies get no Magic views, no LEF and no signoff DRC or LVS. ``make area`` reads their widths from the boundary (235/4) of each GDS and prints them beside both rows. Its verdict still holds each row238 cell to the area of the same cell in row272.
 
-The figures below come from the area step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit b12c734, whose own-rules step found no violation in the grid copies.
+The figures below come from the area step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit b12c734, whose own-rules step found no violation in the grid copies, and for the xor2 and the ao21 from the same step in the fresh-clone run named in "Output balance".
 
 .. list-table::
    :header-rows: 1
@@ -96,6 +96,20 @@ The figures below come from the area step of ``make check`` in the fresh-clone r
      - 26.2752
      - 20.0192
      - 17.5168
+   * - umt_pfal_xor2_1
+     - 19
+     - 14
+     - 15
+     - 23.7728
+     - 17.5168
+     - 16.4220
+   * - umt_pfal_ao21_1
+     - 18
+     - 14
+     - 14
+     - 22.5216
+     - 17.5168
+     - 15.3272
    * - umt_inv_1
      - 4
      - 3
@@ -139,6 +153,15 @@ The met1 line 0.395 to 0.625 um high keeps met1.spacing from a wire on track 0.8
 umt_pfal_buf_1 places the nMOS trees at both ends of the n row on PC and the latch in the middle on VGND, with the two pull-ups above the latch. Y crosses the latch on the high track and Y_N on the low track, so the two outputs are mirror images about the pad row with runs of equal length and no poly jumper. Its power clock has the role pc_strap and joins the pull-ups through the strap at the latch. With the role pc, the clock's li1 would climb at the left end of the row and run above the p diffusion only as far as the latch, over the half of the cell that holds A and Y, and PC would couple 0.169 fF to Y against 0.096 fF to Y_N, and five times more to A than to A_N, which gave 17.7 % on the clock-charge figure (see "Output balance").
 
 umt_pfal_and2_1 turns its series tree so that Y ends the row on the left, and a diffusion break parts the tree's PC contact from the latch's Y contact. The parallel tree puts a PC contact between its two Y_N contacts, and Y_N ends the row on the right. Each output so has a contact at a cell end and one at the latch. No PC contact ends the n row, so the power clock joins its pull-ups through a strap.
+
+umt_pfal_ao21_1 has a node in each tree that joins three devices: n1 in the Y tree (A1 from PC, A2 to Y) and n2 in the Y_N tree (B1_N from PC, A1_N and A2_N to Y_N). Each of these nodes is contacted twice, once on each side of a diffusion break, and joins on the low track.
+
+.. code-block:: text
+
+   n:  Y  A2  n1 | n1  A1  PC  B1  Y  XMN1  VGND  XMN2  Y_N  A1_N  n2  B1_N  PC | n2  A2_N  Y_N
+   p:                              Y  XMP1  PC    XMP2  Y_N
+
+Each output so has a contact at a cell end and one at the latch, and both reach their outer contacts on the high track, over their tree's inner node. The two trees cannot be mirror images, because B1 joins Y to PC directly and no device of the Y_N tree touches both Y_N and PC. The Y tree's PC contact therefore faces the latch's Y column across B1's gate, and PC couples more to Y than to Y_N (see "Output balance"). No PC contact ends the n row, so the power clock joins its pull-ups through a strap, as in the and2. Placed with only n2 contacted twice and Y's outer run over a tree with an uncontacted n1, the cell gave 7.3 % on the whole-wire figure in row238, because n2's run lay under Y_N's alone.
 
 Where the placement asks for it, or no PC contact ends the n row, the met1 line on track 0.51 is strapped up in met1 to an mcon on track 1.87 over the first pull-up PC contact. The strap is 0.29 um wide and reaches 1.985 um, which keeps met1.spacing from the VPWR rail. The pull-ups' li1 then stops at their licons, with no li1 run above the p diffusion. The strap closes every met1 track between the rails across its own width, and the router sees it as part of the PC pin.
 

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import shutil
 import subprocess
 
 import gdstk
@@ -249,3 +250,68 @@ def test_merge_fills_the_master(root, tmp_path):
     assert run.returncode == 0
     merged = gdstk.read_gds(tmp_path / "one.gds")
     assert sorted(cell.name for cell in merged.cells) == ["one", "umt_inv_1"]
+
+
+# The block run on the committed Verilog models
+
+PHASE = 12.5
+
+
+def model_bench(model, vectors):
+    """A bench that clocks the block in four phases, applies one vector a cycle and prints every wrong output."""
+    lines = ["`timescale 1ns / 1ps", "module bench;",
+             f"    reg {', '.join(model.INPUTS)}, PC0, PC1, PC2, PC3;",
+             f"    wire {', '.join(model.OUTPUTS)};",
+             "    first block (" + ", ".join(f".{name}({name})" for name in (*model.INPUTS, *model.OUTPUTS)) +
+             ", .PC0(PC0), .PC1(PC1), .PC2(PC2), .PC3(PC3));",
+             "    initial begin",
+             "        PC0 = 0; PC1 = 0; PC2 = 0; PC3 = 0;"]
+
+    # apply each vector in phase 2 of the cycle before its own, and judge it in phases 3 and 0; the clocks
+    # start low for one phase, so that every gate has followed its inputs once
+    lines.append("        " + " ".join(f"{name} = {vectors[0][name]};" for name in model.INPUTS))
+    lines.append(f"        #{2 * PHASE};")
+    for cycle in range(len(vectors) + 1):
+        for phase in range(4):
+            clocks = " ".join(f"PC{stage} = {int((phase - stage) % 4 in (0, 1))};" for stage in range(4))
+            lines.append(f"        {clocks}")
+            if phase == 2 and cycle + 1 < len(vectors):
+                lines.append("        " + " ".join(f"{name} = {vectors[cycle + 1][name]};" for name in model.INPUTS))
+            lines.append(f"        #{PHASE};")
+            source = cycle if phase == 3 else cycle - 1
+            if phase in (3, 0) and 0 <= source < len(vectors):
+                final = model.stages(vectors[source])[3]
+                for name in model.OUTPUTS:
+                    lines.append(f'        if ({name} !== {final[name]}) $display("FAIL: vector {source} phase {phase} '
+                                 f'{name}=%b, model {final[name]}", {name});')
+            lines.append(f"        #{PHASE};")
+    lines += ['        $display("DONE");', "    end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def run_models(root, tmp_path, netlist, bench):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    (tmp_path / "bench.v").write_text(bench)
+    models = sorted(str(path) for path in (root / "verilog" / "row238").glob("*.v"))
+    image = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "bench.v"), str(netlist),
+                               *models], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    print(run.stdout)
+    assert run.returncode == 0, run.stderr
+    assert "DONE" in run.stdout, "the bench did not reach its end"
+    return run.stdout
+
+
+def test_block_on_the_verilog_models_computes_the_model(root, model, tmp_path):
+    vectors = list(model.vectors())
+    printed = run_models(root, tmp_path, root / "block" / "first.v", model_bench(model, vectors))
+    assert "FAIL" not in printed
+
+
+def test_block_on_the_verilog_models_catches_a_swapped_pair(root, model, edited, tmp_path):
+    swapped = edited("block/first.v", (".A(q2), .A_N(q2_n), .B(m2)", ".A(q2_n), .A_N(q2), .B(m2)"))
+    printed = run_models(root, tmp_path, swapped, model_bench(model, list(model.vectors())))
+    assert "FAIL: vector" in printed and " x=" in printed
