@@ -88,7 +88,7 @@ Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss
 Results
 -------
 
-These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit b12c734, with the series devices at 0.65 um and the pull-ups at 0.58 um (see "Sizing and the pull-up body tie") and the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
+These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit b12c734, with the series devices at 0.65 um and the pull-ups at 0.58 um (see "Sizing and the pull-up body tie") and the cells drawn as "Rows and cells as drawn" describes them. The rows of umt_pfal_xor2_1 and umt_pfal_ao21_1 come from the same commands in the fresh-clone run of ``.ci/run`` at commit 9464d26, which gave the other cells' figures again. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +113,16 @@ These figures come from ``make extract``, the balance command and the input-load
      - 2.13 %, 23.0 aF
      - 17.18 % (A0), 1.9 aF
      - 3.45 % and 3.41 % (A1), 30 aF
+   * - umt_pfal_xor2_1, row238
+     - 3.55 %, 52.4 aF
+     - 0.66 %, 9.7 aF
+     - 85.97 % (B), 107.8 aF
+     - 28.41 % and 28.79 % (B), 830 aF
+   * - umt_pfal_ao21_1, row238
+     - 1.11 %, 13.3 aF
+     - 5.84 %, 71.4 aF
+     - 31.05 % (B1), 4.6 aF
+     - 8.30 % and 8.71 % (A1), 75 aF
    * - umt_pfal_buf_1, row272
      - 2.43 %, 18.3 aF
      - 3.98 %, 30.3 aF
@@ -128,6 +138,16 @@ These figures come from ``make extract``, the balance command and the input-load
      - 2.76 %, 31.2 aF
      - 13.10 % (A0), 1.3 aF
      - 3.56 % and 3.53 % (A1), 32 aF
+   * - umt_pfal_xor2_1, row272
+     - 3.49 %, 55.2 aF
+     - 2.91 %, 46.0 aF
+     - 90.90 % (B), 155.2 aF
+     - 25.82 % and 26.15 % (B), 739 aF
+   * - umt_pfal_ao21_1, row272
+     - 2.16 %, 26.2 aF
+     - 7.05 %, 87.6 aF
+     - 100 % (A2), 1.0 aF
+     - 8.25 % and 8.68 % (A1), 74 aF
 
 The wider devices moved the whole-wire and clock-charge figures a little, because the wider diffusion lies closer to the runs. The and2's clock charge in row272 rose from 4.08 % to 4.67 %, and its input load in row272 from 4.90 % to 4.93 %, both near the limit.
 
@@ -164,6 +184,26 @@ The pin capacitances behind the input-load figure, at tt in row238, are these. T
      - 2.6794, 2.6523
      - 1.4701, 1.4431
      - 2.6931, 2.6402 at A0=0 A1=0
+   * - umt_pfal_xor2_1, A and A_N
+     - 2.5264, 2.3432
+     - 1.4716, 1.4963
+     - 2.6352, 2.2361 at B=0
+   * - umt_pfal_xor2_1, B and B_N
+     - 2.0914, 2.9215
+     - 1.0299, 1.8605
+     - 2.0846, 3.1286 at A=1
+   * - umt_pfal_ao21_1, A1 and A1_N
+     - 0.8323, 0.9076
+     - 0.2226, 0.2367
+     - 0.7918, 0.9947 at A2=1 B1=1
+   * - umt_pfal_ao21_1, A2 and A2_N
+     - 0.8781, 0.8965
+     - 0.2105, 0.2107
+     - 0.9640, 0.8352 at A1=0 B1=0
+   * - umt_pfal_ao21_1, B1 and B1_N
+     - 0.8814, 0.8483
+     - 0.2332, 0.2435
+     - 0.9058, 0.8033 at A1=0 A2=0
 
 The buffer joins its power clock to the pull-ups through the met1 strap at the latch (the role pc_strap). Before, its left n-row PC contact climbed in li1 to the PC run above the p diffusion, and that run ended at the latch's pull-up, so the column and the run lay on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A. That join gave 17.73 % (clock charge) and 79.1 % (inputs) in row238. The planted fault ``buffer_clock_column`` gives the buffer that join again, and the clock-charge row must fail on it (17.71 % with the wider devices, in the run named under Results). The strap costs no site, but it closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 with the li1 join, and 102 and 2 in row272, against 265 and 35.
 
@@ -238,6 +278,13 @@ Exchanging the couplings moves the charge of a Y rise by (C(PC,Y) - C(PC,Y_N)) t
      - -0.0117
 
 The ratio is 0.87 on both outputs. As extracted, the two outputs draw 0.035 fC (0.3 %) apart. With the li1 join of the clock that the buffer had before, the same run gave shifts of 0.1145 and -0.1142 fC against 0.1317 fC from the figure, and the outputs drew 0.234 fC apart. These numbers come from ``make clock-charge`` in the same run. The couplings now differ by only 6.5 aF, so the shift is small beside the charge, and a later join that brings them closer still can leave the step without a figure to compare.
+
+The xor2 and the ao21
+---------------------
+
+The xor2 meets the whole-wire and clock-charge rows in both rows, because its trees have the same shape and its outputs join their outer contacts on met1 lines of the same length (see "Rows and cells as drawn", section Met1 lines and a climbing clock). Its inputs and input-load rows fail on the B pair by far more than any other cell. All four inputs cross the latch on met1, and the nesting of their runs puts B on the pad track over the latch only and B_N on the top track across the whole cell. B_N so carries 0.83 fF more wire than B, lies beside the clock's li1 run and crosses both of its climbing columns, which gives it 0.125 fF to PC against B's 0.018 fF in row238. Each input of the xor2 also carries about 2.1 to 2.9 fF of pin capacitance, against about 0.85 fF for an input of the and2, because every input run spans the latch. The A pair, whose runs are as long as each other, misses the input-load row too (7.25 % at tt in row238), while its inputs figure passes (2.03 %).
+
+The ao21 meets the whole-wire row but misses the clock-charge row, by 5.84 % in row238 and 7.05 % in row272. B1 joins Y to PC directly, so the Y tree's PC contact faces the latch's Y column across B1's gate, and PC couples 0.154 fF to Y against 0.125 fF to Y_N in row238. The Y_N tree has no device between Y_N and PC that could mirror it. Two other placements, tried outside CI in row238, put B1 at the Y tree's outer end, so that PC's contact faced Y's outer contact instead, and gave 14.1 % (n1 not contacted) and 6.4 % (n1 contacted twice). Its input-load row fails on A1 (8.30 % at tt), for the reason the and2's A does: A1's device joins PC to the series node, while A1_N's joins n2 to Y_N, so their channels see different drains while the latch holds a value. The other two pairs pass (A2 2.06 %, B1 3.75 %).
 
 Limits of the figures
 ---------------------

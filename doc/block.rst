@@ -28,16 +28,16 @@ block/first.v is a structural netlist, so no synthesis step can move a gate to a
      - p2_and = m1 & cd1, p2_buf_m, p2_buf_s
    * - 3
      - PC3
-     - p3_mux = s2 ? m2 : q2, which drives the outputs y and y_n
+     - p3_mux = s2 ? m2 : q2 (the outputs y and y_n), p3_xor = q2 ^ m2 (umt_pfal_xor2_1, the outputs x and x_n), p3_ao = (m2 & !s2) | q2 (umt_pfal_ao21_1, the outputs f and f_n)
 
-The block computes y = s ? (c & d) : (a & b & c & d). block/model.py gives, for each input vector, the rails that each phase evaluates and the outputs in each phase of the cycle, and ``sequence`` gives the outputs of a run that applies one vector a cycle. Run ``python block/model.py`` for the whole table.
+The block computes y = s ? (c & d) : (a & b & c & d), x = m1 & !(c & d) and f = m1 & (!s | (c & d)), where m1 = s ? (c & d) : (a & b). p3_ao takes !s2 as the pair s2_n and s2 swapped, which costs no gate. block/model.py gives, for each input vector, the rails that each phase evaluates and the outputs in each phase of the cycle, and ``sequence`` gives the outputs of a run that applies one vector a cycle. Run ``python block/model.py`` for the whole table.
 
 .. list-table::
    :header-rows: 1
 
    * - phase
      - PC3
-     - y and y_n
+     - each output pair (y, x, f)
    * - 3
      - evaluates
      - the result of this cycle's inputs, judged at the end of the phase
@@ -51,7 +51,9 @@ The block computes y = s ? (c & d) : (a & b & c & d). block/model.py gives, for 
      - low
      - the rail that was low reads 0; the rail that was high is not judged
 
-In phase 2 the rail that was high keeps a residual near the pull-up threshold (about 0.8 V), because p3_mux's inputs fell while PC3 held. The static inputs must hold while PC0 evaluates and holds (phases 0 and 1) and may change in phases 2 and 3. Their result shows from phase 3 of the same cycle, and before PC3 first evaluates both outputs read 0.
+In phase 2 the rail that was high keeps a residual near the pull-up threshold (about 0.8 V), because the inputs of the phase-3 gates fell while PC3 held. The static inputs must hold while PC0 evaluates and holds (phases 0 and 1) and may change in phases 2 and 3. Their result shows from phase 3 of the same cycle, and before PC3 first evaluates every output reads 0.
+
+The tests run block/first.v on the committed Verilog models of ``verilog/row238`` with iverilog, with four power clocks 25 ns apart that start low, and apply every input vector in turn, one a cycle. Every output rail must equal the model in phases 3 and 0 of its cycle. The same bench with the xor2's A and A_N pins swapped must report x as wrong. The models carry the cells' functions but not their analogue behaviour, so this run checks the netlist and the views, not the transistors.
 
 Flow
 ----
@@ -108,7 +110,7 @@ An inserted buffer therefore fails twice, once as an added instance and once as 
 Results
 -------
 
-These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit b12c734, on eight cores, with the buffer joined by its strap, the mux by its top line and the devices as the sizing study chose them. The run at cd1f7f3, before the sizing study, gave the same figures.
+These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit 9464d26, on six cores, with the xor2 and the ao21 in phase 3. The run at b12c734, before they were added, gave 15 cells in 6 rows, 365 um of wire and 38 violations after the first pass.
 
 .. list-table::
    :header-rows: 1
@@ -116,27 +118,27 @@ These figures are from the block step of ``make check`` in the fresh-clone run o
    * - figure
      - value
    * - cells of block/first.v
-     - 15 (5 umt_inv_1, 3 umt_pfal_and2_1, 2 umt_pfal_mux2_1, 5 umt_pfal_buf_1)
+     - 17 (5 umt_inv_1, 3 umt_pfal_and2_1, 2 umt_pfal_mux2_1, 5 umt_pfal_buf_1, 1 umt_pfal_xor2_1, 1 umt_pfal_ao21_1)
    * - added by the flow
-     - 16 umt_tap_1 (12 of them row ends), 76 umt_fill_1
+     - 18 umt_tap_1 (14 of them row ends), 100 umt_fill_1
    * - rows, core
-     - 6 rows, 15.64 by 14.28 um (223.3 um2)
+     - 7 rows, 17.02 by 16.66 um (283.6 um2)
    * - die
-     - 21.16 by 19.04 um
+     - 22.54 by 21.42 um
    * - utilization
-     - 0.549 of the netlist's cells (122.62 um2), 0.627 with the taps
+     - 0.544 of the netlist's cells (154.37 um2), 0.614 with the taps
    * - wire length
-     - 365 um (met1 114, met2 181, met3 45, met4 23)
+     - 448 um (met1 140, met2 210, met3 65, met4 31)
    * - detailed router violations
-     - 38 after the first pass, 0 after the fourth
-   * - detailed router time
-     - 9 s
+     - 53 after the first pass, 0 after the fourth
+   * - routing time, global and detailed
+     - 7 s
    * - antenna violations
      - 0
    * - signoff routed
-     - pass: every row cell as now drawn, lvs (88 devices match), drc in Magic and in the kit's KLayout deck
+     - pass: every row cell as now drawn, lvs (110 devices match), drc in Magic and in the kit's KLayout deck
 
-The route depends on how many via landings each cell leaves on its pins, which ``make access`` counts on every li1 pin. The outputs keep these in row238: umt_pfal_buf_1 Y 49 and Y_N 2, umt_pfal_and2_1 Y 157 and Y_N 24, umt_pfal_mux2_1 Y 34 and Y_N 34, umt_inv_1 Y 4. The buffer's strap closes met1 across the middle of the cell, so its Y_N has 2 landings where its li1 join of the clock left 35. The mux's inputs A0_N and A1 have 1 each, as do the buffer's A and A_N. In runs of ``make block`` outside CI, the same block needed 8 passes and 14 s with the earlier joins of both cells, and 9 passes and 24 s with the buffer's strap and the mux's clock as a li1 run above the p diffusion that climbed at both row ends.
+The route depends on how many via landings each cell leaves on its pins, which ``make access`` counts on every li1 pin. The outputs keep these in row238: umt_pfal_buf_1 Y 49 and Y_N 2, umt_pfal_and2_1 Y 157 and Y_N 24, umt_pfal_mux2_1 Y 34 and Y_N 34, umt_pfal_ao21_1 Y 510 and Y_N 463, umt_inv_1 Y 4. umt_pfal_xor2_1 has no li1 pin, so ``make access`` has nothing of it to count. The router reaches its met1 pins with a via from met2, as it does the mux's select pins. The buffer's strap closes met1 across the middle of the cell, so its Y_N has 2 landings where its li1 join of the clock left 35. The mux's inputs A0_N and A1 have 1 each, as do the buffer's A and A_N. In runs of ``make block`` outside CI, the same block needed 8 passes and 14 s with the earlier joins of both cells, and 9 passes and 24 s with the buffer's strap and the mux's clock as a li1 run above the p diffusion that climbed at both row ends.
 
 In the review of this block, before the row-end taps were added, the route also finished with no violation for utilizations from 0.40 to 0.90 and placement densities from 0.60 to 0.95. Its time varied from 13 s to 144 s with the settings, on one thread, so the time of a larger block must be measured before it goes into CI.
 

@@ -110,7 +110,7 @@ A gate driven by another PFAL gate sees its old input fall to the driver's resid
 Results
 -------
 
-The figures below come from the fresh-clone run of ``.ci/run`` at commit b12c734 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The data-change figures of the sign-off's own run of the bench in that run are the same.
+The figures below come from the fresh-clone run of ``.ci/run`` at commit b12c734 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores), and those of the xor2 and the ao21 from the fresh-clone run at commit 9464d26, which gave the other cells' figures again. The data-change figures of the sign-off's own run of the bench in those runs are the same.
 
 .. list-table:: Shortest working ramp, 20 fF, and the first PC transition of the tables
    :header-rows: 1
@@ -131,8 +131,16 @@ The figures below come from the fresh-clone run of ``.ci/run`` at commit b12c734
      - 6 ns
      - 15 ns
      - 4.5 and 11.5 ns
+   * - umt_pfal_xor2_1
+     - 7 ns
+     - 15 ns
+     - 5.5 and 11.5 ns
+   * - umt_pfal_ao21_1
+     - 6 ns
+     - 15 ns
+     - 4.5 and 11.5 ns
 
-With the series devices at 0.65 um and the pull-ups at 0.58 um, the buffer meets the 10 ns limit at ss, and the and2 and the mux miss it, so their ss rows stand on the pending list. Before the sizing study the figures at ss were 11, 16 and 18 ns. The planted fault ``buffer_narrow_tree`` narrows the buffer's tree devices back to 0.52 um, and the buffer's data-change row must fail on it. The recovered rail keeps 0.85 V at tt and 0.79 V at ss at a 30 ns ramp.
+With the series devices at 0.65 um and the pull-ups at 0.58 um, the buffer meets the 10 ns limit at ss, and every cell with a series tree (the and2, the mux, the xor2 and the ao21) misses it, so their ss rows stand on the pending list. The xor2 and the ao21 are sized as the mux, whose rule the sizing study chose. Before the sizing study the figures at ss were 11, 16 and 18 ns. The planted fault ``buffer_narrow_tree`` narrows the buffer's tree devices back to 0.52 um, and the buffer's data-change row must fail on it. The recovered rail keeps 0.85 V at tt and 0.79 V at ss at a 30 ns ramp.
 
 Second opinions
 ---------------

@@ -202,7 +202,7 @@ Both lines close track 0.51, so the power clock has the role pc_climb. Every PC 
 * Where the run lies on a met1 track that keeps met1.spacing from the rail and from a run on track 1.87, one met1 pad of 0.37 by 0.23 um sits on the run over the middle pull-up contact. In row272 that is track 2.21, so the pad lies over the latch, alike to both trees.
 * Otherwise every climbing column gets such a pad on the first of the pad, high and low tracks that no met1 run passes there, and a column with none is refused. In row238 both pads lie on track 1.19, each between an A and an A_N landing. Each pad keeps 0.47 um in x from those landings, and both trees are equally wide.
 
-The figures below come from ``make area`` and from ``umtuck.electrical.balance`` on the netlists of ``make extract``, run on branch xor. Row272 on the 0.005 um grid takes one site less than row238, because only row272's clock run lies on a free met1 track, so row238 pads both climbing columns.
+The figures below come from the area step and from signoff's run of ``umtuck.electrical.balance`` on the extracted netlists in the fresh-clone run of ``.ci/run`` at commit 9464d26. Row272 on the 0.005 um grid takes one site less than row238, because only row272's clock run lies on a free met1 track, so row238 pads both climbing columns.
 
 .. list-table::
    :header-rows: 1
