@@ -1,6 +1,7 @@
 # Shared fixtures
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -54,3 +55,25 @@ def cell_copy(tmp_path):
         return target
     return copy
 
+
+
+def run_iverilog(sources, bench, folder, *defines):
+    """Compile with iverilog -g2012 and run vvp; a missing tool or a failed compile fails the test."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    (folder / "bench.v").write_text(bench)
+    image = folder / "bench.vvp"
+    command = ["iverilog", "-g2012", *defines, "-o", str(image), str(folder / "bench.v"), *map(str, sources)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    print(run.stdout)
+    assert run.returncode == 0, run.stderr
+    assert "DONE" in run.stdout, "the bench did not reach its end"
+    return run.stdout
+
+
+@pytest.fixture
+def simulate():
+    """Run a Verilog bench on its sources with iverilog."""
+    return run_iverilog

@@ -2,7 +2,6 @@
 
 import importlib.util
 import os
-import shutil
 import subprocess
 
 import gdstk
@@ -289,29 +288,18 @@ def model_bench(model, vectors):
     return "\n".join(lines)
 
 
-def run_models(root, tmp_path, netlist, bench):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    (tmp_path / "bench.v").write_text(bench)
-    models = sorted(str(path) for path in (root / "verilog" / "row238").glob("*.v"))
-    image = tmp_path / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "bench.v"), str(netlist),
-                               *models], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    print(run.stdout)
-    assert run.returncode == 0, run.stderr
-    assert "DONE" in run.stdout, "the bench did not reach its end"
-    return run.stdout
+def run_models(root, tmp_path, simulate, netlist, bench):
+    models = sorted((root / "verilog" / "row238").glob("*.v"))
+    return simulate([netlist, *models], bench, tmp_path)
 
 
-def test_block_on_the_verilog_models_computes_the_model(root, model, tmp_path):
+def test_block_on_the_verilog_models_computes_the_model(root, model, tmp_path, simulate):
     vectors = list(model.vectors())
-    printed = run_models(root, tmp_path, root / "block" / "first.v", model_bench(model, vectors))
+    printed = run_models(root, tmp_path, simulate, root / "block" / "first.v", model_bench(model, vectors))
     assert "FAIL" not in printed
 
 
-def test_block_on_the_verilog_models_catches_a_swapped_pair(root, model, edited, tmp_path):
+def test_block_on_the_verilog_models_catches_a_swapped_pair(root, model, edited, tmp_path, simulate):
     swapped = edited("block/first.v", (".A(q2), .A_N(q2_n), .B(m2)", ".A(q2_n), .A_N(q2), .B(m2)"))
-    printed = run_models(root, tmp_path, swapped, model_bench(model, list(model.vectors())))
+    printed = run_models(root, tmp_path, simulate, swapped, model_bench(model, list(model.vectors())))
     assert "FAIL: vector" in printed and " x=" in printed

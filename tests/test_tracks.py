@@ -260,7 +260,7 @@ def test_met1_runs_on_one_track_are_refused(cell_copy, row238, rules, old, new, 
     assert error.value.line == place.read_text().splitlines().index(blamed) + 1
 
 
-@pytest.mark.parametrize("role", ["pc_strap", "pc_top"])
+@pytest.mark.parametrize("role", ["pc_strap", "pc_top", "pc_climb"])
 def test_clock_role_without_a_pull_up_says_so(cell_copy, row238, rules, role):
     folder = cell_copy(BUFFER)
     spice = folder / f"{BUFFER}.spice"
@@ -520,19 +520,6 @@ def test_clock_climb_across_a_run_is_refused(cell_copy, row238, rules):
                                                   "0.85 um") as error:
         tracks.plan(load_xor(folder, row238), row238, rules)
     assert error.value.line == place.read_text().splitlines().index('A = "low"') + 1
-
-
-def test_clock_climb_without_a_pull_up_is_refused(cell_copy, row238, rules):
-    folder = cell_copy(BUFFER)
-    spice = folder / f"{BUFFER}.spice"
-    spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
-                                                                                          "XMP2 Y_N Y VPWR"))
-    place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text().replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                                               'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]')
-                     .replace('PC = "pc_strap"', 'PC = "pc_climb"'))
-    with pytest.raises(tracks.RoutingError, match="PC has the role pc_climb, but no contact in row p"):
-        plan_copy(folder, row238, rules)
 
 
 def test_clock_pin_with_every_track_passed_is_refused(root, row238, rules):

@@ -27,22 +27,6 @@ def write(root, name, cells, out, *options):
     return verilog.main(["--lib", str(case(root, name)), "--out", str(out), *options, *cells])
 
 
-def simulate(sources, bench, folder, *defines):
-    """Compile with iverilog -g2012 and run vvp; a missing tool or a failed compile fails the test."""
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    (folder / "bench.v").write_text(bench)
-    image = folder / "bench.vvp"
-    command = ["iverilog", "-g2012", *defines, "-o", str(image), str(folder / "bench.v"), *map(str, sources)]
-    compiled = subprocess.run(command, capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    print(run.stdout)
-    assert run.returncode == 0, run.stderr
-    assert "DONE" in run.stdout, "the bench did not reach its end"
-    return run.stdout
-
-
 # Interpolation
 
 def test_grid_points():
@@ -276,7 +260,7 @@ endmodule
 """
 
 
-def test_inverter_inverts(root, tmp_path):
+def test_inverter_inverts(root, tmp_path, simulate):
     library = verilog.read(case(root, "example"))
     source = tmp_path / f"{INVERTER}.v"
     source.write_text(verilog.model(library, INVERTER))
@@ -284,7 +268,7 @@ def test_inverter_inverts(root, tmp_path):
     assert "FAIL" not in printed and printed.count("Y=") == 4
 
 
-def test_buffer_stores_and_gates(root, tmp_path):
+def test_buffer_stores_and_gates(root, tmp_path, simulate):
     library = verilog.read(case(root, "example"))
     source = tmp_path / f"{BUFFER}.v"
     source.write_text(verilog.model(library, BUFFER))
@@ -292,7 +276,7 @@ def test_buffer_stores_and_gates(root, tmp_path):
     assert "FAIL" not in printed and printed.count("Y_N=") == 7
 
 
-def test_bench_catches_an_ungated_rail(root, tmp_path):
+def test_bench_catches_an_ungated_rail(root, tmp_path, simulate):
     library = verilog.read(case(root, "example"))
     source = tmp_path / f"{BUFFER}.v"
     text = verilog.model(library, BUFFER)
@@ -301,7 +285,7 @@ def test_bench_catches_an_ungated_rail(root, tmp_path):
     assert "FAIL: PC low, A=0" in printed
 
 
-def test_bench_catches_a_pulse_at_the_edge(root, tmp_path):
+def test_bench_catches_a_pulse_at_the_edge(root, tmp_path, simulate):
     """A flop on the rising edge of PC lets the old value through for zero time, which the bench counts."""
     library = verilog.read(case(root, "example"))
     source = tmp_path / f"{BUFFER}.v"
@@ -327,7 +311,7 @@ def test_models_compile_with_power_pins(root, tmp_path):
         assert compiled.returncode == 0, compiled.stderr
 
 
-def test_specify_delays_apply(root, tmp_path):
+def test_specify_delays_apply(root, tmp_path, simulate):
     """With -gspecify, Y of the buffer rises 1.75 ns after PC and Y of the inverter moves 0.05 ns after A."""
     library = verilog.read(case(root, "example"))
     for name in (INVERTER, BUFFER):
@@ -355,7 +339,7 @@ endmodule
 
 
 @pytest.mark.parametrize("cell, function", [(AND2, lambda a, b, s: a & b), (MUX2, lambda a, b, s: b if s else a)])
-def test_dual_rail_gates_store_next_state(root, tmp_path, cell, function):
+def test_dual_rail_gates_store_next_state(root, tmp_path, cell, function, simulate):
     library = verilog.read(case(root, "gates"))
     source = tmp_path / f"{cell}.v"
     source.write_text(verilog.model(library, cell))
