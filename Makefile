@@ -5,13 +5,15 @@ SHELL := /bin/bash
 PYTHON ?= .venv/bin/python
 THREADS ?= $(shell nproc)
 ROWS := row238 row272
-CELLS := umt_pfal_buf_1 umt_pfal_and2_1 umt_pfal_mux2_1 umt_pfal_xor2_1 umt_pfal_ao21_1 umt_inv_1 umt_tap_1 umt_fill_1
+CELLS := umt_pfal_buf_1 umt_pfal_and2_1 umt_pfal_mux2_1 umt_pfal_xor2_1 umt_pfal_ao21_1 umt_2n2n2p_buf_1 umt_ecrl_buf_1 \
+	umt_inv_1 umt_buf_2 umt_tie_1 umt_tap_1 umt_fill_1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/umtuck.toml
 SOURCE_CONFIG := signoff/umtuck_row272.toml
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK := first
-CHARACTERISED := umt_pfal_buf_1 umt_pfal_and2_1 umt_pfal_mux2_1 umt_pfal_xor2_1 umt_pfal_ao21_1 umt_inv_1
+CHARACTERISED := umt_pfal_buf_1 umt_pfal_and2_1 umt_pfal_mux2_1 umt_pfal_xor2_1 umt_pfal_ao21_1 umt_2n2n2p_buf_1 umt_ecrl_buf_1 \
+	umt_inv_1 umt_buf_2 umt_tie_1
 LIBRARY := umt_row238
 
 # run a step and print its time

@@ -27,8 +27,9 @@ def stages(vector):
     """True and complement rails that each phase evaluates, for held inputs."""
     a, b, c, d, s = (vector[name] for name in INPUTS)
 
-    # phase 0
-    ab, cd, s0 = a & b, c & d, s
+    # phase 0, with the select gated by a pair that a tie holds high
+    mode = 1
+    ab, cd, s0 = a & b, c & d, s & mode
 
     # phase 1
     m1 = cd if s0 else ab

@@ -16,14 +16,19 @@ SUPPLIES = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 # logic of each cell on its true rails, and the complement pin of each input
 LOGIC = {
     "umt_inv_1": lambda pins: {"Y": 1 - pins["A"]},
+    "umt_buf_2": lambda pins: {"X": pins["A"]},
+    "umt_tie_1": lambda pins: {"HI": 1, "LO": 0},
     "umt_pfal_buf_1": lambda pins: {"Y": pins["A"]},
+    "umt_2n2n2p_buf_1": lambda pins: {"Y": pins["A"]},
+    "umt_ecrl_buf_1": lambda pins: {"Y": pins["A"]},
     "umt_pfal_and2_1": lambda pins: {"Y": pins["A"] & pins["B"]},
     "umt_pfal_mux2_1": lambda pins: {"Y": pins["A1"] if pins["S"] else pins["A0"]},
     "umt_pfal_xor2_1": lambda pins: {"Y": pins["A"] ^ pins["B"]},
     "umt_pfal_ao21_1": lambda pins: {"Y": (pins["A1"] & pins["A2"]) | pins["B1"]},
 }
-TRUE_INPUTS = {"umt_pfal_buf_1": ("A",), "umt_pfal_and2_1": ("A", "B"), "umt_pfal_mux2_1": ("A0", "A1", "S"),
-               "umt_pfal_xor2_1": ("A", "B"), "umt_pfal_ao21_1": ("A1", "A2", "B1")}
+TRUE_INPUTS = {"umt_pfal_buf_1": ("A",), "umt_2n2n2p_buf_1": ("A",), "umt_ecrl_buf_1": ("A",),
+               "umt_pfal_and2_1": ("A", "B"), "umt_pfal_mux2_1": ("A0", "A1", "S"), "umt_pfal_xor2_1": ("A", "B"),
+               "umt_pfal_ao21_1": ("A1", "A2", "B1")}
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +46,7 @@ def first(root):
 
 # a buffer spliced into the B pair of p2_and, as a repair step would insert one
 EXTRA_BUFFER = (
-    (" wire s_n;\n", " wire s_n;\n wire net1;\n wire net2;\n"),
+    (" wire sel_n;\n", " wire sel_n;\n wire net1;\n wire net2;\n"),
     (".B(cd1),\n    .B_N(cd1_n),", ".B(net1),\n    .B_N(net2),"),
     (" umt_pfal_buf_1 p2_buf_m", " umt_pfal_buf_1 rebuffer1 (.A(cd1),\n    .A_N(cd1_n),\n    .PC(PC2),\n    .VGND(VGND),\n"
      "    .VNB(VGND),\n    .VPB(VPWR),\n    .VPWR(VPWR),\n    .Y(net1),\n    .Y_N(net2));\n umt_pfal_buf_1 p2_buf_m"),
@@ -55,18 +60,36 @@ def faults(first, routed):
 
 
 def phase_of(master, pins):
-    return int(pins["PC"][2:]) if master.startswith("umt_pfal_") else None
+    return int(pins["PC"][2:]) if "PC" in pins else None
+
+
+def pins_known(gate, known):
+    """Whether each input of a static gate is known."""
+    master, pins = gate
+    outputs = LOGIC[master](dict.fromkeys(pins, 0))
+    return [pins[pin] in known for pin in pins if pin not in outputs and pin not in SUPPLIES]
 
 
 def evaluate(netlist, vector):
     """Every gate's outputs for held inputs, gates taken in phase order."""
     values = dict(vector)
     order = sorted(netlist.instances.values(), key=lambda gate: -1 if phase_of(*gate) is None else phase_of(*gate))
-    for master, pins in order:
+
+    # take the static gates in the order their inputs become known
+    static = [gate for gate in order if phase_of(*gate) is None]
+    order = [gate for gate in order if phase_of(*gate) is not None]
+    known, ready = set(values), []
+    while static:
+        gate = next(gate for gate in static if all(pins_known(gate, known)))
+        static.remove(gate)
+        ready.append(gate)
+        known.update(gate[1][pin] for pin in LOGIC[gate[0]](dict.fromkeys(gate[1], 0)))
+    for master, pins in ready + order:
         for pin in TRUE_INPUTS.get(master, ()):
             assert values[pins[f"{pin}_N"]] == 1 - values[pins[pin]], (pins, vector)
         result = LOGIC[master]({pin: values[net] for pin, net in pins.items() if net in values})
-        values[pins["Y"]] = result["Y"]
+        for pin, value in result.items():
+            values[pins[pin]] = value
         if "Y_N" in pins:
             values[pins["Y_N"]] = 1 - result["Y"]
     return values
@@ -116,7 +139,7 @@ def test_each_gate_takes_its_inputs_from_the_phase_before(first):
     for master, pins in first.instances.values():
         phase = phase_of(master, pins)
         if phase is None:
-            static.add(pins["Y"])
+            static.update(pins[pin] for pin in LOGIC[master](dict.fromkeys(pins, 0)))
         else:
             phase_of_net[pins["Y"]] = phase_of_net[pins["Y_N"]] = phase
     for master, pins in first.instances.values():
@@ -132,10 +155,10 @@ def test_each_gate_takes_its_inputs_from_the_phase_before(first):
             assert f"{true_net}_n" == complement_net or true_net == f"{complement_net}_n"
 
 
-def test_block_uses_every_first_cell_but_taps_and_fill(first):
+def test_block_uses_every_cell_but_taps_and_fill(root, first):
     masters = {master for master, _ in first.instances.values()}
-    assert masters == {"umt_inv_1", "umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_xor2_1",
-                       "umt_pfal_ao21_1"}
+    drawn = {folder.name for folder in (root / "cells").iterdir() if folder.is_dir()}
+    assert masters == drawn - PHYSICAL
     assert {f"PC{phase}" for phase in range(4)} <= first.ports
 
 

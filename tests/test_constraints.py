@@ -375,3 +375,20 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
     path.write_text(" ".join(second_constraints.COLUMNS) + "\n" + "0 0 0 0 x\n" * 20)
     with pytest.raises(second_constraints.SecondError, match="garbled waveform"):
         second_constraints.judge(path)
+
+
+def test_hold_that_reads_right_at_the_failing_end_is_that_end():
+    found = search(kind="hold")
+    results = probes(found, -30e-9)
+    low = constraints.BRACKETS["hold"][0] * constraints.timing(TRANSITION).ramp
+    results["c0_figure"] = low
+    figure = constraints.replay(found, results, PEAK)
+    print(f"hold bounded at the failing end, {figure:.3f} ns")
+    assert figure == pytest.approx(low * 1e9)
+
+
+def test_hold_at_the_failing_end_needs_that_figure_from_ngspice():
+    found = search(kind="hold")
+    results = probes(found, -30e-9)
+    with pytest.raises(constraints.ConstraintError, match="failing end reads right, but ngspice's figure"):
+        constraints.replay(found, results, PEAK)

@@ -119,3 +119,32 @@ def test_a_static_cell_or_a_wrong_netlist_is_refused(root, tmp_path):
 def test_unknown_body_tie_is_refused(buffer):
     with pytest.raises(data_change.DataChangeError, match="body tie"):
         data_change.nodes(buffer, list(buffer.ports), body="nokit")
+
+
+# command
+
+def test_command_prints_both_means(root, tmp_path, capsys):
+    cases = root / CASES
+    assert cycle_energy.main(["--cells", str(cases), "--netlists", str(cases / "umt_case_rc"), "--out", str(tmp_path),
+                              "--phase", "2", "umt_case_rc"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "cell,corner,phase_ns,load_ff,repeated_fj,flipped_fj"
+    name, corner, phase, load, repeated, flipped = lines[1].split(",")
+    assert (name, corner, phase, load) == ("umt_case_rc", "tt", "2", "20")
+    assert float(repeated) == pytest.approx(float(flipped), rel=0.01) and float(repeated) > 0
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corner", "nocorner"], "no corner nocorner"),
+    (["--netlists", "absent"], "extracted netlist is missing"),
+])
+def test_command_refuses_an_unknown_corner_or_a_missing_netlist(root, tmp_path, capsys, arguments, message):
+    cases = root / CASES
+    common = {"--cells": str(cases), "--netlists": str(cases / "umt_case_rc"), "--out": str(tmp_path)}
+    common.update(dict(zip(arguments[::2], arguments[1::2])))
+    argv = [word for pair in common.items() for word in pair] + ["umt_case_rc"]
+    assert cycle_energy.main(argv) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error

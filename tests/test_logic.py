@@ -8,7 +8,8 @@ from umtuck.electrical import logic
 from umtuck.errors import InputError
 
 CASES = "tests/cases/logic"
-DUAL_RAIL = ["umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_xor2_1", "umt_pfal_ao21_1"]
+DUAL_RAIL = ["umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_xor2_1", "umt_pfal_ao21_1",
+             "umt_2n2n2p_buf_1", "umt_ecrl_buf_1"]
 
 # truth tables of Y over the true rails (dual-rail) or the inputs, in port order
 TRUTH = {
@@ -25,6 +26,8 @@ TRUTH = {
         (0, 1, 0): 0, (0, 1, 1): 1,
         (1, 0, 0): 0, (1, 0, 1): 1,
         (1, 1, 0): 1, (1, 1, 1): 1}),
+    "umt_2n2n2p_buf_1": (("A",), {(0,): 0, (1,): 1}),
+    "umt_ecrl_buf_1": (("A",), {(0,): 0, (1,): 1}),
     "umt_inv_1": (("A",), {(0,): 1, (1,): 0}),
 }
 
@@ -75,6 +78,14 @@ def test_functions_on_every_vector(root, name):
     assert evaluated == table and len(legal) == len(table)
 
 
+def test_static_buffer_and_tie(root):
+    buffer, tie = cell(root, "umt_buf_2"), cell(root, "umt_tie_1")
+    print(buffer, tie, sep="\n")
+    assert [int(logic.value(buffer, "X", vector)) for vector in logic.vectors(buffer)] == [0, 1]
+    assert tie.inputs == () and logic.vectors(tie) == [{}]
+    assert logic.value(tie, "HI", {}) and not logic.value(tie, "LO", {})
+
+
 def test_undecided_vector_fails(root):
     print("value: mux without S")
     with pytest.raises(ValueError, match="not decided"):
@@ -113,7 +124,7 @@ def test_steps_change_inputs_with_clock_low(root, name):
     clock = None
     applied = []
     for step in logic.steps(found):
-        levels = dict(word.split("=") for word in step.split())
+        levels = dict(word.split("=") for word in step.removeprefix("? ").split())
         inputs = {port: int(level) for port, level in levels.items() if port != found.clock}
         if inputs:
             assert levels.get(found.clock) == "0" and clock in (None, "0"), step
@@ -186,9 +197,12 @@ BUFFER = "umt_pfal_buf_1"
     ("umt_inv_1", [('Y = "!A"', 'Y = "!B"')], [], "names B, which is no input"),
     ("umt_inv_1", [('Y = "!A"', 'Z = "!A"')], [], "output Z is no port"),
     ("umt_inv_1", [('[functions]\nY = "!A"\n', "")], [], r"needs \[functions\]"),
+    ("umt_ecrl_buf_1", [("residual = true", 'residual = "yes"')], [], "residual must be true or false"),
+    ("umt_inv_1", [('kind = "static"', 'kind = "static"\nresidual = true')], [], "only a dual-rail cell"),
 ], ids=["garbled", "unknown kind", "no clock", "clock not a port", "no function", "unknown pin",
         "complement in function", "garbled function", "no complement", "no true rail", "no twin output",
-        "no subcircuit", "static unknown pin", "static output not a port", "static without functions"])
+        "no subcircuit", "static unknown pin", "static output not a port", "static without functions",
+        "garbled residual", "static residual"])
 def test_faulty_cell_fails(cell_copy, name, logic_edits, spice_edits, words):
     folder = variant(cell_copy, name, logic_edits, spice_edits)
     print(name, "edited:", logic_edits or spice_edits)
@@ -211,3 +225,18 @@ def test_two_subcircuits_fail(root):
     with pytest.raises(InputError, match="expected one subcircuit, found 2") as caught:
         logic.load(root / CASES, "two_subcircuits")
     assert caught.value.line == 6
+
+
+def test_residual_steps_are_not_judged(root):
+    ecrl, pfal = cell(root, "umt_ecrl_buf_1"), cell(root, "umt_pfal_buf_1")
+    assert ecrl.residual and not pfal.residual
+    marked, plain = logic.steps(ecrl), logic.steps(pfal)
+    print(marked[:6])
+    assert len(marked) == len(plain) and plain == [step.removeprefix("? ") for step in marked]
+    assert all(step.startswith("?") for step in marked[2::3]) and not any("?" in step for step in plain)
+
+    # an input change is judged only where the output value flips or the cell starts
+    values = [logic.value(ecrl, "Y", vector) for vector in logic.sequence(ecrl)]
+    for index, step in enumerate(marked[0::3]):
+        repeats = index > 0 and values[index] == values[index - 1]
+        assert step.startswith("?") == repeats, (index, step)

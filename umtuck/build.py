@@ -11,8 +11,8 @@ from umtuck import source, template as row_template
 from umtuck.draw import write
 from umtuck.errors import InputError
 
-CELLS = ("umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_xor2_1", "umt_pfal_ao21_1", "umt_inv_1",
-         "umt_tap_1", "umt_fill_1")
+CELLS = ("umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1", "umt_pfal_xor2_1", "umt_pfal_ao21_1", "umt_2n2n2p_buf_1",
+         "umt_ecrl_buf_1", "umt_inv_1", "umt_buf_2", "umt_tie_1", "umt_tap_1", "umt_fill_1")
 MANUFACTURING_GRID = 0.005
 
 

@@ -30,6 +30,7 @@ STEPS_PER_RAMP = 100
 START_NS = 2.0
 STATIC_SETTLE_NS_PER_PF = 40.0
 STATIC_LEAST_STEP_NS = 0.001
+SWITCH_EDGE_NS = 0.1
 
 
 class CharacteriseError(RuntimeError):
@@ -54,7 +55,8 @@ class Deck:
         self.vdd = corner.vdd
         self.names, self.control = [], []
         self.parameters = {"ramp": 1e-9, "load_a": 0.0, "load_b": 0.0, "clock_low": 0.0, "clock_high": self.vdd,
-                           "fall_at": 1.0, "again_at": 2.0}
+                           "fall_at": 1.0, "again_at": 2.0, "switch_at": START_NS * 1e-9,
+                           "edge": 1e-9}
         self.sources = {}
         lines = [f"* {cell.name} characterisation at {corner.name}",
                  (header or ngspice.header(corner, pdk_root)).rstrip(), f".include {Path(netlist).resolve()}"]
@@ -78,8 +80,8 @@ class Deck:
             else:
                 self.parameters[f"from_{port}"] = 0.0
                 self.parameters[f"to_{port}"] = 0.0
-                lines.append(f"Vpin_{port} {port} 0 PWL(0 {{from_{port}}} {{start}} {{from_{port}}} "
-                             f"{{start + ramp}} {{to_{port}}})")
+                lines.append(f"Vpin_{port} {port} 0 PWL(0 {{from_{port}}} {{switch_at}} {{from_{port}}} "
+                             f"{{switch_at + edge}} {{to_{port}}})")
 
         # loads on the first two outputs
         outputs = list(cell.outputs) if not cell.dual_rail else [logic.OUTPUT, logic.TWIN]
@@ -90,10 +92,14 @@ class Deck:
         if cell.dual_rail:
             self.parameters.update(node_y=0.0, node_y_n=0.0)
             lines.append(f".nodeset v({logic.OUTPUT.lower()})={{node_y}} v({logic.TWIN.lower()})={{node_y_n}}")
+
         self.circuit = lines
 
     def point(self, values):
-        """Set parameters for the next analysis."""
+        """Set parameters for the next analysis; inputs switch at the start over the ramp unless told otherwise."""
+        values = {"switch_at": START_NS * 1e-9, **values}
+        if "ramp" in values:
+            values = {"edge": values["ramp"], **values}
         unknown = [name for name in values if name not in self.parameters]
         if unknown:
             raise CharacteriseError(f"unknown deck parameter {unknown[0]}")
@@ -222,24 +228,40 @@ def static_arcs(deck, cell, transitions, loads):
     return arcs
 
 
+def opposite(cell, vector):
+    """The first legal vector whose Y differs from the given one's."""
+    high = logic.value(cell, logic.OUTPUT, vector)
+    for other in logic.vectors(cell):
+        if logic.value(cell, logic.OUTPUT, other) != high:
+            return other
+    raise CharacteriseError(f"{cell.name}: Y is {int(high)} for every vector, so no arc can be measured")
+
+
 def dual_arcs(deck, cell, transitions, loads):
     """Delay and transition from PC's rise to each output's rise, for every vector that raises it.
 
-    Each is measured on PC's second rise, after a whole cycle of the same vector,
-    because an internal node of a series tree that the DC operating point leaves
-    half charged made the first evaluation up to 6 % slower than every later one."""
+    Each is measured on PC's second rise. The first evaluates a vector that
+    raises the other output, and the inputs change to the measured vector by
+    a fast edge as the wait begins, so both outputs start the rise at the low
+    rail. The first rise alone gave an internal node of a series tree half
+    charged by the DC operating point (up to 6 % slower), and an ECRL or
+    2N-2N2P output that stays high keeps its residual while PC is low, so a
+    rise after the same vector would not start at the low rail."""
     arcs = []
     half, low, high = deck.vdd / 2, 0.2 * deck.vdd, 0.8 * deck.vdd
     for number, vector in enumerate(logic.vectors(cell)):
         output = logic.OUTPUT if logic.value(cell, logic.OUTPUT, vector) else logic.TWIN
+        earlier = levels(cell, opposite(cell, vector), deck.vdd)
+        measured = levels(cell, vector, deck.vdd)
         for i, transition in enumerate(transitions):
             ramp = transition / SLEW_SHARE
             fall_at = START_NS + 2 * ramp
             again_at = fall_at + 2 * ramp
             for j, load in enumerate(loads):
-                values = levels(cell, vector, deck.vdd)
+                values = {name: earlier[name] if name.startswith("from_") else measured[name] for name in measured}
                 values.update(ramp=ramp * 1e-9, load_a=0.0, load_b=0.0, fall_at=fall_at * 1e-9,
-                              again_at=again_at * 1e-9)
+                              again_at=again_at * 1e-9, switch_at=(fall_at + ramp) * 1e-9,
+                              edge=SWITCH_EDGE_NS * 1e-9)
                 values[deck.loads[output]] = load * 1e-12
                 deck.point(values)
                 stop = again_at + ramp * (1 + SETTLE_SHARE) + SETTLE_NS
@@ -326,7 +348,12 @@ def capacitances_of(entries, found, ports, vdd):
 
 def clock_points(deck, cell, transitions, light_load):
     """Energy that PC delivers over its rise and hold and returns over its fall, outputs unloaded,
-    and its charge over the rise with the lightest table load on each output."""
+    and its charge over a rise and hold with the lightest table load on each output.
+
+    The charge is read at the shortest table transition, after a cycle of the
+    same vector and after one that raised the other output. An ECRL or 2N-2N2P
+    latch draws a crowbar current from PC while it flips, which grows as the
+    ramp shortens, so the flipped rise at the fastest ramp draws the most."""
     entries = []
     clock = f"vpin_{cell.clock.lower()}"
     for number, vector in enumerate(logic.vectors(cell)):
@@ -335,22 +362,40 @@ def clock_points(deck, cell, transitions, light_load):
             fall_at = START_NS + 2 * ramp
             stop = fall_at + ramp + SETTLE_NS
             tag = f"{number}_{i}"
-            for load, what in ((0.0, "energy"), (light_load, "charge")):
-                if what == "charge" and i != len(transitions) // 2:
-                    continue
-                values = levels(cell, vector, deck.vdd)
-                values.update(ramp=ramp * 1e-9, load_a=load * 1e-12, load_b=load * 1e-12, fall_at=fall_at * 1e-9,
-                              clock_low=0.0, clock_high=deck.vdd)
-                deck.point(values)
-                deck.transient(ramp, stop)
-                if what == "charge":
-                    deck.measure(f"qc_{tag}", f"integ i({clock}) from={START_NS}n to={fall_at}n")
-                    continue
-                deck.measure(f"qu_{tag}", f"integ i({clock}) from={START_NS}n to={fall_at}n")
-                deck.control.append(f"let pc_power_{tag} = -v({cell.clock.lower()}) * i({clock})")
-                deck.measure(f"er_{tag}", f"integ pc_power_{tag} from={START_NS}n to={fall_at}n")
-                deck.measure(f"ef_{tag}", f"integ pc_power_{tag} from={fall_at}n to={stop}n")
+            values = levels(cell, vector, deck.vdd)
+            values.update(ramp=ramp * 1e-9, load_a=0.0, load_b=0.0, fall_at=fall_at * 1e-9,
+                          again_at=(stop + ramp) * 1e-9, clock_low=0.0, clock_high=deck.vdd)
+            deck.point(values)
+            deck.transient(ramp, stop)
+            deck.measure(f"qu_{tag}", f"integ i({clock}) from={START_NS}n to={fall_at}n")
+            deck.control.append(f"let pc_power_{tag} = -v({cell.clock.lower()}) * i({clock})")
+            deck.measure(f"er_{tag}", f"integ pc_power_{tag} from={START_NS}n to={fall_at}n")
+            deck.measure(f"ef_{tag}", f"integ pc_power_{tag} from={fall_at}n to={stop}n")
             entries.append({"tag": tag, "vector": vector, "transition": i})
+        entries += _clock_charges(deck, cell, number, vector, transitions[0], light_load)
+    return entries
+
+
+def _clock_charges(deck, cell, number, vector, transition, light_load):
+    """PC's charge over its second rise and hold, after the same vector and after the opposite one."""
+    entries = []
+    clock = f"vpin_{cell.clock.lower()}"
+    ramp = transition / SLEW_SHARE
+    fall_at = START_NS + 2 * ramp
+    again_at = fall_at + 2 * ramp
+    measured = levels(cell, vector, deck.vdd)
+    for history, earlier in (("repeated", vector), ("flipped", opposite(cell, vector))):
+        before = levels(cell, earlier, deck.vdd)
+        values = {name: before[name] if name.startswith("from_") else measured[name] for name in measured}
+        values.update(ramp=ramp * 1e-9, load_a=light_load * 1e-12, load_b=light_load * 1e-12,
+                      fall_at=fall_at * 1e-9, again_at=again_at * 1e-9, switch_at=(fall_at + ramp) * 1e-9,
+                      edge=SWITCH_EDGE_NS * 1e-9, clock_low=0.0, clock_high=deck.vdd)
+        deck.point(values)
+        stop = again_at + 2 * ramp
+        deck.transient(ramp, stop)
+        tag = f"{number}_{history}"
+        deck.measure(f"qc_{tag}", f"integ i({clock}) from={again_at}n to={stop}n")
+        entries.append({"tag": tag, "vector": vector, "history": history})
     return entries
 
 
@@ -398,12 +443,13 @@ def static_tables(found, arcs, transitions, loads, vdd):
 
 
 def clock_figures(found, cell, clocks, transitions, vdd):
-    """PC's capacitance with a light load and unloaded, and its energy per rise and fall, over the vectors."""
+    """PC's capacitance, the most charge over swing with a light load, and unloaded at the middle transition,
+    and its energy per rise and fall, over the vectors."""
     count = len(logic.vectors(cell))
-    middle = [entry for entry in clocks if entry["transition"] == len(transitions) // 2]
-    charge = [-found[f"qc_{entry['tag']}"] for entry in middle]
+    middle = [entry for entry in clocks if entry.get("transition") == len(transitions) // 2]
+    charge = [-found[f"qc_{entry['tag']}"] for entry in clocks if "history" in entry]
     unloaded = [-found[f"qu_{entry['tag']}"] for entry in middle]
-    return sum(charge) / len(charge) / vdd * 1e12, {
+    return worst(charge) / vdd * 1e12, {
         "unloaded_capacitance_pf": sum(unloaded) / len(unloaded) / vdd * 1e12,
         "rise_energy_pj": [sum(found[f"er_{n}_{i}"] for n in range(count)) / count * 1e12
                            for i in range(len(transitions))],

@@ -202,8 +202,10 @@ def bisection(search, cell, vdd, divisions=DIVISIONS):
              "      let lo = x", "    end", "  end", "end",
 
              # stop after both bracket ends if either misbehaves
-             "if k eq 0", "  if tran1.ok eq 0", "    let bad = 1", "  end", "end",
-             "if k eq 1", "  if tran1.ok eq 1", "    let bad = 1", "  end",
+             "if k eq 0", "  if tran1.ok eq 0", "    let bad = 1", "  end", "end"]
+    if search.kind == "hold":
+        body += ["if k eq 1", "  if tran1.ok eq 1", "    if bad eq 0", "      let hi = lo", "    end", "  end", "end"]
+    body += ["if k eq 1", "  if tran1.ok eq 1", "    let bad = 1", "  end",
              "  if bad eq 1", f"    let k = {PROBES + len(CHECKS)}", "  end", "end",
              "destroy all",
              "let k = k + 1"]
@@ -293,6 +295,16 @@ def replay(search, results, peak):
     low, high = (end * time.ramp for end in BRACKETS[search.kind])
     passing, passes = probe_at(0, high)
     failing, fails = probe_at(1, low)
+
+    # An ECRL or 2N-2N2P latch can still evaluate an input that left a ramp
+    # before PC rose, so a hold that reads right at the failing end is given
+    # as that end, an upper bound of the true hold and so the safe figure.
+    if search.kind == "hold" and passes and fails:
+        figure = results.get(f"{search.label}_figure")
+        if figure is None or abs(figure - low) > tolerance:
+            raise ConstraintError(f"{describe(search)}: the failing end reads right, but ngspice's figure {figure} "
+                                  f"is not that end, {low:.6g} s")
+        return low * 1e9
     faults = []
     if not passes:
         faults.append(f"the passing end {high * 1e9:.4g} ns does not pass ({levels(passing)})")

@@ -1,10 +1,13 @@
 # Energy per cycle
 
+import argparse
 import math
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
 from umtuck.electrical import data_change, logic, ngspice
+from umtuck.errors import InputError
 
 PHASE_NS = 25.0
 LOAD_F = data_change.LOAD_F
@@ -120,3 +123,39 @@ def measure(cell, netlist, header_text, folder, load_f=LOAD_F, phase_ns=PHASE_NS
     results = ngspice.run(folder, text, expect, name="cycle_energy")
     found = cycles_of(cell, settle, judged, results)
     return found, body_of(results, len(judged), 4 * len(judged) * phase_ns) if body == "PC" else None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Energy per repeated and per flipped cycle of dual-rail cells.")
+    parser.add_argument("--cells", default="cells", help="folder of the cell sources")
+    parser.add_argument("--netlists", required=True, help="folder of extracted netlists, CELL.spice")
+    parser.add_argument("--out", required=True, help="folder for the run folders")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--phase", type=float, default=PHASE_NS, help="phase time in ns")
+    parser.add_argument("names", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        corner = ngspice.corners().get(args.corner)
+        if corner is None:
+            raise EnergyError(f"no corner {args.corner} in the limits")
+        header_text = ngspice.header(corner)
+
+        # one run folder a cell, and both means of each
+        print("cell,corner,phase_ns,load_ff,repeated_fj,flipped_fj")
+        for name in args.names:
+            cell = logic.load(Path(args.cells) / name)
+            netlist = Path(args.netlists) / f"{name}.spice"
+            if not netlist.is_file():
+                raise EnergyError(f"{netlist}: extracted netlist is missing")
+            cycles, _ = measure(cell, netlist, header_text, Path(args.out) / name, phase_ns=args.phase)
+            means = split(cycles)
+            print(f"{name},{corner.name},{args.phase:g},{LOAD_F * 1e15:g},{means['repeated'] * 1e15:.2f},"
+                  f"{means['flipped'] * 1e15:.2f}", flush=True)
+    except (InputError, EnergyError, ngspice.NgspiceError, data_change.DataChangeError) as error:
+        print(f"cycle_energy: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

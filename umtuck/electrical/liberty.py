@@ -126,8 +126,10 @@ def leakage(result, cell):
         levels = logic.rails(cell, state["vector"]) if cell.dual_rail else dict(state["vector"])
         if state["clock"] is not None:
             levels[cell.clock] = state["clock"]
-        lines += ["        leakage_power () {", f"            value : {number(state['power'])};",
-                  f'            when : "{when(levels)}";', "        }"]
+        lines += ["        leakage_power () {", f"            value : {number(state['power'])};"]
+        if levels:
+            lines.append(f'            when : "{when(levels)}";')
+        lines.append("        }")
     mean = sum(state["power"] for state in states) / len(states)
     return [f"        cell_leakage_power : {number(mean)};"] + lines
 

@@ -23,6 +23,7 @@ class Cell(NamedTuple):
     inputs: tuple
     clock: str
     functions: dict
+    residual: bool = False
 
     @property
     def dual_rail(self):
@@ -111,10 +112,17 @@ def load(folder, name=None):
         inputs = tuple(port for port in ports if port not in SUPPLIES and port not in outputs)
         names = set(inputs)
 
+    # a dual-rail output that no input joins to PC keeps its residual while PC is low
+    residual = table.get("residual", False)
+    if not isinstance(residual, bool):
+        raise InputError(path, line_of(text, "residual"), f"residual must be true or false, not {residual!r}")
+    if residual and kind != "dual-rail":
+        raise InputError(path, line_of(text, "residual"), "only a dual-rail cell can keep a residual")
+
     # read every function
     for port, function in outputs.items():
         parse(function, path, line_of(text, function), names)
-    return Cell(name, kind, ports, inputs, clock, dict(outputs))
+    return Cell(name, kind, ports, inputs, clock, dict(outputs), residual)
 
 
 def value(cell, output, vector):
@@ -158,11 +166,20 @@ def sequence(cell):
 
 
 def steps(cell):
-    """signoff vectors for a dual-rail cell: inputs change while the clock is low, then one clock pulse."""
-    lines = []
+    """signoff vectors for a dual-rail cell: inputs change while the clock is low, then one clock pulse.
+
+    For a cell that keeps a residual, the rail that was high stays near the
+    pull-up threshold, neither 0 nor 1, until an input of the new vector pulls
+    it down. So the step after each pulse is not judged, nor the input change
+    of a vector that repeats the output value."""
+    lines, previous = [], None
     for vector in sequence(cell):
         levels = " ".join(f"{port}={level}" for port, level in rails(cell, vector).items())
-        lines += [f"{cell.clock}=0 {levels}", f"{cell.clock}=1", f"{cell.clock}=0"]
+        high = value(cell, OUTPUT, vector)
+        change = "? " if cell.residual and high == previous else ""
+        after = "? " if cell.residual else ""
+        lines += [f"{change}{cell.clock}=0 {levels}", f"{cell.clock}=1", f"{after}{cell.clock}=0"]
+        previous = high
     return lines
 
 

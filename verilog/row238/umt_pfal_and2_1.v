@@ -32,7 +32,7 @@ module umt_pfal_and2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A)) = (0.337749, 0);
+        (posedge PC => (Y +: A)) = (0.33775, 0);
         (posedge PC => (Y_N -: A)) = (0.178948, 0);
         $setuphold(posedge PC, A, 1.0498, 8.6731);
         $setuphold(posedge PC, A_N, 0.390625, 8.25195);

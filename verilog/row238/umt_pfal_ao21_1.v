@@ -34,8 +34,8 @@ module umt_pfal_ao21_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A1)) = (0.36663, 0);
-        (posedge PC => (Y_N -: A1)) = (0.37295, 0);
+        (posedge PC => (Y +: A1)) = (0.366632, 0);
+        (posedge PC => (Y_N -: A1)) = (0.372968, 0);
         $setuphold(posedge PC, A1, 1.0498, 8.70972);
         $setuphold(posedge PC, A1_N, 1.17187, 8.74634);
         $setuphold(posedge PC, A2, 1.17187, 8.59985);

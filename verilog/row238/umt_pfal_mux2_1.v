@@ -34,8 +34,8 @@ module umt_pfal_mux2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A0)) = (0.394318, 0);
-        (posedge PC => (Y_N -: A0)) = (0.394799, 0);
+        (posedge PC => (Y +: A0)) = (0.394317, 0);
+        (posedge PC => (Y_N -: A0)) = (0.394804, 0);
         $setuphold(posedge PC, A0, 1.17187, 8.69141);
         $setuphold(posedge PC, A0_N, 1.18408, 8.69141);
         $setuphold(posedge PC, A1, 1.17187, 8.69141);

@@ -32,8 +32,8 @@ module umt_pfal_xor2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A)) = (0.366315, 0);
-        (posedge PC => (Y_N -: A)) = (0.365425, 0);
+        (posedge PC => (Y +: A)) = (0.366737, 0);
+        (posedge PC => (Y_N -: A)) = (0.365858, 0);
         $setuphold(posedge PC, A, 1.2995, 9.01137);
         $setuphold(posedge PC, A_N, 1.09544, 8.82302);
         $setuphold(posedge PC, B, 1.18956, 8.58236);

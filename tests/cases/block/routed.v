@@ -48,6 +48,8 @@ module first (PC0,
  wire m1_n;
  wire m2;
  wire m2_n;
+ wire mode;
+ wire mode_n;
  wire q2;
  wire q2_n;
  wire s0;
@@ -56,11 +58,12 @@ module first (PC0,
  wire s1_n;
  wire s2;
  wire s2_n;
- wire s_n;
+ wire sel;
+ wire sel_n;
 
  umt_fill_1 FILLER_0_1 ();
  umt_fill_1 FILLER_0_2 ();
- umt_fill_1 FILLER_0_20 ();
+ umt_fill_1 FILLER_0_21 ();
  umt_tap_1 PHY_EDGE_ROW_0_Left_7 (.VGND(VGND),
     .VPWR(VPWR));
  umt_tap_1 PHY_EDGE_ROW_0_Right_0 (.VGND(VGND),
@@ -97,6 +100,12 @@ module first (PC0,
     .VPWR(VPWR));
  umt_tap_1 TAP_TAPCELL_ROW_6_17 (.VGND(VGND),
     .VPWR(VPWR));
+ umt_buf_2 buf_s (.A(s),
+    .VGND(VGND),
+    .VNB(VGND),
+    .VPB(VPWR),
+    .VPWR(VPWR),
+    .X(sel));
  umt_inv_1 inv_a (.A(a),
     .VGND(VGND),
     .VNB(VGND),
@@ -121,12 +130,12 @@ module first (PC0,
     .VPB(VPWR),
     .VPWR(VPWR),
     .Y(d_n));
- umt_inv_1 inv_s (.A(s),
+ umt_inv_1 inv_s (.A(sel),
     .VGND(VGND),
     .VNB(VGND),
     .VPB(VPWR),
     .VPWR(VPWR),
-    .Y(s_n));
+    .Y(sel_n));
  umt_pfal_and2_1 p0_and_ab (.A(a),
     .A_N(a_n),
     .B(b),
@@ -149,8 +158,10 @@ module first (PC0,
     .VPWR(VPWR),
     .Y(cd),
     .Y_N(cd_n));
- umt_pfal_buf_1 p0_buf_s (.A(s),
-    .A_N(s_n),
+ umt_pfal_and2_1 p0_and_s (.A(sel),
+    .A_N(sel_n),
+    .B(mode),
+    .B_N(mode_n),
     .PC(PC0),
     .VGND(VGND),
     .VNB(VGND),
@@ -158,7 +169,7 @@ module first (PC0,
     .VPWR(VPWR),
     .Y(s0),
     .Y_N(s0_n));
- umt_pfal_buf_1 p1_buf_cd (.A(cd),
+ umt_2n2n2p_buf_1 p1_buf_cd (.A(cd),
     .A_N(cd_n),
     .PC(PC1),
     .VGND(VGND),
@@ -209,7 +220,7 @@ module first (PC0,
     .VPWR(VPWR),
     .Y(m2),
     .Y_N(m2_n));
- umt_pfal_buf_1 p2_buf_s (.A(s1),
+ umt_ecrl_buf_1 p2_buf_s (.A(s1),
     .A_N(s1_n),
     .PC(PC2),
     .VGND(VGND),
@@ -255,4 +266,10 @@ module first (PC0,
     .VPWR(VPWR),
     .Y(x),
     .Y_N(x_n));
+ umt_tie_1 tie_mode (.HI(mode),
+    .LO(mode_n),
+    .VGND(VGND),
+    .VNB(VGND),
+    .VPB(VPWR),
+    .VPWR(VPWR));
 endmodule
