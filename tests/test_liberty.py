@@ -201,3 +201,90 @@ def test_data_change_load_covers_every_dual_rail_max_capacitance(root):
                 limit = float(pin(library, cell.args[0], name)["max_capacitance"]) * 1e-12
                 print(f"{path.name} {cell.args[0]} {name}: max_capacitance {limit * 1e15:g} fF")
                 assert limit <= data_change.LOAD_F * (1 + 1e-9)
+
+
+# max_transition of the dual-rail pins
+
+def limits_of(library, cell):
+    return {str(group.args[0]).strip('"'): group.get("max_transition") for group in
+            library.get_group("cell", cell).get_groups("pin")}
+
+
+def with_limit(text, cell, port, value):
+    """The Liberty text with one pin's max_transition replaced."""
+    start = text.index(f'pin ("{port}")', text.index(f'cell ("{cell}")'))
+    head, tail = text[:start], text[start:]
+    line = tail.index("max_transition : ")
+    end = tail.index(";", line)
+    return head + tail[:line] + f"max_transition : {value}" + tail[end:]
+
+
+def test_dual_rail_limits_are_what_the_tables_cover(cells):
+    text, library = written(cells, [dual_result(), static_result()])
+    found = limits_of(library, "umt_pfal_buf_1")
+    print(found)
+    assert {port: float(limit) for port, limit in found.items()} == pytest.approx(
+        {"PC": 50.0, "A": 50.0, "A_N": 50.0, "Y": 51.0, "Y_N": 51.0})
+    assert limits_of(library, "umt_inv_1") == {"A": None, "Y": 1.5}
+    assert liberty.uncovered(text) == []
+
+
+@pytest.mark.parametrize("port, inside, past", [("PC", 49.999, 50.001), ("A_N", 49.999, 50.001),
+                                                ("Y", 50.999, 51.001)])
+def test_limit_just_inside_passes_and_just_past_fails(cells, port, inside, past):
+    text, _ = written(cells, [dual_result()])
+    assert liberty.uncovered(with_limit(text, "umt_pfal_buf_1", port, inside)) == []
+    found = liberty.uncovered(with_limit(text, "umt_pfal_buf_1", port, past))
+    print(found)
+    assert found == [f"umt_pfal_buf_1/{port}: max_transition {past:g} ns passes its tables' {past - 0.001:g} ns"]
+
+
+def drop_row(result):
+    result["arcs"][1]["rise_transition"] = result["arcs"][1]["rise_transition"][:2]
+
+
+def set_value(value):
+    def garble(result):
+        result["arcs"][0]["rise_transition"][1][0] = value
+    return garble
+
+
+@pytest.mark.parametrize("garble, words", [
+    (lambda result: result["arcs"][0].pop("rise_transition"), "rise_transition of Y is missing"),
+    (drop_row, "rise_transition of Y_N is garbled: not 3 by 2 numbers"),
+    (set_value("6.1"), "rise_transition of Y is garbled: '6.1'"),
+    (set_value(float("nan")), "rise_transition of Y is garbled: nan"),
+    (lambda result: result["constraints"]["setup"]["A"].pop(), "setup of A is garbled: not 3 numbers"),
+    (lambda result: result.update(transitions_ns=[6.0, 50.0, 15.0]), "transition index does not rise"),
+    (lambda result: result.pop("transitions_ns"), "transition index is missing"),
+])
+def test_garbled_or_missing_table_fails(cells, garble, words):
+    result = dual_result()
+    garble(result)
+    with pytest.raises(liberty.LibertyError, match=words):
+        written(cells, [result])
+
+
+def test_missing_limit_or_table_in_a_written_library_is_seen(cells):
+    text, _ = written(cells, [dual_result()])
+    start = text.index('pin ("Y_N")')
+    line = text.index("max_transition", start)
+    dropped = text[:line] + text[text.index("\n", line) + 1:]
+    assert liberty.uncovered(dropped) == ["umt_pfal_buf_1/Y_N: no max_transition"]
+    table = text.index("rise_transition", start)
+    without = text[:table] + "fall_transition" + text[table + len("rise_transition"):]
+    with pytest.raises(liberty.LibertyError, match="Y_N: no rise_transition table"):
+        liberty.uncovered(without)
+    with pytest.raises(liberty.LibertyError, match="unreadable Liberty"):
+        liberty.uncovered(text[:len(text) // 2])
+
+
+def test_committed_limits_cover_their_tables(root):
+    libraries = sorted((root / "lib" / "row238").glob("*.lib"))
+    assert len(libraries) == 2
+    for path in libraries:
+        text = path.read_text()
+        assert liberty.uncovered(text) == []
+        found = limits_of(parse_liberty(text), "umt_pfal_buf_1")
+        print(path.name, "umt_pfal_buf_1", found)
+        assert all(limit is not None for limit in found.values())

@@ -2,8 +2,11 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
+
+from liberty.parser import parse_liberty
 
 from umtuck.area import lef_size
 from umtuck.electrical import logic
@@ -36,6 +39,66 @@ def table(kind, template, index_1, values, index_2=None, indent="               
         lines.append(f'{indent}    values("{row(values)}");')
     lines.append(f"{indent}}}")
     return lines
+
+
+def index_of(values, what):
+    """A table index of finite, rising numbers, or a LibertyError."""
+    if not isinstance(values, list) or not values:
+        raise LibertyError(f"{what} is missing")
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise LibertyError(f"{what} is garbled: {values!r}")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise LibertyError(f"{what} does not rise: {values!r}")
+    return values
+
+
+def checked(values, shape, what):
+    """A table of finite numbers of the given shape (rows, or rows and columns), or a LibertyError."""
+    if values is None:
+        raise LibertyError(f"{what} is missing")
+    rows = values if len(shape) == 2 else [values]
+    if (not isinstance(values, list) or len(values) != shape[0]
+            or (len(shape) == 2 and any(not isinstance(line, list) or len(line) != shape[1] for line in values))):
+        raise LibertyError(f"{what} is garbled: not {' by '.join(map(str, shape))} numbers")
+    for line in rows:
+        for value in line:
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise LibertyError(f"{what} is garbled: {value!r}")
+    return values
+
+
+def transition_limits(result, cell):
+    """max_transition of every pin of a dual-rail cell, the most that the cell's own tables cover."""
+    name = cell.name
+    transitions = index_of(result.get("transitions_ns"), f"{name}: transition index")
+    loads = index_of(result.get("loads_pf"), f"{name}: load index")
+    constraints = result.get("constraints")
+    if not constraints:
+        raise LibertyError(f"{name}: no setup and hold measured")
+    limits = {cell.clock: transitions[-1]}
+
+    # The constraint tables have no index of the data rail's own transition. The
+    # bench drives each rail with the same ramp as PC at every point, so a rail
+    # is covered up to the last PC index.
+    for port in cell.inputs:
+        for kind in ("setup", "hold"):
+            values = constraints.get(kind, {}).get(port)
+            if values is None:
+                raise LibertyError(f"{name}: no {kind} of {port}")
+            checked(values, (len(transitions),), f"{name}: {kind} of {port}")
+        limits[port] = transitions[-1]
+
+    # each rail up to the slowest ramp that its own rise_transition table holds
+    for output in (logic.OUTPUT, logic.TWIN):
+        arcs = [arc for arc in result.get("arcs", []) if arc.get("output") == output]
+        if len(arcs) != 1:
+            raise LibertyError(f"{name}: expected one arc from {cell.clock} to {output}, found {len(arcs)}")
+        table = checked(arcs[0].get("rise_transition"), (len(transitions), len(loads)),
+                        f"{name}: rise_transition of {output}")
+        checked(arcs[0].get("cell_rise"), (len(transitions), len(loads)), f"{name}: cell_rise of {output}")
+        limits[output] = max(max(line) for line in table)
+    return limits
 
 
 def when(levels):
@@ -200,9 +263,8 @@ def dual_cell(result, cell):
     transitions, loads = result["transitions_ns"], result["loads_pf"]
     clock = cell.clock
     shape = f"{len(transitions)}x{len(loads)}"
-    constraints = result.get("constraints")
-    if not constraints:
-        raise LibertyError(f"{cell.name}: no setup and hold measured")
+    limits = transition_limits(result, cell)
+    constraints = result["constraints"]
     lines = ['        ff ("IQ", "IQN") {', f'            clocked_on : "{clock}";',
              f'            next_state : "{cell.functions[logic.OUTPUT]}";', f'            clear : "!{clock}";',
              f'            preset : "!{clock}";', "            clear_preset_var1 : L;",
@@ -214,15 +276,13 @@ def dual_cell(result, cell):
     power += table("rise_power", f"energy_{len(transitions)}", transitions, energy["rise_energy_pj"])
     power += table("fall_power", f"energy_{len(transitions)}", transitions, energy["fall_energy_pj"])
     power.append("            }")
-    lines += input_pin(clock, result["capacitance_pf"][clock], ['            clock : "true";', *power])
+    clock_lines = ['            clock : "true";', f"            max_transition : {number(limits[clock])};", *power]
+    lines += input_pin(clock, result["capacitance_pf"][clock], clock_lines)
 
     # data rails with setup and hold against the clock's rise
     for port in cell.inputs:
-        for kind in ("setup", "hold"):
-            if port not in constraints.get(kind, {}):
-                raise LibertyError(f"{cell.name}: no {kind} of {port}")
-        extra = ["            timing () {", f'                related_pin : "{clock}";',
-                 '                timing_type : "setup_rising";']
+        extra = [f"            max_transition : {number(limits[port])};", "            timing () {",
+                 f'                related_pin : "{clock}";', '                timing_type : "setup_rising";']
         extra += table("rise_constraint", f"constraint_{len(transitions)}", transitions,
                        constraints["setup"][port])
         extra += ["            }", "            timing () {", f'                related_pin : "{clock}";',
@@ -234,12 +294,10 @@ def dual_cell(result, cell):
 
     # both rails rise with the clock and fall with it through clear and preset
     for output, state in ((logic.OUTPUT, "IQ"), (logic.TWIN, "IQN")):
-        arcs = [arc for arc in result["arcs"] if arc["output"] == output]
-        if len(arcs) != 1:
-            raise LibertyError(f"{cell.name}: expected one arc from {clock} to {output}, found {len(arcs)}")
-        arc = arcs[0]
+        arc = next(arc for arc in result["arcs"] if arc["output"] == output)
         lines += [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{state}";',
                   f"            max_capacitance : {number(loads[-1])};",
+                  f"            max_transition : {number(limits[output])};",
                   '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
                   "            timing () {", f'                related_pin : "{clock}";',
                   '                timing_type : "rising_edge";']
@@ -252,7 +310,9 @@ def dual_cell(result, cell):
 def shapes_of(results):
     shapes = set()
     for result in results:
-        first, second = len(result["transitions_ns"]), len(result["loads_pf"])
+        name = result.get("cell")
+        first = len(index_of(result.get("transitions_ns"), f"{name}: transition index"))
+        second = len(index_of(result.get("loads_pf"), f"{name}: load index"))
         shapes.add((first, second))
         shapes.add((first, 0))
     return shapes
@@ -272,6 +332,72 @@ def write(results, cells, areas, name, corner):
         lines.append("    }")
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+# coverage of the written limits
+
+def last_index(group, what):
+    try:
+        index = [float(value) for value in group.get_array("index_1")[0]]
+    except (KeyError, IndexError, TypeError, ValueError, AttributeError):
+        raise LibertyError(f"{what}: no readable index_1") from None
+    if not index:
+        raise LibertyError(f"{what}: empty index_1")
+    return index[-1]
+
+
+def uncovered(text):
+    """Every pin of a dual-rail cell whose max_transition is missing or passes what the cell's tables cover."""
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"unreadable Liberty: {error}") from None
+    found = []
+    for cell in library.get_groups("cell"):
+        if not cell.get_groups("ff"):
+            continue
+        name = str(cell.args[0]).strip('"')
+        pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+        clocks = [pin for pin, group in pins.items() if str(group.get("clock", "")).strip('"') == "true"]
+        if len(clocks) != 1:
+            raise LibertyError(f"{name}: expected one clock pin, found {len(clocks)}")
+
+        # what each pin's own tables cover, and the last PC index of every table
+        covered, clock_ends = {}, []
+        for port, pin in pins.items():
+            direction = str(pin.get("direction", "")).strip('"')
+            if port == clocks[0]:
+                for power in pin.get_groups("internal_power"):
+                    clock_ends += [last_index(table, f"{name}/{port} {table.group_name}") for table in power.groups]
+                continue
+            tables = [table for timing in pin.get_groups("timing") for table in timing.groups]
+            if direction == "input":
+                ends = [last_index(table, f"{name}/{port} {table.group_name}") for table in tables
+                        if table.group_name in ("rise_constraint", "fall_constraint")]
+                if not ends:
+                    raise LibertyError(f"{name}/{port}: no constraint table")
+                covered[port] = min(ends)
+            elif direction == "output":
+                slews = [table for table in tables if table.group_name == "rise_transition"]
+                if not slews:
+                    raise LibertyError(f"{name}/{port}: no rise_transition table")
+                try:
+                    covered[port] = max(float(value) for table in slews for line in table.get_array("values")
+                                        for value in line)
+                except (KeyError, TypeError, ValueError):
+                    raise LibertyError(f"{name}/{port}: rise_transition values are garbled") from None
+            clock_ends += [last_index(table, f"{name}/{port} {table.group_name}") for table in tables]
+        if not clock_ends:
+            raise LibertyError(f"{name}: no table indexed by {clocks[0]}")
+        covered[clocks[0]] = min(clock_ends)
+
+        for port, limit in covered.items():
+            written = pins[port].get("max_transition")
+            if written is None:
+                found.append(f"{name}/{port}: no max_transition")
+            elif float(written) > limit:
+                found.append(f"{name}/{port}: max_transition {float(written):g} ns passes its tables' {limit:g} ns")
+    return found
 
 
 def main(argv=None):
@@ -305,6 +431,9 @@ def main(argv=None):
             corner = results[0]["corner"]
             label = corner["label"]
             text = write(results, cells, areas, f"{args.library}__{label}", corner)
+            faults = uncovered(text)
+            if faults:
+                raise LibertyError("; ".join(faults))
             target = Path(args.out) / f"{args.library}__{label}.lib"
             target.write_text(text)
             print(f"liberty: wrote {target} with {len(results)} cells")
