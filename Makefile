@@ -21,7 +21,7 @@ define timed
 endef
 
 .PHONY: library draw views-magic views check test own-rules area access extract clock-charge characterise liberty \
-	verilog logic-config second-opinions sizing-study block signoff pending clean
+	verilog logic-config second-opinions sizing-study block timing signoff pending clean
 
 library: draw views-magic
 
@@ -140,6 +140,11 @@ block: | $(PYTHON)
 	$${PYTHON_EXE:?PYTHON_EXE names the Python that has klayout} block/merge.py --top $(BLOCK) \
 	  --def build/block/$(BLOCK).def --lef $(TECH_LEF) $(foreach cell,$(CELLS),--lef build/row238/lef/$(cell).lef) \
 	  $(foreach cell,$(CELLS),--gds build/row238/gds/$(cell).gds) build/block/$(BLOCK).gds
+
+# time the block with OpenSTA on the committed Liberty at both corners
+timing: | $(PYTHON)
+	$(PYTHON) block/timing.py $(foreach corner,tt_025C_1v80 ss_100C_1v60,--liberty lib/row238/$(LIBRARY)__$(corner).lib) \
+	  --netlist block/$(BLOCK).v --top $(BLOCK) --sdc block/$(BLOCK).sdc --out build/timing
 
 signoff:
 	signoff run $(CONFIG)
