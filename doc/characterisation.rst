@@ -62,11 +62,11 @@ Each PFAL gate is modelled as a register clocked by its power clock, because its
    * - ``ff ("IQ", "IQN")``
      - ``clocked_on : "PC"``, ``next_state`` the function of the true rails, ``clear`` and ``preset`` both ``!PC``, ``clear_preset_var1`` and ``_var2`` both L
    * - PC
-     - ``clock : true``, the capacitance, and the energy per rise and per fall
+     - ``clock : true``, the capacitance, the energy per rise and per fall, and max_transition
    * - each input rail
-     - the capacitance, ``setup_rising`` with a rise_constraint and ``hold_rising`` with a fall_constraint
+     - the capacitance, ``setup_rising`` with a rise_constraint and ``hold_rising`` with a fall_constraint, and max_transition
    * - Y, Y_N
-     - function IQ and IQN, one ``rising_edge`` arc from PC with cell_rise and rise_transition, max_capacitance 0.02 pF
+     - function IQ and IQN, one ``rising_edge`` arc from PC with cell_rise and rise_transition, max_capacitance 0.02 pF, and max_transition
 
 Both rails fall with PC, which the model carries through clear and preset, so the outputs have no fall arc. The Verilog model follows next_state while PC is low, holds it while PC is high, and gates both rails with PC. A flop on the rising edge would let the old value onto a rail for zero time as PC rises.
 
@@ -99,6 +99,77 @@ The sign-off does not simulate constraints of a cell that has ``vectors``, so th
 The cell evaluates right when, at the end of PC's ramp and in the middle of the hold phase, the rail that should be high is at 80 % of the PC peak or more and its twin at 20 % or less. PC and P are straight ramps with the index as their 20 to 80 % transition, and both outputs carry 20 fF. Each probe starts at the end of the previous hold phase, with the cell holding the opposite value, and runs through recover, wait, evaluate and half the hold phase. So the twin enters evaluate with the residual that a pipeline leaves on it, and a late P must overcome it. Every state of the other pairs in which the output depends on P is measured, and the largest figure is kept.
 
 Each figure is found by 12 steps of bisection inside a bracket set in ramps (setup from minus one to one ramp, hold from minus one to two), and two more probes above the figure must pass too. A bracket end that does not behave, a probe that ngspice did not print, and a probe that the Python judge reads otherwise than the deck, each stop the run. The time step is the ramp over 50. The Verilog models carry setup and hold in ``$setuphold``, which takes a negative limit where ``$setup`` and ``$hold`` do not.
+
+Timing a four-phase block
+-------------------------
+
+A four-phase block is timed with one clock on each power clock port. Every clock has a period of four phases, its rising edge one phase after that of the clock before, and its falling edge two phases after its rising edge. An edge is the 50 % point of the PC ramp, so each phase starts half a phase before its own clock's edge. The clock transition is 0.6 times the phase, which is the 20 to 80 % transition of a straight ramp that takes one phase. block/first.sdc sets the first block's clocks for its 25 ns phase:
+
+.. list-table:: Power clocks of the first block, period 100 ns, transition 15 ns
+   :header-rows: 1
+
+   * - clock
+     - rising edge
+     - falling edge
+   * - PC0
+     - 0 ns
+     - 50 ns
+   * - PC1
+     - 25 ns
+     - 75 ns
+   * - PC2
+     - 50 ns
+     - 100 ns
+   * - PC3
+     - 75 ns
+     - 125 ns
+
+The static inputs may change only in phases 2 and 3, while the phase-0 gates that read them recover and wait, so their input delay against PC2 runs from -12.5 to 37.5 ns. Each output is read outside the block by a dual-rail gate on the phase after its driver's, and its output delay against that phase's clock is the reader's setup (5 ns) and minus its hold (25 ns). These are the largest of any dual-rail input in either library, and a test holds them there. The file finds the phase of each output's driver itself, so it still serves as gates and phases are added, and it stops with an error on an output that a static gate drives.
+
+Every pin of a dual-rail cell carries a max_transition that its own tables cover. Static cells keep the library's 1.5 ns default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - max_transition
+     - umt_pfal_buf_1 at tt
+   * - PC
+     - the last PC transition of the tables
+     - 50 ns
+   * - each input rail
+     - the last PC transition, because the constraint tables have no index of the rail's own transition and the bench drives the rail with the same ramp as PC at every point
+     - 50 ns
+   * - Y, Y_N
+     - the largest value of its rise_transition table
+     - 50.2268 and 50.227 ns
+
+OpenSTA checks no slew on a pin of an ideal clock, so the runner lists each PC pin with its clock's transition and holds it to the pin's max_transition itself. Note that max_transition bounds only the slow end. A phase shorter than a cell's data-change figure evaluates wrong, and no timing check can see it, so keep the phase inside every dual-rail table (a test holds the first block's phase there).
+
+OpenSTA times hold only where an input falls, which in this model is at the static inputs. The rails of a dual-rail gate fall with its PC through clear and preset, which carry no arc, so the hold of a gate on the gate of the phase before is not timed. The data-change bench judges that case at every ramp it tries, and the pending list holds the row timing-hold-chain.
+
+``make timing`` runs block/timing.py on the committed Liberty of both corners with block/first.v and block/first.sdc. You can run it on your own block as ``.venv/bin/python block/timing.py --liberty LIB --netlist BLOCK.v --top TOP --sdc BLOCK.sdc``, with one ``--liberty`` a corner and further ``--sdc`` files read in the order given. For each corner it prints the worst setup and hold slack, the worst max-slew and max-capacitance pin and the clock pins' margin, and writes the paths and violators to build/timing/CORNER. It exits with 1 on any violation or unconstrained port, and with 2 when a file is missing, OpenSTA stops with an error, or a line of the report is not understood.
+
+.. list-table:: The first block in ``make timing`` at commit e7532d3
+   :header-rows: 1
+
+   * - corner
+     - worst setup slack
+     - worst hold slack
+     - slowest dual-rail net
+     - largest load
+   * - tt
+     - 11.34 ns (b to p0_and_ab)
+     - 28.827 ns (a to p0_and_ab)
+     - 15.085 ns against 50 ns
+     - 0.0047 pF against 0.02 pF
+   * - ss
+     - 9.545 ns (b to p0_and_ab)
+     - 26.06 ns (a to p0_and_ab)
+     - 15.135 ns against 50 ns
+     - 0.00463 pF against 0.02 pF
+
+The least max-slew slack of the block is that of the static inverters (inv_a/Y, 0.038 ns at tt and 0.057 ns at ss against 1.5 ns), and every PC pin sees 15 ns against 50 ns. The outputs carry no load of their own in block/first.sdc.
 
 Data change
 -----------
