@@ -251,8 +251,8 @@ def run(liberty, netlist, top, sdcs, out, sta="sta"):
     commands = out.resolve() / "timing.tcl"
     commands.write_text(script(Path(liberty).resolve(), Path(netlist).resolve(), top,
                                [Path(sdc).resolve() for sdc in sdcs], out.resolve()))
-    done = subprocess.run([tool, "-no_init", "-no_splash", "-exit", str(commands)], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, cwd=out)
+    done = subprocess.run([tool, "-no_init", "-no_splash", "-threads", "1", "-exit", str(commands)],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=out)
     (out / "timing.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
         if "== error" in done.stdout:
