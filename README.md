@@ -24,6 +24,8 @@ Within `signoff run`, each dual-rail cell's balance (whole wire, clock charge an
 
 `make sizing-study` runs the study of device sizes and the pull-up body tie against the data-change figure, outside `make check` (6 min 34 s on 8 cores at commit b12c734), and writes the tables of `doc/sizing_results.rst` (see "Sizing and the pull-up body tie").
 
+`make timing` times the first block with OpenSTA on the committed Liberty at tt and ss (`block/timing.py` with `block/first.sdc`), and exits non-zero on any violation or on a report that it cannot read. Its test in pytest runs the same check (see "Timing a four-phase block" in "Characterisation, Liberty and Verilog").
+
 The Verilog models are read from the Liberty with liberty-parser from PyPI, which the first make step installs with the package.
 
 ## Sign-off
