@@ -59,7 +59,7 @@ def test_clock_transition_just_past_the_pc_limit_fails(root, timing, tmp_path, c
     assert timing.main(arguments(root, tmp_path, f"{CASES}/clock_past.sdc")) == 1
     printed = capsys.readouterr().out
     print(printed)
-    assert "VIOLATED clock pin p0_buf_s/PC: PC0 transition 50.01 ns against 50 ns" in printed
+    assert "VIOLATED clock pin p0_and_s/PC: PC0 transition 50.01 ns against 50 ns" in printed
     assert printed.count("VIOLATED clock pin") == 2 * 12
 
 
