@@ -23,7 +23,7 @@ define timed
 endef
 
 .PHONY: library draw views-magic views check test own-rules area access extract clock-charge characterise liberty \
-	verilog logic-config second-opinions sizing-study block timing signoff pending clean
+	verilog logic-config second-opinions sizing-study sizing-buffers block timing signoff pending clean
 
 library: draw views-magic
 
@@ -129,6 +129,12 @@ second-opinions: | $(PYTHON)
 sizing-study: | $(PYTHON)
 	$(PYTHON) -m umtuck.study.sizing --out build/sizing --threads $(THREADS) --report doc/sizing_results.rst \
 	  --run "make sizing-study at commit $$(git describe --always --dirty)"
+
+# run the comparison buffers through the sizing variants that both rows draw, outside CI
+sizing-buffers: | $(PYTHON)
+	$(PYTHON) -m umtuck.study.sizing --out build/sizing_buffers --threads $(THREADS) \
+	  --cell umt_2n2n2p_buf_1 --cell umt_ecrl_buf_1 $(foreach variant,today tree pull tree_pull,--variant $(variant)) \
+	  --report doc/sizing_buffers.rst --run "make sizing-buffers at commit $$(git describe --always --dirty)"
 
 # place and route the block in row238, then merge the cells' GDS into it
 block: | $(PYTHON)

@@ -60,6 +60,16 @@ def test_a_cell_without_a_class_fails(root):
         sizing.resize(text, WIDE)
 
 
+def test_the_ecrl_buffer_lacks_only_its_latch(root):
+    text = (root / "cells/umt_ecrl_buf_1/umt_ecrl_buf_1.spice").read_text()
+    without = sizing.WITHOUT["umt_ecrl_buf_1"]
+    resized = sizing.resize(text, WIDE, without=without)
+    print(resized)
+    assert resized.count("w=0.58 l=0.2") == 2 and resized.count("w=0.65 l=0.15") == 2
+    with pytest.raises(sizing.StudyError, match="no tree"):
+        sizing.resize(text.replace(" A VGND", " Y VGND").replace(" A_N VGND", " Y_N VGND"), WIDE, without=without)
+
+
 # figures
 
 def test_rail_means_pair_each_rail_with_its_complement():

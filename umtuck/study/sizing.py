@@ -16,6 +16,9 @@ from umtuck.errors import InputError, line_of, read_toml
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "benches" / "sizing_study.toml"
 CELLS = ("umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1")
+
+# classes that a cell lacks by design: an ECRL latch is its two pull-ups alone
+WITHOUT = {"umt_ecrl_buf_1": ("latch",)}
 CLASSES = ("tree", "latch", "pull")
 ROWS = ("row238", "row272")
 CORNERS = ("tt", "ss")
@@ -87,8 +90,9 @@ def device_class(model, gate):
     return "latch" if gate in (logic.OUTPUT, logic.TWIN) else "tree"
 
 
-def resize(text, variant, path="subcircuit"):
-    """A source subcircuit with every device set to its class's size in the variant."""
+def resize(text, variant, path="subcircuit", without=()):
+    """A source subcircuit with every device set to its class's size in the variant; every class but those
+    the cell lacks by design must be found."""
     lines, found = [], set()
     for number, line in enumerate(text.splitlines(), 1):
         if line[:1].upper() in ("X", "M"):
@@ -101,7 +105,7 @@ def resize(text, variant, path="subcircuit"):
             width, length = variant.sizes[kind]
             line = f"{name} {drain} {gate} {source_net} {body} {model} w={width:g} l={length:g}"
         lines.append(line)
-    missing = [kind for kind in CLASSES if kind not in found]
+    missing = [kind for kind in CLASSES if kind not in found and kind not in without]
     if missing:
         raise StudyError(f"{path}: no {' or '.join(missing)} device to size")
     return "\n".join(lines) + "\n"
@@ -115,7 +119,7 @@ def write_variant(cell, variant, root, project=ROOT):
     for folder in ("cells", "signoff"):
         shutil.copytree(project / folder, root / folder)
     spice = root / "cells" / cell / f"{cell}.spice"
-    spice.write_text(resize(spice.read_text(), variant, spice))
+    spice.write_text(resize(spice.read_text(), variant, spice, WITHOUT.get(cell, ())))
     return spice
 
 
