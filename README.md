@@ -18,11 +18,27 @@ Run the tests and the sign-off:
 make check
 ```
 
-`make check` runs pytest, builds the library (and row272 once more on the 0.005 um manufacturing grid, into `build/grid/`), runs the project's own rule script on every drawn GDS, compares each cell's area in the dense row with its source and prints the sites of both rows and of row272 on the manufacturing grid, looks for a via landing on every li1 pin of each cell LEF (`umtuck.access`), extracts both rows with `signoff extract` (into `build/ROW/extracted/`), simulates the extracted buffer's clock charge with its PC couplings exchanged (`make clock-charge`, see "Output balance"), characterises the row238 cells at tt and ss with ngspice and writes their Liberty and Verilog (`make characterise liberty verilog`, see "Characterisation, Liberty and Verilog"), compares one figure of each kind that signoff does not simulate again with a second method (`make second-opinions`, which also runs a pipeline of two buffers against the data-change figure), places and routes the first block in row238 with OpenROAD (`make block`, see "The first block") and runs `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells). It prints each step's time and then the pending list. `make views` copies the built LEFs to `lef/ROW/`, and the row238 Liberty and Verilog to `lib/row238/` and `verilog/row238/`, for commit.
+`make check` runs these steps in order, prints each step's time, and then prints the pending list:
+
+| step | what it does | guide |
+|---|---|---|
+| pytest | every test, including the OpenSTA timing of the first block | |
+| library | GDS, .mag and LEF of every cell in both rows, and row272 again on the 0.005 um manufacturing grid into `build/grid/` | "Rows and cells as drawn" |
+| own-rules | the project's rule script on every drawn GDS | "Rows and cells as drawn" |
+| area | each dense cell's sites and area against its source, with row272 on the manufacturing grid | "Rows and cells as drawn" |
+| access | a via landing on every li1 pin of each cell LEF (`umtuck.access`) | "Rows and cells as drawn" |
+| extract | both rows with `signoff extract`, into `build/ROW/extracted/` | |
+| clock-charge | the extracted buffer's clock charge with its PC couplings exchanged | "Output balance" |
+| characterise, liberty | the row238 cells at tt and ss with ngspice, then their Liberty and Verilog | "Characterisation, Liberty and Verilog" |
+| second-opinions | one figure of each kind that signoff does not simulate again, by a second method, and a pipeline of two buffers against the data-change figure | "Characterisation, Liberty and Verilog" |
+| block | the first block in row238, placed and routed by OpenROAD | "The first block" |
+| signoff | `signoff run` on `signoff/umtuck.toml` (row238) and `signoff/umtuck_row272.toml` (row272, beside kit cells) | |
+
+`make views` copies the built LEFs to `lef/ROW/`, and the row238 Liberty and Verilog to `lib/row238/` and `verilog/row238/`, for commit.
 
 Within `signoff run`, each dual-rail cell's balance (whole wire, clock charge and inputs) is three spec rows on the figures that `python -m umtuck.electrical.balance` prints for the cell's extracted netlist, and a fourth on the input load that `python -m umtuck.electrical.input_load` simulates at each corner (see "Output balance"), and its shortest working power-clock ramp is a spec row on the data-change bench (`python -m umtuck.electrical.data_change`). The row238 configuration also judges the Liberty and Verilog views with signoff's logic, liberty and arcs checks, and plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
 
-`make sizing-study` runs the study of device sizes and the pull-up body tie against the data-change figure, outside `make check` (6 min 34 s on 8 cores at commit b12c734), and writes the tables of `doc/sizing_results.rst` (see "Sizing and the pull-up body tie").
+`make sizing-study` runs the study of device sizes and the pull-up body tie against the data-change figure, outside `make check` (6 min 34 s on 8 cores at commit b12c734), and writes the tables of `doc/sizing_results.rst` (see "Sizing and the pull-up body tie"). `make sizing-buffers` runs the 2N-2N2P and ECRL buffers through four of its variants into `doc/sizing_buffers.rst` (about 30 s on 8 cores). `python -m umtuck.electrical.cycle_energy --netlists build/row238/extracted CELL ...` prints a dual-rail cell's energy per repeated and per flipped cycle at a 25 ns phase with 20 fF.
 
 `make timing` times the first block with OpenSTA on the committed Liberty at tt and ss (`block/timing.py` with `block/first.sdc`), and exits non-zero on any violation or on a report that it cannot read. Its test in pytest runs the same check (see "Timing a four-phase block" in "Characterisation, Liberty and Verilog").
 
