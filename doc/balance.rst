@@ -49,7 +49,7 @@ Running the check
 
 inputs_mismatch_pct is that of the worst pair by ratio, and inputs_difference_af the largest difference of any pair, and the command names both pairs. A net pair with no capacitor between them counts as 0 fF, and the command prints a note that says so. An input pair with no coupling to PC on either rail counts as balanced, with a note.
 
-Each dual-rail cell has a ``[[bench]]`` in both signoff configurations that runs this command on its extracted netlist, and three ``[[spec]]`` rows (balance_pfal_CELL on wire_mismatch_pct, balance_clock_pfal_CELL and balance_inputs_pfal_CELL). The netlist does not change with the corner, so the bench says so with ``no_corners``. A missing netlist, a net that no capacitor touches (Y, Y_N or PC), a netlist with no input pair P and P_N among its ports, a capacitor whose value does not read as a number, and any line that is neither a device, a capacitor nor a subcircuit line stop the command with exit status 2. A resistive extraction is refused this way, because its split nets would drop out of the sums.
+Each dual-rail cell has a ``[[bench]]`` in both signoff configurations that runs this command on its extracted netlist, and three ``[[spec]]`` rows (balance_NAME on wire_mismatch_pct, balance_clock_NAME and balance_inputs_NAME, where NAME is the cell's name without umt\_, such as pfal_buf_1). The netlist does not change with the corner, so the bench says so with ``no_corners``. A missing netlist, a net that no capacitor touches (Y, Y_N or PC), a netlist with no input pair P and P_N among its ports, a capacitor whose value does not read as a number, and any line that is neither a device, a capacitor nor a subcircuit line stop the command with exit status 2. A resistive extraction is refused this way, because its split nets would drop out of the sums.
 
 You can run it by hand on an extracted cell::
 
@@ -80,7 +80,7 @@ The command reads ``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_CORNE
    * - load_mismatch_pct, load_difference_af
      - the worst pair by ratio and the largest difference of any pair
 
-Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss in both configurations, and a spec row balance_load_pfal_CELL on load_mismatch_pct. A missing netlist, run folder or corner, a corner that is not in the locked limits or whose supply differs from ``$SIGNOFF_VDD``, a missing header, a static cell, an ngspice error and an input rail with no rise or fall at one of its vectors each stop the command with exit status 2. You can run it by hand::
+Each dual-rail cell has an ``input_load_NAME`` bench that runs at tt and ss in both configurations, and a spec row balance_load_NAME on load_mismatch_pct. A missing netlist, run folder or corner, a corner that is not in the locked limits or whose supply differs from ``$SIGNOFF_VDD``, a missing header, a static cell, an ngspice error and an input rail with no rise or fall at one of its vectors each stop the command with exit status 2. You can run it by hand::
 
     .venv/bin/python -m umtuck.electrical.input_load --netlist build/row238/extracted/umt_pfal_buf_1.spice \
       --corner tt --dir build/input_load
@@ -88,7 +88,7 @@ Each dual-rail cell has an ``input_load_pfal_CELL`` bench that runs at tt and ss
 Results
 -------
 
-These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit b12c734, with the series devices at 0.65 um and the pull-ups at 0.58 um (see "Sizing and the pull-up body tie") and the cells drawn as "Rows and cells as drawn" describes them. The rows of umt_pfal_xor2_1 and umt_pfal_ao21_1 come from the same commands in the fresh-clone run of ``.ci/run`` at commit 9464d26, which gave the other cells' figures again. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
+These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit b12c734, with the series devices at 0.65 um and the pull-ups at 0.58 um (see "Sizing and the pull-up body tie") and the cells drawn as "Rows and cells as drawn" describes them. The rows of umt_pfal_xor2_1 and umt_pfal_ao21_1 come from the same commands in the fresh-clone run of ``.ci/run`` at commit 9464d26, and those of the comparison buffers from the fresh-clone run at commit f560ae0, each of which gave the other cells' figures again. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +123,16 @@ These figures come from ``make extract``, the balance command and the input-load
      - 5.84 %, 71.4 aF
      - 31.05 % (B1), 4.6 aF
      - 8.30 % and 8.71 % (A1), 75 aF
+   * - umt_2n2n2p_buf_1, row238
+     - 0.85 %, 5.9 aF
+     - 5.53 %, 39.1 aF
+     - 0 % (A), no coupling
+     - 0.02 % and 0.02 % (A), 0.2 aF
+   * - umt_ecrl_buf_1, row238
+     - 0.35 %, 2.1 aF
+     - 7.10 %, 43.4 aF
+     - 0 % (A), no coupling
+     - 0.02 % and 0.01 % (A), 0.2 aF
    * - umt_pfal_buf_1, row272
      - 2.43 %, 18.3 aF
      - 3.98 %, 30.3 aF
@@ -148,6 +158,18 @@ These figures come from ``make extract``, the balance command and the input-load
      - 7.05 %, 87.6 aF
      - 100 % (A2), 1.0 aF
      - 8.25 % and 8.68 % (A1), 74 aF
+   * - umt_2n2n2p_buf_1, row272
+     - 0.28 %, 1.9 aF
+     - 7.76 %, 54.2 aF
+     - 0 % (A), no coupling
+     - 0.03 % and 0.03 % (A), 0.3 aF
+   * - umt_ecrl_buf_1, row272
+     - 0.83 %, 4.8 aF
+     - 9.47 %, 57.5 aF
+     - 0 % (A), no coupling
+     - 0.03 % and 0.03 % (A), 0.3 aF
+
+The comparison buffers have no capacitor between PC and their inputs, whose devices lie at the row ends on VGND, so their inputs figure is 0 %, which the command notes. Their clock-charge figures miss in both rows. PC reaches only the pull-ups, through their shared contact between the latch columns, and Y's crossing run on the high track lies just under that contact while Y_N's crossing run lies on the low track. PC so couples 40.5 aF to Y against 18.0 aF to Y_N in the row238 2N-2N2P buffer, and the difference counts twice in the figure. The ECRL buffer has the same couplings on less output wire, so its figure is larger.
 
 The wider devices moved the whole-wire and clock-charge figures a little, because the wider diffusion lies closer to the runs. The and2's clock charge in row272 rose from 4.08 % to 4.67 %, and its input load in row272 from 4.90 % to 4.93 %, both near the limit.
 
@@ -192,6 +214,14 @@ The pin capacitances behind the input-load figure, at tt in row238, are these. T
      - 2.0914, 2.9215
      - 1.0299, 1.8605
      - 2.0846, 3.1286 at A=1
+   * - umt_2n2n2p_buf_1, A and A_N
+     - 1.0268, 1.0266
+     - 0.1979, 0.1977
+     - the same
+   * - umt_ecrl_buf_1, A and A_N
+     - 1.0654, 1.0653
+     - 0.1979, 0.1979
+     - the same
    * - umt_pfal_ao21_1, A1 and A1_N
      - 0.8323, 0.9076
      - 0.2226, 0.2367

@@ -6,7 +6,7 @@ The first block is a small four-phase pipeline of the first cells, placed and ro
 Netlist
 -------
 
-block/first.v is a structural netlist, so no synthesis step can move a gate to another phase. The inputs a, b, c, d and s are static, and umt_inv_1 gives each its complement rail. Each PFAL gate sits in one phase, on the power clock of that phase, and takes both rails of each input from a gate of the phase before (or, in phase 0, from the static inputs). A signal that skips a phase passes umt_pfal_buf_1.
+block/first.v is a structural netlist, so no synthesis step can move a gate to another phase. The inputs a, b, c, d and s are static, and umt_inv_1 gives each its complement rail. The select s drives its inverter and a phase-0 gate through umt_buf_2, and umt_tie_1 holds the pair mode and mode_n at 1 and 0. Each dual-rail gate sits in one phase, on the power clock of that phase, and takes both rails of each input from a gate of the phase before (or, in phase 0, from the static inputs and the tie). A signal that skips a phase passes a buffer: umt_pfal_buf_1, or the 2N-2N2P buffer (p1_buf_cd) or the ECRL buffer (p2_buf_s).
 
 .. list-table::
    :header-rows: 1
@@ -16,21 +16,21 @@ block/first.v is a structural netlist, so no synthesis step can move a gate to a
      - gates
    * - static
      - none (VPWR)
-     - inv_a, inv_b, inv_c, inv_d, inv_s (umt_inv_1)
+     - inv_a, inv_b, inv_c, inv_d, inv_s (umt_inv_1), buf_s = s (umt_buf_2), tie_mode (umt_tie_1)
    * - 0
      - PC0
-     - p0_and_ab = a & b, p0_and_cd = c & d (umt_pfal_and2_1), p0_buf_s = s
+     - p0_and_ab = a & b, p0_and_cd = c & d, p0_and_s = s & mode (umt_pfal_and2_1)
    * - 1
      - PC1
-     - p1_mux = s0 ? cd : ab (umt_pfal_mux2_1), p1_buf_cd, p1_buf_s
+     - p1_mux = s0 ? cd : ab (umt_pfal_mux2_1), p1_buf_cd (umt_2n2n2p_buf_1), p1_buf_s
    * - 2
      - PC2
-     - p2_and = m1 & cd1, p2_buf_m, p2_buf_s
+     - p2_and = m1 & cd1, p2_buf_m, p2_buf_s (umt_ecrl_buf_1)
    * - 3
      - PC3
      - p3_mux = s2 ? m2 : q2 (the outputs y and y_n), p3_xor = q2 ^ m2 (umt_pfal_xor2_1, the outputs x and x_n), p3_ao = (m2 & !s2) | q2 (umt_pfal_ao21_1, the outputs f and f_n)
 
-The block computes y = s ? (c & d) : (a & b & c & d), x = m1 & !(c & d) and f = m1 & (!s | (c & d)), where m1 = s ? (c & d) : (a & b). p3_ao takes !s2 as the pair s2_n and s2 swapped, which costs no gate. block/model.py gives, for each input vector, the rails that each phase evaluates and the outputs in each phase of the cycle, and ``sequence`` gives the outputs of a run that applies one vector a cycle. Run ``python block/model.py`` for the whole table.
+The block computes y = s ? (c & d) : (a & b & c & d), x = m1 & !(c & d) and f = m1 & (!s | (c & d)), where m1 = s ? (c & d) : (a & b). p3_ao takes !s2 as the pair s2_n and s2 swapped, which costs no gate. The tie keeps mode at 1, so s0 = s, and the and2 stands where a configurable block would take a mode bit. block/model.py gives, for each input vector, the rails that each phase evaluates and the outputs in each phase of the cycle, and ``sequence`` gives the outputs of a run that applies one vector a cycle. Run ``python block/model.py`` for the whole table.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The block computes y = s ? (c & d) : (a & b & c & d), x = m1 & !(c & d) and f = 
      - low
      - the rail that was low reads 0; the rail that was high is not judged
 
-In phase 2 the rail that was high keeps a residual near the pull-up threshold (about 0.8 V), because the inputs of the phase-3 gates fell while PC3 held. The static inputs must hold while PC0 evaluates and holds (phases 0 and 1) and may change in phases 2 and 3. Their result shows from phase 3 of the same cycle, and before PC3 first evaluates every output reads 0.
+In phase 2 the rail that was high keeps a residual near the pull-up threshold (about 0.8 V), because the inputs of the phase-3 gates fell while PC3 held. The 2N-2N2P and ECRL buffers keep that residual whatever their inputs do, until an input of the next value pulls the rail down, so the same rule serves them. The static inputs must hold while PC0 evaluates and holds (phases 0 and 1) and may change in phases 2 and 3. Their result shows from phase 3 of the same cycle, and before PC3 first evaluates every output reads 0.
 
 The tests run block/first.v on the committed Verilog models of ``verilog/row238`` with iverilog, with four power clocks 25 ns apart that start low, and apply every input vector in turn, one a cycle. Every output rail must equal the model in phases 3 and 0 of its cycle. The same bench with the xor2's A and A_N pins swapped must report x as wrong. The models carry the cells' functions but not their analogue behaviour, so this run checks the netlist and the views, not the transistors.
 
@@ -110,7 +110,7 @@ An inserted buffer therefore fails twice, once as an added instance and once as 
 Results
 -------
 
-These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit 9464d26, on six cores, with the xor2 and the ao21 in phase 3. The run at b12c734, before they were added, gave 15 cells in 6 rows, 365 um of wire and 38 violations after the first pass.
+These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit f560ae0, on eight cores, with the comparison buffers, umt_buf_2 and umt_tie_1 in the block. The run at 9464d26, before they were added, gave 17 cells, 448 um of wire and 53 violations after the first pass, and the run at b12c734 15 cells in 6 rows and 365 um of wire.
 
 .. list-table::
    :header-rows: 1
@@ -118,33 +118,33 @@ These figures are from the block step of ``make check`` in the fresh-clone run o
    * - figure
      - value
    * - cells of block/first.v
-     - 17 (5 umt_inv_1, 3 umt_pfal_and2_1, 2 umt_pfal_mux2_1, 5 umt_pfal_buf_1, 1 umt_pfal_xor2_1, 1 umt_pfal_ao21_1)
+     - 19 (5 umt_inv_1, 1 umt_buf_2, 1 umt_tie_1, 4 umt_pfal_and2_1, 2 umt_pfal_mux2_1, 2 umt_pfal_buf_1, 1 umt_2n2n2p_buf_1, 1 umt_ecrl_buf_1, 1 umt_pfal_xor2_1, 1 umt_pfal_ao21_1)
    * - added by the flow
-     - 18 umt_tap_1 (14 of them row ends), 100 umt_fill_1
+     - 18 umt_tap_1, 114 umt_fill_1
    * - rows, core
-     - 7 rows, 17.02 by 16.66 um (283.6 um2)
+     - 7 rows, 18.86 by 16.66 um (314.2 um2)
    * - die
-     - 22.54 by 21.42 um
+     - 24.38 by 21.42 um
    * - utilization
-     - 0.544 of the netlist's cells (154.37 um2), 0.614 with the taps
+     - 0.540 of the netlist's cells (169.69 um2), 0.603 with the taps
    * - wire length
-     - 448 um (met1 140, met2 210, met3 65, met4 31)
+     - 452 um (met1 147, met2 234, met3 70)
    * - detailed router violations
-     - 53 after the first pass, 0 after the fourth
+     - 25 after the first pass, 0 after the fourth
    * - routing time, global and detailed
-     - 7 s
+     - 6 s
    * - antenna violations
      - 0
    * - signoff routed
-     - pass: every row cell as now drawn, lvs (110 devices match), drc in Magic and in the kit's KLayout deck
+     - pass: every row cell as now drawn, lvs (118 devices match), drc in Magic and in the kit's KLayout deck
 
-The route depends on how many via landings each cell leaves on its pins, which ``make access`` counts on every li1 pin. The outputs keep these in row238: umt_pfal_buf_1 Y 49 and Y_N 2, umt_pfal_and2_1 Y 157 and Y_N 24, umt_pfal_mux2_1 Y 34 and Y_N 34, umt_pfal_ao21_1 Y 510 and Y_N 463, umt_inv_1 Y 4. umt_pfal_xor2_1 has no li1 pin, so ``make access`` has nothing of it to count. The router reaches its met1 pins with a via from met2, as it does the mux's select pins. The buffer's strap closes met1 across the middle of the cell, so its Y_N has 2 landings where its li1 join of the clock left 35. The mux's inputs A0_N and A1 have 1 each, as do the buffer's A and A_N. In runs of ``make block`` outside CI, the same block needed 8 passes and 14 s with the earlier joins of both cells, and 9 passes and 24 s with the buffer's strap and the mux's clock as a li1 run above the p diffusion that climbed at both row ends.
+The route depends on how many via landings each cell leaves on its pins, which ``make access`` counts on every li1 pin. The outputs keep these in row238: umt_pfal_buf_1 Y 49 and Y_N 2, umt_pfal_and2_1 Y 157 and Y_N 24, umt_pfal_mux2_1 Y 34 and Y_N 34, umt_pfal_ao21_1 Y 510 and Y_N 463, umt_2n2n2p_buf_1 and umt_ecrl_buf_1 each Y 76 and Y_N 221, umt_tie_1 HI 70 and LO 71, umt_inv_1 Y 4. umt_buf_2's X is a met1 line on track 0.51 with its li1 columns, which ``make access`` does not count, and its A has 33. umt_pfal_xor2_1 has no li1 pin, so ``make access`` has nothing of it to count. The router reaches its met1 pins with a via from met2, as it does the mux's select pins. The buffer's strap closes met1 across the middle of the cell, so its Y_N has 2 landings where its li1 join of the clock left 35. The mux's inputs A0_N and A1 have 1 each, as do the buffer's A and A_N. In runs of ``make block`` outside CI, the same block needed 8 passes and 14 s with the earlier joins of both cells, and 9 passes and 24 s with the buffer's strap and the mux's clock as a li1 run above the p diffusion that climbed at both row ends.
 
 In the review of this block, before the row-end taps were added, the route also finished with no violation for utilizations from 0.40 to 0.90 and placement densities from 0.60 to 0.95. Its time varied from 13 s to 144 s with the settings, on one thread, so the time of a larger block must be measured before it goes into CI.
 
 What is not built yet
 ---------------------
 
-The plan also simulates the extracted block at transistor level with four trapezoidal power clocks against the model, and reads the block's extraction for each dual-rail instance's coupling to the other three clocks. Neither is built, and both stand in signoff/pending (block-simulation, block-balance). ``signoff extract`` does not take the block, which is not a library cell, so the simulation needs its own extraction. The block has no timing, because the cells have no Liberty yet.
+The plan also simulates the extracted block at transistor level with four trapezoidal power clocks against the model, and reads the block's extraction for each dual-rail instance's coupling to the other three clocks. Neither is built, and both stand in signoff/pending (block-simulation, block-balance). ``signoff extract`` does not take the block, which is not a library cell, so the simulation needs its own extraction. The block is timed with OpenSTA on the committed Liberty (see "Timing a four-phase block" in "Characterisation, Liberty and Verilog").
 
 The router does not keep the two rails of a pair alike. In the review of this block an extraction with OpenRCX (the kit's rule file, not signoff's extraction, so the figures are indicative) gave routed capacitances of 0.79 against 1.56 fF on ab and ab_n and 1.73 against 3.52 fF on m1 and m1_n, and y coupled 1.55 fF to PC3 where y_n coupled 0.14 fF. Such differences are larger than the 5 % balance of a cell, and the block-balance row holds them.

@@ -47,7 +47,9 @@ Running it
 
 ``make views`` copies the Liberty and Verilog views to lib/row238 and verilog/row238 for commit, and signoff's rebuilt check compares the committed views with the ones just built. ``make logic-config`` writes signoff/logic.toml, the sign-off's ``legal`` and ``vectors`` of the dual-rail cells, from the cells' logic files. A test holds the committed file to what the command writes.
 
-Each cell's logic is in cells/CELL/CELL.logic.toml. A dual-rail cell gives its kind, its clock and the function of Y over the true rails, and Y_N is always the complement. A static cell gives one function per output.
+Each cell's logic is in cells/CELL/CELL.logic.toml. A dual-rail cell gives its kind, its clock and the function of Y over the true rails, and Y_N is always the complement. A static cell gives one function per output, and umt_tie_1 gives its two outputs the constants 1 and 0.
+
+The ECRL and 2N-2N2P buffers also set ``residual = true``. No input of theirs joins an output to PC, so the rail that was high follows PC down only to the pull-up threshold and keeps that residual while PC is low, until an input of the next vector pulls it down. Their ``vectors`` therefore leave unjudged (``?``) the step after each PC pulse and the input change of a vector that repeats the output value. The steps with PC high and every input change that flips the output are judged as for the PFAL cells.
 
 Dual-rail cells
 ---------------
@@ -70,11 +72,11 @@ Each PFAL gate is modelled as a register clocked by its power clock, because its
 
 Both rails fall with PC, which the model carries through clear and preset, so the outputs have no fall arc. The Verilog model follows next_state while PC is low, holds it while PC is high, and gates both rails with PC. A flop on the rising edge would let the old value onto a rail for zero time as PC rises.
 
-The tables are indexed by PC's 20 to 80 % transition and by the output load, and the characteriser drives a straight ramp of the index over 0.6. The first PC transition is 0.6 times the cell's data-change figure at that corner, times 1.25 for margin and rounded up to 0.5 ns, and the tables run to 50 ns in five steps. The loads are 0.5, 2, 5, 10 and 20 fF. A delay is measured on the second rise of PC, after a whole cycle with the same inputs, because a half-charged node in a series tree made the first evaluation from the DC operating point up to 6 % slower than every later one. Where several input vectors raise an output, the slowest is kept at each point, with the twin output unloaded.
+The tables are indexed by PC's 20 to 80 % transition and by the output load, and the characteriser drives a straight ramp of the index over 0.6. The first PC transition is 0.6 times the cell's data-change figure at that corner, times 1.25 for margin and rounded up to 0.5 ns, and the tables run to 50 ns in five steps. The loads are 0.5, 2, 5, 10 and 20 fF. A delay is measured on the second rise of PC. The first rise evaluates a vector that raises the other output, and the inputs change to the measured vector by a 0.1 ns edge as the wait begins, so both outputs start the measured rise at the low rail. The first rise alone is not used, because a half-charged node in a series tree made the first evaluation from the DC operating point up to 6 % slower than every later one. A second rise after the same vector is not used either, because an ECRL or 2N-2N2P output that stays high keeps its residual while PC is low and would not start at the low rail. Where several input vectors raise an output, the slowest is kept at each point, with the twin output unloaded.
 
 The block's phase time is 25 ns, a PC transition of 15 ns, and a test holds it inside every dual-rail table at both corners.
 
-Pin capacitance is charge over swing. A dual-rail cell's inputs are driven as in a pipeline: for every legal vector the high rails rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each rail's capacitance is the mean of its rises and falls over the vectors that raise it. A static cell's input is swept with the other inputs low. PC's capacitance is its charge over its rise with the lightest table load on each output, averaged over the input vectors, which is how the sign-off measures it. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
+Pin capacitance is charge over swing. A dual-rail cell's inputs are driven as in a pipeline: for every legal vector the high rails rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each rail's capacitance is the mean of its rises and falls over the vectors that raise it. A static cell's input is swept with the other inputs low. PC's capacitance is its largest charge over swing, over its rise and hold, with the lightest table load on each output. It is read at the shortest table transition for every input vector, once after a cycle of the same vector and once after a cycle that raised the other output. An ECRL or 2N-2N2P latch draws a crowbar current from PC while it flips, and that charge grows as the ramp shortens, so the flipped rise at the fastest ramp sets the figure. The sign-off measures it on a flipped rise with a 0.08 ns edge and compares within a factor of 1.35. At tt the extracted 2N-2N2P buffer gives 7.17 fF against the sign-off's 6.13 fF, the ECRL buffer 4.82 against 4.44 fF and the PFAL buffer 6.30 against 6.19 fF, in the sign-off run of the fresh-clone run named under Results. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
 
 Leakage is the power that every source delivers at the DC operating point, for each input vector with PC low and with PC high. With PC high the latch has two stable states, so the outputs are set to the state's levels by ``.nodeset`` and read back, and a state that lands elsewhere stops the run.
 
@@ -98,7 +100,7 @@ The sign-off does not simulate constraints of a cell that has ``vectors``, so th
 
 The cell evaluates right when, at the end of PC's ramp and in the middle of the hold phase, the rail that should be high is at 80 % of the PC peak or more and its twin at 20 % or less. PC and P are straight ramps with the index as their 20 to 80 % transition, and both outputs carry 20 fF. Each probe starts at the end of the previous hold phase, with the cell holding the opposite value, and runs through recover, wait, evaluate and half the hold phase. So the twin enters evaluate with the residual that a pipeline leaves on it, and a late P must overcome it. Every state of the other pairs in which the output depends on P is measured, and the largest figure is kept.
 
-Each figure is found by 12 steps of bisection inside a bracket set in ramps (setup from minus one to one ramp, hold from minus one to two), and two more probes above the figure must pass too. A bracket end that does not behave, a probe that ngspice did not print, and a probe that the Python judge reads otherwise than the deck, each stop the run. The time step is the ramp over 50. The Verilog models carry setup and hold in ``$setuphold``, which takes a negative limit where ``$setup`` and ``$hold`` do not.
+Each figure is found by 12 steps of bisection inside a bracket set in ramps (setup from minus one to one ramp, hold from minus one to two), and two more probes above the figure must pass too. A bracket end that does not behave, a probe that ngspice did not print, and a probe that the Python judge reads otherwise than the deck, each stop the run. The one exception is a hold that still reads right at the failing end. An ECRL or 2N-2N2P latch that saw P during its wait can still evaluate right when P falls a ramp before PC rises, because P's device has pulled the twin down. Such a hold is given as the failing end (minus one ramp), which is an upper bound of the true figure and so the safe one. The 2N-2N2P buffer gives it at a 50 ns transition at tt. The time step is the ramp over 50. The Verilog models carry setup and hold in ``$setuphold``, which takes a negative limit where ``$setup`` and ``$hold`` do not.
 
 Timing a four-phase block
 -------------------------
@@ -150,26 +152,26 @@ OpenSTA times hold only where an input falls, which in this model is at the stat
 
 ``make timing`` runs block/timing.py on the committed Liberty of both corners with block/first.v and block/first.sdc. You can run it on your own block as ``.venv/bin/python block/timing.py --liberty LIB --netlist BLOCK.v --top TOP --sdc BLOCK.sdc``, with one ``--liberty`` a corner and further ``--sdc`` files read in the order given. For each corner it prints the worst setup and hold slack, the worst max-slew and max-capacitance pin and the clock pins' margin, and writes the paths and violators to build/timing/CORNER. It exits with 1 on any violation or unconstrained port, and with 2 when a file is missing, OpenSTA stops with an error, or a line of the report is not understood.
 
-.. list-table:: The first block in ``make timing`` at commit e7532d3
+.. list-table:: The first block in ``make timing`` in the fresh-clone run at commit f560ae0
    :header-rows: 1
 
    * - corner
      - worst setup slack
      - worst hold slack
-     - slowest dual-rail net
+     - least max-slew slack
      - largest load
    * - tt
      - 11.34 ns (b to p0_and_ab)
      - 28.827 ns (a to p0_and_ab)
-     - 15.085 ns against 50 ns
-     - 0.0047 pF against 0.02 pF
+     - 1.449 ns (buf_s/X, 0.051 ns against 1.5 ns)
+     - 0.0047 pF against 0.02 pF (p2_buf_m/Y_N)
    * - ss
-     - 9.545 ns (b to p0_and_ab)
+     - 9.431 ns (s to p0_and_s)
      - 26.06 ns (a to p0_and_ab)
-     - 15.135 ns against 50 ns
-     - 0.00463 pF against 0.02 pF
+     - 1.422 ns (buf_s/X, 0.078 ns against 1.5 ns)
+     - 0.00463 pF against 0.02 pF (p2_buf_m/Y_N)
 
-The least max-slew slack of the block is that of the static inverters (inv_a/Y, 0.038 ns at tt and 0.057 ns at ss against 1.5 ns), and every PC pin sees 15 ns against 50 ns. The outputs carry no load of their own in block/first.sdc.
+Every PC pin sees 15 ns against its limit of 50 ns. The outputs carry no load of their own in block/first.sdc.
 
 Data change
 -----------
@@ -181,37 +183,77 @@ A gate driven by another PFAL gate sees its old input fall to the driver's resid
 Results
 -------
 
-The figures below come from the fresh-clone run of ``.ci/run`` at commit b12c734 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores), and those of the xor2 and the ao21 from the fresh-clone run at commit 9464d26, which gave the other cells' figures again. The data-change figures of the sign-off's own run of the bench in those runs are the same.
+The figures below come from the fresh-clone run of ``.ci/run`` at commit f560ae0 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The row238 data-change figures are the characteriser's, and the sign-off's own runs of the bench in both rows gave the same for row238. The row272 figures are the sign-off's runs of the bench on that row's netlists.
 
-.. list-table:: Shortest working ramp, 20 fF, and the first PC transition of the tables
+.. list-table:: Shortest working ramp, 20 fF, and the first PC transition of the row238 tables
    :header-rows: 1
 
    * - cell
-     - tt
-     - ss
+     - row238, tt and ss
+     - row272, tt and ss
      - first transition, tt and ss
    * - umt_pfal_buf_1
-     - 4 ns
-     - 9 ns
+     - 4 and 9 ns
+     - 4 and 9 ns
      - 3.0 and 7.0 ns
    * - umt_pfal_and2_1
-     - 6 ns
-     - 13 ns
+     - 6 and 13 ns
+     - 6 and 13 ns
      - 4.5 and 10.0 ns
    * - umt_pfal_mux2_1
-     - 6 ns
-     - 15 ns
+     - 6 and 15 ns
+     - 7 and 15 ns
      - 4.5 and 11.5 ns
    * - umt_pfal_xor2_1
-     - 7 ns
-     - 15 ns
+     - 7 and 15 ns
+     - 7 and 15 ns
      - 5.5 and 11.5 ns
    * - umt_pfal_ao21_1
-     - 6 ns
-     - 15 ns
+     - 6 and 15 ns
+     - 6 and 15 ns
      - 4.5 and 11.5 ns
+   * - umt_2n2n2p_buf_1
+     - 4 and 5 ns
+     - 4 and 5 ns
+     - 3.0 and 4.0 ns
+   * - umt_ecrl_buf_1
+     - 3 and 5 ns
+     - 3 and 5 ns
+     - 2.5 and 4.0 ns
 
-With the series devices at 0.65 um and the pull-ups at 0.58 um, the buffer meets the 10 ns limit at ss, and every cell with a series tree (the and2, the mux, the xor2 and the ao21) misses it, so their ss rows stand on the pending list. The xor2 and the ao21 are sized as the mux, whose rule the sizing study chose. Before the sizing study the figures at ss were 11, 16 and 18 ns. The planted fault ``buffer_narrow_tree`` narrows the buffer's tree devices back to 0.52 um, and the buffer's data-change row must fail on it. The recovered rail keeps 0.85 V at tt and 0.79 V at ss at a 30 ns ramp.
+With the series devices at 0.65 um and the pull-ups at 0.58 um, the buffer meets the 10 ns limit at ss, and every cell with a series tree (the and2, the mux, the xor2 and the ao21) misses it in both rows, so their ss rows stand on the pending list. The xor2 and the ao21 are sized as the mux, whose rule the sizing study chose. Before the sizing study the figures at ss were 11, 16 and 18 ns. The planted fault ``buffer_narrow_tree`` narrows the buffer's tree devices back to 0.52 um, and the buffer's data-change row must fail on it. The recovered rail keeps 0.85 V at tt and 0.79 V at ss at a 30 ns ramp.
+
+Comparison buffers
+------------------
+
+umt_2n2n2p_buf_1 and umt_ecrl_buf_1 are the 2N-2N2P and ECRL buffers of "TBAL: Tunnel FET-Based Adiabatic Logic for Energy-Efficient, Ultra-Low Voltage IoT Applications" (section II-D), drawn for the energy study's comparison of the families. Both have cross-coupled hvt pull-ups from PC. The 2N-2N2P buffer pulls each output to VGND through an input nMOS beside a cross-coupled nMOS, and the ECRL buffer through the input nMOS alone. Neither has a path from an input to PC, so both outputs can reach the low rail only through VGND.
+
+Both are sized as the PFAL cells: the input nMOS at 0.65 um, the 2N-2N2P latch nMOS at 0.52 um and the pull-ups at 0.58 um. ``make sizing-buffers`` runs both through four of the sizing study's variants (doc/sizing_buffers.rst). On the extracted row238 cells no variant gives a shorter figure at ss than these sizes (5 ns). With the input nMOS at 0.52 um (variant ``pull``) the figures are the same, and row272 takes one site less (9 against 10), but the data-change figure, which decides the size, is no better, so the PFAL sizes stand. The narrower pull-ups of variant ``today`` give 6 ns at ss for both.
+
+Their first energies come from the sizing study's meter (``umtuck.electrical.cycle_energy``), with every legal vector following every legal vector once after two settling cycles. Energy is drawn from PC and VPWR, with the returned energy counted against it, over each whole cycle.
+
+.. list-table:: Energy per cycle, extracted row238 cells, 25 ns phase, tt, 20 fF on each output, from ``python -m umtuck.electrical.cycle_energy --netlists build/row238/extracted`` at commit 57874a2
+   :header-rows: 1
+
+   * - cell
+     - repeated value
+     - flipped value
+   * - umt_pfal_buf_1
+     - 12.61 fJ
+     - 33.12 fJ
+   * - umt_2n2n2p_buf_1
+     - 4.69 fJ
+     - 29.57 fJ
+   * - umt_ecrl_buf_1
+     - 4.26 fJ
+     - 30.34 fJ
+
+A repeated value costs the two comparison buffers about a third of the PFAL buffer's, and a flipped value about 10 % less. The energy study compares the families over the phase time, beside sky130_fd_sc_hd__buf_1.
+
+Static cells
+------------
+
+umt_inv_1 and umt_buf_2 are characterised on the kit's usual grid of input transitions and loads, with every input-to-output arc. umt_buf_2 is an inverter sized as umt_inv_1 followed by two such inverters in parallel. A single output device of twice the width fits neither row (nMOS at most 0.68 um, pMOS at most 0.58 um), and a device is never folded, so the cell has six devices where the kit's sky130_fd_sc_hd__buf_2 also has six. umt_tie_1 holds HI with a pMOS whose gate is LO and LO with an nMOS whose gate is HI. Its Liberty gives the functions 1 and 0, no arc and one leakage state with no ``when``.
 
 Second opinions
 ---------------
@@ -261,4 +303,4 @@ What the sign-off checks
 
 signoff's logic, liberty and arcs checks judge the library. Its arcs check simulates each delay and slew table again and compares pin capacitance and leakage. It does not simulate the constraints of a cell that has ``vectors``, nor the energy of the PC pin, because no allowed sequence shows it. Both are the project's to check, and the constraint bench's tests and the second opinions above do so at one point each.
 
-The source cells in row272 are not characterised, so their logic, liberty and arcs rows stay on the pending list.
+The source cells in row272 are not characterised, so their logic, liberty and arcs rows stay on the pending list. Their data-change rows are judged, on the row272 netlists.

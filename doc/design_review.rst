@@ -400,7 +400,7 @@ Review of the measured cells
 Review of the Liberty in use
 ----------------------------
 
-"Design review of the architecture", section Review of the characterised cells and of the plan for the study, the spread and the proof, records R31 from an OpenSTA run of block/first.v set up as a user would set it. The figures quoted are those of ``make timing`` at commit e7532d3 ("Timing a four-phase block" in "Characterisation, Liberty and Verilog").
+"Design review of the architecture", section Review of the characterised cells and of the plan for the study, the spread and the proof, records R31 from an OpenSTA run of block/first.v set up as a user would set it. The figures quoted are those of ``make timing`` in the fresh-clone run at commit f560ae0, with the comparison buffers, umt_buf_2 and umt_tie_1 in the block ("Timing a four-phase block" in "Characterisation, Liberty and Verilog").
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +415,7 @@ Review of the Liberty in use
      - Every pin took the library's default_max_transition of 1.5 ns while a dual-rail output follows its PC ramp, so with a 15 ns clock transition all 18 PFAL outputs of the first block failed max slew by about 13.5 ns.
      - breaks a requirement
      - Every pin of a dual-rail cell carries a max_transition that its tables cover (PC and each input rail the last PC transition, each output the largest value of its rise_transition table), block/first.sdc sets the four power clocks, and the characterisation guide says how. Hold between dual-rail gates has no arc to time and stays pending (timing-hold-chain).
-     - tests/test_timing.py runs block/timing.py on block/first.v and block/first.sdc at tt and ss and fails on any setup, hold, max-slew, max-capacitance or clock-pin violation (worst setup slack 11.34 ns at tt and 9.545 ns at ss, worst hold slack 28.827 and 26.06 ns, PFAL nets at most 15.135 ns against 50 ns); a clock transition just past the PC pins' 50 ns, a load of 0.0201 pF on y against 0.02 pF, a missing Liberty and a garbled report all fail; tests/test_liberty.py holds each written limit to its tables, just inside and just past, and refuses a garbled or missing table
+     - tests/test_timing.py runs block/timing.py on block/first.v and block/first.sdc at tt and ss and fails on any setup, hold, max-slew, max-capacitance or clock-pin violation (worst setup slack 11.34 ns at tt and 9.431 ns at ss, worst hold slack 28.827 and 26.06 ns, every PC pin 15 ns against 50 ns); a clock transition just past the PC pins' 50 ns, a load of 0.0201 pF on y against 0.02 pF, a missing Liberty and a garbled report all fail; tests/test_liberty.py holds each written limit to its tables, just inside and just past, and refuses a garbled or missing table
 
 Review of the balanced clock joins
 ----------------------------------

@@ -63,7 +63,7 @@ Both rows take their columns from the same rule-derived constraint graph. Row272
 
 You can draw a row on another column grid without a template of its own, for example ``python -m umtuck.build --row row272 --grid 0.005 --out build/grid``. The grid must be a positive whole multiple of 0.005 um, and any other value stops the build with exit status 2. ``make draw`` draws every cell of row272 on the 0.005 um grid into build/grid/row272/gds, and ``make own-rules`` runs the project's rule script on them with the row272 template. These copies get no Magic views, no LEF and no signoff DRC or LVS. ``make area`` reads their widths from the boundary (235/4) of each GDS and prints them beside both rows. Its verdict still holds each row238 cell to the area of the same cell in row272.
 
-The figures below come from the area step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit b12c734, whose own-rules step found no violation in the grid copies, and for the xor2 and the ao21 from the same step in the fresh-clone run named in "Output balance".
+The figures below come from the area step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit b12c734, whose own-rules step found no violation in the grid copies, for the xor2 and the ao21 from the same step in the fresh-clone run at commit 9464d26, and for the comparison buffers, umt_buf_2 and umt_tie_1 from the same step in the fresh-clone run at commit f560ae0, which gave the other cells' figures again.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +110,20 @@ The figures below come from the area step of ``make check`` in the fresh-clone r
      - 22.5216
      - 17.5168
      - 15.3272
+   * - umt_2n2n2p_buf_1
+     - 10
+     - 7
+     - 7
+     - 12.5120
+     - 8.7584
+     - 7.6636
+   * - umt_ecrl_buf_1
+     - 10
+     - 7
+     - 7
+     - 12.5120
+     - 8.7584
+     - 7.6636
    * - umt_inv_1
      - 4
      - 3
@@ -117,6 +131,20 @@ The figures below come from the area step of ``make check`` in the fresh-clone r
      - 5.0048
      - 3.7536
      - 3.2844
+   * - umt_buf_2
+     - 9
+     - 7
+     - 7
+     - 11.2608
+     - 8.7584
+     - 7.6636
+   * - umt_tie_1
+     - 5
+     - 4
+     - 4
+     - 6.2560
+     - 5.0048
+     - 4.3792
    * - umt_tap_1
      - 1
      - 1
@@ -137,7 +165,7 @@ The mux's power clock climbs at both row ends, and in row272 the second climb on
 Supplies
 --------
 
-Every cell has the two 0.48 um met1 rails and an li1 VGND rail with one mcon a site. Row272 has an li1 VPWR rail of the same kind, so that its cells abut the kit's in rows flipped either way. Row238 has no li1 VPWR rail, because a cell whose power clock has the role pc puts the clock's li1 run just above the p diffusion, under the VPWR rail. In row238 that run (2.045 to 2.215 um) sits 0.33 um from the same run of the flipped row above, and a VPWR tie at 2.2 um keeps ct.2 from its own mirror and li.3 from that run. Of the dual-rail cells drawn now, only umt_pfal_xor2_1 has that run (see Met1 lines and a climbing clock). The buffer's strap, the and2's strap and the mux's top line join the pull-ups on met1, and their pull-up contacts' li1 ends at 2.115 um. The rail does not enclose a tie at 2.2 um, so the tie has a met1 tab down to 2.085 um. The tab keeps met1.spacing from a 0.14 um wire on track 1.87, but not from the met1 of a via there, so a via on track 1.87 must keep about 0.42 um in x from a tie. The tab is part of the VPWR pin in the LEF, so the router sees it.
+Every cell has the two 0.48 um met1 rails and an li1 VGND rail with one mcon a site. Row272 has an li1 VPWR rail of the same kind, so that its cells abut the kit's in rows flipped either way. Row238 has no li1 VPWR rail, because a cell whose power clock has the role pc puts the clock's li1 run just above the p diffusion, under the VPWR rail. In row238 that run (2.045 to 2.215 um) sits 0.33 um from the same run of the flipped row above, and a VPWR tie at 2.2 um keeps ct.2 from its own mirror and li.3 from that run. Of the dual-rail cells drawn now, only umt_pfal_xor2_1 has that run (see Met1 lines and a climbing clock). The comparison buffers have no PC contact in the n row, so their clock is a met1 pad on the pull-ups' shared contact. The buffer's strap, the and2's strap and the mux's top line join the pull-ups on met1, and their pull-up contacts' li1 ends at 2.115 um. The rail does not enclose a tie at 2.2 um, so the tie has a met1 tab down to 2.085 um. The tab keeps met1.spacing from a 0.14 um wire on track 1.87, but not from the met1 of a via there, so a via on track 1.87 must keep about 0.42 um in x from a tie. The tab is part of the VPWR pin in the LEF, so the router sees it.
 
 The pMOS bodies are on VPB, and umt_tap_1 ties the nwell to VPWR through an n tap and the substrate to VGND through a p tap, each in an implant island that the template gives as bands. In row272 the bands keep implant.spacing from the kit's nsdm and psdm beside the tap. The tap cell's schematic has only VGND and VPWR, as a tap's well labels would share those nets and lose their LEF pins.
 
@@ -230,3 +258,58 @@ The figures below come from the area step and from signoff's run of ``umtuck.ele
      - 0.016 and 0.171 fF (90.9 %)
 
 The B pair cannot be balanced in this placement. B_N's run on track 1.87 passes both climbing columns and lies beside the clock's run and pin, while B's run on track 1.19 spans only the latch and meets no li1 or met1 of PC. The pad track is the only one whose run may lie between B's pads at places 7 and 13, and the top track the only one whose risers at the row ends can cross track 1.53 outside A_N's run.
+
+Comparison buffers and static cells
+-----------------------------------
+
+umt_2n2n2p_buf_1 is placed as umt_pfal_buf_1, with VGND where the buffer's trees have PC. Its input devices end the n row on VGND, the cross-coupled nMOS share the VGND contact in the middle, and the pull-ups sit above them:
+
+.. code-block:: text
+
+   n:  VGND  A_N  Y  XMN1  VGND  XMN2  Y_N  A  VGND
+   p:            Y  XMP1  PC    XMP2  Y_N
+
+umt_ecrl_buf_1 is the same without its latch nMOS. Its pull-up columns have no n device, and its input devices end the row as in the 2N-2N2P buffer, so Y and Y_N are mirror images except where the latch crosses. An earlier placement put the input devices left of the pull-ups in columns of their own, which took the same 7 sites in row238 and gave 15.3 % on the whole-wire figure.
+
+In both, PC reaches only the pull-ups, through their shared contact, and the latch crossing puts Y's run on the high track just under that contact while Y_N's runs on the low track. PC therefore couples 0.041 fF to Y against 0.018 fF to Y_N in row238, and the clock-charge figure misses 5 % in both cells and both rows (see "Output balance"). A PC contact at each row end would balance it, but each end column holds an input device, whose gate is not a latch net.
+
+umt_buf_2 is an input inverter sized as umt_inv_1 and an output stage of two such inverters in parallel. The output devices end the row on both sides, and the input inverter sits in the middle:
+
+.. code-block:: text
+
+   n:  X  n1  VGND  A  n1 | VGND  n1  X
+   p:  X  n1  VPWR  A  n1 | VPWR  n1  X
+
+n1 rises from its contact to the high track to reach the left output gate and runs on the pad track to the right one, and X joins its two end columns on a met1 line on track 0.51 (the role met1_bottom), which with their li1 columns is the X pin. An output finger between the two gates of n1 would need n1 on met1 over it, which the router's met1 runs refuse on a net with a diffusion contact. The cell takes 7 sites in row238, against the 4 sites of sky130_fd_sc_hd__buf_2.
+
+umt_tie_1 holds HI with a pMOS whose gate is LO and LO with an nMOS whose gate is HI. The two gates carry different nets, so the two devices take columns of their own, and the cell takes 4 sites in row238 against the 3 of sky130_fd_sc_hd__conb_1, which ties its outputs through two poly resistors.
+
+.. list-table:: Devices and area per device, row238 and row272, beside the kit's cells in sky130_fd_sc_hd
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - um2 per device, row238 and row272
+     - kit cell
+     - kit sites, devices, um2 per device
+   * - umt_2n2n2p_buf_1
+     - 6
+     - 1.277 and 2.085
+     - sky130_fd_sc_hd__buf_1
+     - 3, 4, 0.938
+   * - umt_ecrl_buf_1
+     - 4
+     - 1.916 and 3.128
+     - sky130_fd_sc_hd__buf_1
+     - 3, 4, 0.938
+   * - umt_buf_2
+     - 6
+     - 1.277 and 1.877
+     - sky130_fd_sc_hd__buf_2
+     - 4, 6, 0.834
+   * - umt_tie_1
+     - 2
+     - 2.190 and 3.128
+     - sky130_fd_sc_hd__conb_1
+     - 3, 2, 1.877
+

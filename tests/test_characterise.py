@@ -117,3 +117,24 @@ def test_bodies_on_pc_go_through_a_reading_source(root):
                              (buffer, netlist, "nokit")):
         with pytest.raises(characterise.CharacteriseError, match="no body tie"):
             characterise.Deck(cell, path, corner, body=body)
+
+
+def test_opposite_vector_raises_the_other_output(root):
+    cell = logic.load(root / "cells" / "umt_pfal_and2_1")
+    print(characterise.opposite(cell, {"A": 1, "B": 1}), characterise.opposite(cell, {"A": 0, "B": 1}))
+    assert characterise.opposite(cell, {"A": 1, "B": 1}) == {"A": 0, "B": 0}
+    assert characterise.opposite(cell, {"A": 0, "B": 1}) == {"A": 1, "B": 1}
+    constant = cell._replace(functions={"Y": "A | !A"})
+    with pytest.raises(characterise.CharacteriseError, match="Y is 1 for every vector"):
+        characterise.opposite(constant, {"A": 0, "B": 0})
+
+
+def test_arcs_switch_the_inputs_by_a_fast_edge_as_the_wait_begins(root):
+    cell = logic.load(root / "cells" / "umt_pfal_buf_1")
+    deck = characterise.Deck(cell, root / NETLISTS / "umt_pfal_buf_1" / "umt_pfal_buf_1.spice",
+                             ngspice.corners()["tt"], header="* no models\n")
+    characterise.dual_arcs(deck, cell, (6.0,), (0.002,))
+    first = deck.control[:deck.control.index("reset")]
+    print("\n".join(first))
+    assert "alterparam from_A = 1.8" in first and "alterparam to_A = 0" in first
+    assert "alterparam switch_at = 3.2e-08" in first and "alterparam edge = 1e-10" in first

@@ -92,7 +92,6 @@ class Deck:
         if cell.dual_rail:
             self.parameters.update(node_y=0.0, node_y_n=0.0)
             lines.append(f".nodeset v({logic.OUTPUT.lower()})={{node_y}} v({logic.TWIN.lower()})={{node_y_n}}")
-
         self.circuit = lines
 
     def point(self, values):
@@ -237,6 +236,14 @@ def opposite(cell, vector):
     raise CharacteriseError(f"{cell.name}: Y is {int(high)} for every vector, so no arc can be measured")
 
 
+def switched(cell, earlier, vector, vdd, at_ns):
+    """Deck parameters that hold the inputs at an earlier vector, then switch them to a vector by a fast edge."""
+    before, after = levels(cell, earlier, vdd), levels(cell, vector, vdd)
+    values = {name: before[name] if name.startswith("from_") else after[name] for name in after}
+    values.update(switch_at=at_ns * 1e-9, edge=SWITCH_EDGE_NS * 1e-9)
+    return values
+
+
 def dual_arcs(deck, cell, transitions, loads):
     """Delay and transition from PC's rise to each output's rise, for every vector that raises it.
 
@@ -251,17 +258,15 @@ def dual_arcs(deck, cell, transitions, loads):
     half, low, high = deck.vdd / 2, 0.2 * deck.vdd, 0.8 * deck.vdd
     for number, vector in enumerate(logic.vectors(cell)):
         output = logic.OUTPUT if logic.value(cell, logic.OUTPUT, vector) else logic.TWIN
-        earlier = levels(cell, opposite(cell, vector), deck.vdd)
-        measured = levels(cell, vector, deck.vdd)
+        earlier = opposite(cell, vector)
         for i, transition in enumerate(transitions):
             ramp = transition / SLEW_SHARE
             fall_at = START_NS + 2 * ramp
             again_at = fall_at + 2 * ramp
             for j, load in enumerate(loads):
-                values = {name: earlier[name] if name.startswith("from_") else measured[name] for name in measured}
+                values = switched(cell, earlier, vector, deck.vdd, fall_at + ramp)
                 values.update(ramp=ramp * 1e-9, load_a=0.0, load_b=0.0, fall_at=fall_at * 1e-9,
-                              again_at=again_at * 1e-9, switch_at=(fall_at + ramp) * 1e-9,
-                              edge=SWITCH_EDGE_NS * 1e-9)
+                              again_at=again_at * 1e-9)
                 values[deck.loads[output]] = load * 1e-12
                 deck.point(values)
                 stop = again_at + ramp * (1 + SETTLE_SHARE) + SETTLE_NS
@@ -383,13 +388,10 @@ def _clock_charges(deck, cell, number, vector, transition, light_load):
     ramp = transition / SLEW_SHARE
     fall_at = START_NS + 2 * ramp
     again_at = fall_at + 2 * ramp
-    measured = levels(cell, vector, deck.vdd)
     for history, earlier in (("repeated", vector), ("flipped", opposite(cell, vector))):
-        before = levels(cell, earlier, deck.vdd)
-        values = {name: before[name] if name.startswith("from_") else measured[name] for name in measured}
+        values = switched(cell, earlier, vector, deck.vdd, fall_at + ramp)
         values.update(ramp=ramp * 1e-9, load_a=light_load * 1e-12, load_b=light_load * 1e-12,
-                      fall_at=fall_at * 1e-9, again_at=again_at * 1e-9, switch_at=(fall_at + ramp) * 1e-9,
-                      edge=SWITCH_EDGE_NS * 1e-9, clock_low=0.0, clock_high=deck.vdd)
+                      fall_at=fall_at * 1e-9, again_at=again_at * 1e-9, clock_low=0.0, clock_high=deck.vdd)
         deck.point(values)
         stop = again_at + 2 * ramp
         deck.transient(ramp, stop)
