@@ -44,6 +44,25 @@ Within `signoff run`, each dual-rail cell's balance (whole wire, clock charge an
 
 The Verilog models are read from the Liberty with liberty-parser from PyPI, which the first make step installs with the package.
 
+## CI time
+
+`.ci/run` prints each step's time. These are the times of fresh-clone runs of `.ci/run` with an empty HOME at commit f560ae0, on all eight cores of this machine and on two of them (`taskset -c 0,1`), beside the budget of "umtuck architecture", section Tests and budgets. CI must end within 60 minutes.
+
+| step | budget | 8 cores | 2 cores |
+|---|---|---|---|
+| installs | 2 min | 29 s | 34 s |
+| pytest | 2 min | 43 s | 46 s |
+| library, own-rules, area, access | 1 min | 14 s | 14 s |
+| extract | 1 min | 3 s | 9 s |
+| characterise and liberty (row238) | 10 min | 113 s | 359 s |
+| characterise row272 and the kit's cells | 8 min | not built | not built |
+| clock-charge and second opinions | 2 min | 19 s | 20 s |
+| energy and spread benches | 3 min | not built | not built |
+| block | 2 min | 6 s | 8 s |
+| proof block, extracted and simulated | 4 min | not built | not built |
+| signoff, both configurations | 15 min | 191 s | 406 s |
+| total | 50 min | 418 s | 896 s |
+
 ## Sign-off
 
 The project's sign-off is `signoff`, a tested command installed on the machine (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that list also holds every cell, spec row, fault and part of the specification that is not built yet. A test fails when a part such as the datasheets, the energy study or the proof block has neither a row there nor the files that build it. CI fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
