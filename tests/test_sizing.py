@@ -139,3 +139,13 @@ def test_a_crash_in_the_generator_is_no_refusal(root, tmp_path, monkeypatch):
     monkeypatch.setattr(sizing.build, "build_cell", crash)
     with pytest.raises(ValueError, match="math domain error"):
         sizing.draw("umt_pfal_buf_1", tmp_path / "root", root)
+
+
+def test_tables_leave_out_the_body_current_where_no_run_has_one():
+    figures = {"ramp_tt": 4.0, "ramp_ss": 5.0, "residual_tt": 0.86, "residual_ss": 0.8,
+               "energy_repeated": 4e-15, "energy_flipped": 30e-15, "pins": {"A": 1.0e-15, "A_N": 1.0e-15}}
+    records = [{"cell": "umt_ecrl_buf_1", "variant": "wide", "sites": {"row238": 7, "row272": 10},
+                "schematic": figures, "extracted": figures}]
+    text = sizing.table(records, [WIDE], "a run at commit nokit")
+    print(text)
+    assert "Current out of the pull-up bodies" not in text and "     - 4.0, 30.0" in text

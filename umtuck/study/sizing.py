@@ -265,14 +265,16 @@ def table(records, variants, run):
                           f"     - {text}"]
 
     # body current with the bodies on PC, where the netlist has the drains' junctions
-    lines += ["", ".. list-table:: Current out of the pull-up bodies on PC in the extracted cells with 20 fF: peak "
-                  "while PC is low (uA) and mean over the judged cycles (nA), at a 25 ns phase and at a phase of the "
-                  "cell's own shortest ramp",
-              "   :header-rows: 1", "", "   * - cell", "     - variant", "     - corner", "     - at 25 ns",
-              "     - at its shortest ramp"]
-    for record in records:
-        found = record.get("extracted", {})
-        for corner in CORNERS if "body_peak_tt" in found else ():
+    bodies = [record for record in records if "body_peak_tt" in record.get("extracted", {})]
+    if bodies:
+        lines += ["", ".. list-table:: Current out of the pull-up bodies on PC in the extracted cells with 20 fF: "
+                      "peak while PC is low (uA) and mean over the judged cycles (nA), at a 25 ns phase and at a phase "
+                      "of the cell's own shortest ramp",
+                  "   :header-rows: 1", "", "   * - cell", "     - variant", "     - corner", "     - at 25 ns",
+                  "     - at its shortest ramp"]
+    for record in bodies:
+        found = record["extracted"]
+        for corner in CORNERS:
             lines += [f"   * - {record['cell']}", f"     - {record['variant']}", f"     - {corner}"]
             lines += [f"     - {found[f'body_peak_{corner}{tag}'] * 1e6:.3f}, "
                       f"{found[f'body_mean_{corner}{tag}'] * 1e9:.1f}{where}"
