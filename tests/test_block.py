@@ -63,27 +63,26 @@ def phase_of(master, pins):
     return int(pins["PC"][2:]) if "PC" in pins else None
 
 
-def pins_known(gate, known):
-    """Whether each input of a static gate is known."""
+def outputs_of(gate):
+    """The output pins of a gate, as its logic names them."""
     master, pins = gate
-    outputs = LOGIC[master](dict.fromkeys(pins, 0))
-    return [pins[pin] in known for pin in pins if pin not in outputs and pin not in SUPPLIES]
+    return set(LOGIC[master](dict.fromkeys(pins, 0)))
 
 
 def evaluate(netlist, vector):
-    """Every gate's outputs for held inputs, gates taken in phase order."""
+    """Every gate's outputs for held inputs: static gates as their inputs become known, then the phases in order."""
     values = dict(vector)
-    order = sorted(netlist.instances.values(), key=lambda gate: -1 if phase_of(*gate) is None else phase_of(*gate))
-
-    # take the static gates in the order their inputs become known
-    static = [gate for gate in order if phase_of(*gate) is None]
-    order = [gate for gate in order if phase_of(*gate) is not None]
+    static = [gate for gate in netlist.instances.values() if phase_of(*gate) is None]
+    order = sorted((gate for gate in netlist.instances.values() if phase_of(*gate) is not None),
+                   key=lambda gate: phase_of(*gate))
     known, ready = set(values), []
     while static:
-        gate = next(gate for gate in static if all(pins_known(gate, known)))
-        static.remove(gate)
-        ready.append(gate)
-        known.update(gate[1][pin] for pin in LOGIC[gate[0]](dict.fromkeys(gate[1], 0)))
+        waiting = [gate for gate in static if not all(net in known for pin, net in gate[1].items()
+                                                        if pin not in outputs_of(gate) and pin not in SUPPLIES)]
+        assert len(waiting) < len(static), f"static gates wait on each other: {waiting}"
+        ready += [gate for gate in static if gate not in waiting]
+        known.update(gate[1][pin] for gate in ready for pin in outputs_of(gate))
+        static = waiting
     for master, pins in ready + order:
         for pin in TRUE_INPUTS.get(master, ()):
             assert values[pins[f"{pin}_N"]] == 1 - values[pins[pin]], (pins, vector)
@@ -139,7 +138,7 @@ def test_each_gate_takes_its_inputs_from_the_phase_before(first):
     for master, pins in first.instances.values():
         phase = phase_of(master, pins)
         if phase is None:
-            static.update(pins[pin] for pin in LOGIC[master](dict.fromkeys(pins, 0)))
+            static.update(pins[pin] for pin in outputs_of((master, pins)))
         else:
             phase_of_net[pins["Y"]] = phase_of_net[pins["Y_N"]] = phase
     for master, pins in first.instances.values():

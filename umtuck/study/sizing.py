@@ -16,10 +16,11 @@ from umtuck.errors import InputError, line_of, read_toml
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "benches" / "sizing_study.toml"
 CELLS = ("umt_pfal_buf_1", "umt_pfal_and2_1", "umt_pfal_mux2_1")
+CLASSES = ("tree", "latch", "pull")
 
 # classes that a cell lacks by design: an ECRL latch is its two pull-ups alone
 WITHOUT = {"umt_ecrl_buf_1": ("latch",)}
-CLASSES = ("tree", "latch", "pull")
+
 ROWS = ("row238", "row272")
 CORNERS = ("tt", "ss")
 PHASE_NS = cycle_energy.PHASE_NS
