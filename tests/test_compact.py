@@ -83,3 +83,40 @@ def test_cycle_is_refused(row238):
     compact.constrain(graph, 2, 1, 0.1, "two")
     with pytest.raises(ValueError, match="cycle"):
         compact.solve(graph, row238)
+
+
+# shapes of one net
+
+def notch_case(pad_top, run_y=0.85):
+    """A pad and a contact of Y in neighbouring columns, joined by a run of Y."""
+    routing = tracks.Routing()
+    routing.trunks["Y"] = [tracks.Trunk(net="Y", y=run_y, first=1, last=2)]
+    pad = tracks.Feature(place=1, net="Y", layer="li1", kind="pad", rects=[tracks.Rect(0.085, 0.765, pad_top)])
+    contact = tracks.Feature(place=2, net="Y", layer="li1", kind="contact", rects=[tracks.Rect(0.085, 0.255, 1.875)])
+    return routing, pad, contact
+
+
+@pytest.mark.parametrize("pad_top, faces", [(0.935, False), (0.94, True), (1.355, True)])
+def test_shapes_of_one_net_are_spaced_only_beyond_their_run(pad_top, faces):
+    routing, pad, contact = notch_case(pad_top)
+    found = compact._notch(routing, pad, contact, pad.rects[0], contact.rects[0], 0.085)
+    print(f"pad up to {pad_top} um over a run up to 0.935 um: notch {found}")
+    assert found is faces
+    assert compact._notch(routing, contact, pad, contact.rects[0], pad.rects[0], 0.085) is faces
+
+
+def test_shapes_of_one_net_with_no_run_across_both_are_spaced():
+    routing, pad, contact = notch_case(0.935)
+    routing.trunks["Y"] = [tracks.Trunk(net="Y", y=0.85, first=2, last=5)]
+    assert compact._notch(routing, pad, contact, pad.rects[0], contact.rects[0], 0.085)
+
+
+def test_recovery_pad_keeps_li_spacing_from_its_own_contact(root, row238, rules):
+    # the mux's Y recovery gate at place 9 beside the latch's full-height Y contact at place 10
+    _, routing, placement = placed(root, "umt_pfal_mux2_1", row238, rules)
+    pad = next(feature for feature in routing.features if feature.place == 9 and feature.layer == "li1")
+    contact = next(feature for feature in routing.features if feature.place == 10 and feature.layer == "li1")
+    gap = placement.xs[10] - placement.xs[9] - max(rect.half for rect in pad.rects) - contact.rects[0].half
+    print(f"gap between the Y pad and the Y contact: {gap:.3f} um")
+    assert pad.net == contact.net == "Y"
+    assert gap >= rules.value("li.spacing") - 1e-6

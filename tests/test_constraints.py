@@ -22,23 +22,41 @@ def search(label="c0", kind="setup", port="A", side=(), transition=TRANSITION):
     return constraints.Search(label, kind, port, side, "Y", transition)
 
 
-def probes(found, boundary_s, wrong=()):
-    """Echoed results of a bisection against a cell that reads right from boundary_s on, except at the wrong probes."""
+def probes(found, boundary_s, wrong=(), window=None):
+    """Echoed results of a bisection against a cell that reads right from boundary_s on, except at the wrong
+    probes and inside the window of shifts (first, last) in seconds, with the restarts above a wrong check."""
     time = constraints.timing(found.transition)
     low, high = (end * time.ramp for end in constraints.BRACKETS[found.kind])
     passing_end = high
     results = {}
-    for k in range(constraints.PROBES + len(constraints.CHECKS)):
-        x = high if k == 0 else low if k == 1 else (low + high) / 2
-        if k >= constraints.PROBES:
-            x = min(high + constraints.CHECKS[k - constraints.PROBES] * time.ramp, passing_end)
-        right = x >= boundary_s and k not in wrong
+
+    def run(k, x):
+        right = x >= boundary_s and k not in wrong and not (window and window[0] <= x < window[1])
         values = {"x": x, "ok": float(right), "right_end": 1.7 if right else 0.3,
                   "twin_end": 0.01 if right else 1.7, "right_mid": 1.79 if right else 0.3,
                   "twin_mid": 0.0 if right else 1.7}
         results.update({f"{found.label}_{name}{k}": value for name, value in values.items()})
-        if 1 < k < constraints.PROBES:
-            low, high = (low, x) if right else (x, high)
+        return right
+
+    run(0, high)
+    run(1, low)
+    k = 2
+    for restart in range(constraints.RESTARTS + 1):
+        for _ in range(constraints.STEPS):
+            x = (low + high) / 2
+            low, high = (low, x) if run(k, x) else (x, high)
+            k += 1
+        failed = None
+        for offset in constraints.CHECKS:
+            x = min(high + offset * time.ramp, passing_end)
+            right = run(k, x)
+            k += 1
+            if not right:
+                failed = x
+                break
+        if failed is None or restart == constraints.RESTARTS:
+            break
+        low, high = failed, passing_end
     results[f"{found.label}_figure"] = high
     return results
 
@@ -117,11 +135,35 @@ def test_replay_lands_on_the_passing_side_of_the_edge(boundary_ns):
 
 
 @pytest.mark.parametrize("check", [0, 1])
-def test_wrong_reading_above_the_figure_is_an_error(check):
+def test_wrong_check_searches_again_above_it(check):
     found = search()
-    results = probes(found, 1e-9, wrong=(constraints.PROBES + check,))
-    with pytest.raises(constraints.ConstraintError, match="right and wrong alternate"):
+    wrong_probe = constraints.PROBES + check
+    results = probes(found, 1e-9, wrong=(wrong_probe,))
+    figure = constraints.replay(found, results, PEAK)
+    above = results[f"c0_x{wrong_probe}"] * 1e9
+    print(f"check {check} reads wrong at {above:.4f} ns, figure {figure:.4f} ns")
+    assert figure > above
+    assert f"c0_x{wrong_probe + 1}" in results
+
+
+def test_wrong_window_above_the_edge_gives_its_top():
+    # right from -3 ns, wrong again from -2.9 to -2.5 ns, as a latch that resolves by turns
+    found = search(kind="hold")
+    results = probes(found, -3e-9, window=(-2.9e-9, -2.5e-9))
+    figure = constraints.replay(found, results, PEAK)
+    quantum = 3 * constraints.timing(TRANSITION).ramp / 2 ** constraints.STEPS * 1e9
+    print(f"edge -3 ns with a wrong window from -2.9 to -2.5 ns: figure {figure:.4f} ns")
+    assert -2.5 <= figure < -2.5 + quantum
+
+
+def test_wrong_checks_past_every_restart_are_an_error():
+    found = search()
+    checks = [constraints.PROBES + offset + round * (constraints.STEPS + len(constraints.CHECKS))
+              for round in range(constraints.RESTARTS + 1) for offset in (0,)]
+    results = probes(found, 1e-9, wrong=checks)
+    with pytest.raises(constraints.ConstraintError, match="right and wrong alternate near the edge 4 times"):
         constraints.replay(found, results, PEAK)
+    assert constraints.replay(found, probes(found, 1e-9, wrong=checks[:-1]), PEAK) > 1.0
 
 
 def test_checks_stop_at_the_passing_end():
@@ -246,7 +288,7 @@ def test_thirty_percent_inside_each_constraint_fails(root, cells, tmp_path):
                                   ports=["A"])
     setup, hold = figures["setup"]["A"][0], figures["hold"]["A"][0]
     print(f"A at tt, {TRANSITION} ns: setup {setup:.4f} ns, hold {hold:.4f} ns")
-    assert setup > 0.1 and hold > 0.1
+    assert abs(setup) > 0.1 and abs(hold) > 0.1
 
     # a shift of 0.3 times the magnitude towards violation is earlier for both kinds
     cases = [("setup", "A", None, setup), ("setup", "A", None, setup - 0.3 * abs(setup)),

@@ -10,9 +10,9 @@ CASES = "tests/cases/data_change"
 BUFFER = "cells/umt_pfal_buf_1/umt_pfal_buf_1.spice"
 PEAK = 1.6
 
-# The buffer's source subcircuit at ss (20 fF, 50 steps a phase) has its edge between 7.7 and 7.8 ns.
-# At 7.7 ns Y_N ends evaluate at 1.263 V, 17 mV short of 80 % of the peak.
-FAILING_NS, WORKING_NS = 7.7, 7.8
+# The buffer's source subcircuit at ss (20 fF, 50 steps a phase) has its edge between 5.1 and 5.2 ns.
+# At 5.1 ns Y_N ends evaluate at 1.262 V, 18 mV short of 80 % of the peak.
+FAILING_NS, WORKING_NS = 5.1, 5.2
 
 
 def fake_cell(pairs):

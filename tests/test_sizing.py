@@ -45,7 +45,18 @@ def test_each_class_takes_its_size(root):
     assert "XMN1 Y Y_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.2" in resized
     assert "XMN4 n3 S PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in resized
     assert "XMN10 Y A0 n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in resized
+    assert "XMR1 Y Y PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in resized
+    assert "XMR2 Y_N Y_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in resized
     assert resized.count(" w=") == text.count(" w=")
+
+
+@pytest.mark.parametrize("drain, gate, kind", [("Y", "Y", "recovery"), ("Y_N", "Y_N", "recovery"),
+                                               ("Y_N", "Y", "latch"), ("Y", "Y_N", "latch"), ("n1", "A", "tree"),
+                                               ("A", "A", "tree")])
+def test_a_recovery_device_is_an_output_diode(drain, gate, kind):
+    found = sizing.device_class("sky130_fd_pr__nfet_01v8", gate, drain)
+    print(f"{drain} {gate}: {found}")
+    assert found == kind
 
 
 def test_an_unread_device_line_fails(root):

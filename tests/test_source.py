@@ -17,8 +17,8 @@ def load(folder, row):
 
 def test_buffer_loads(root, row238):
     cell = load(root / "cells" / BUFFER, row238)
-    assert sorted(cell.devices) == ["XMN1", "XMN2", "XMN3", "XMN4", "XMP1", "XMP2"]
-    assert cell.rows["n"].nets == ["PC", "Y", "VGND", "Y_N", "PC"]
+    assert sorted(cell.devices) == ["XMN1", "XMN2", "XMN3", "XMN4", "XMP1", "XMP2", "XMR1", "XMR2"]
+    assert cell.rows["n"].nets == ["Y", "PC", "Y", "VGND", "Y_N", "PC", "Y_N"]
 
 
 def expect_fault(folder, row, match, tmp_path, rules):
@@ -73,10 +73,13 @@ def test_net_with_no_track(cell_copy, row238, tmp_path, rules):
 
 
 def test_device_between_wrong_nets(cell_copy, row238, tmp_path, rules):
+    # the Y tree's PC contact is shared by XMR1 and XMN3, and XMR1 comes first
     folder = cell_copy(BUFFER)
     place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text().replace('"PC", "XMN3", "Y"', '"VGND", "XMN3", "Y"'))
-    expect_fault(folder, row238, "placed between VGND and Y", tmp_path, rules)
+    text = place.read_text()
+    assert '"XMR1", "PC", "XMN3"' in text
+    place.write_text(text.replace('"XMR1", "PC", "XMN3"', '"XMR1", "VGND", "XMN3"'))
+    expect_fault(folder, row238, "device XMR1 joins Y and PC, placed between Y and VGND", tmp_path, rules)
 
 
 def test_garbled_placement(cell_copy, row238, tmp_path, rules):
@@ -99,24 +102,26 @@ def test_missing_files(tmp_path, row238):
 
 
 @pytest.mark.parametrize("value, words", [
-    ('[["low", 6, 0]]', "first before last"),
-    ('[["low", 0, 6], ["sideways", 6, 9]]', "unknown track role 'sideways'"),
+    ('[["low", 8, 1]]', "first before last"),
+    ('[["low", 1, 8], ["sideways", 8, 11]]', "unknown track role 'sideways'"),
     ('"sideways"', "unknown track role 'sideways'"),
     ('["low", "high"]', "not \\[role, first, last\\]"),
-    ('[["low", 0, 6], ["high"]]', "not \\[role, first, last\\]"),
+    ('[["low", 1, 8], ["high"]]', "not \\[role, first, last\\]"),
     ('[]', "needs a track role or a list"),
     ('7', "needs a track role or a list"),
 ])
 def test_bad_runs_are_refused(cell_copy, row238, tmp_path, rules, value, words):
     folder = cell_copy("umt_pfal_and2_1")
     place = folder / "umt_pfal_and2_1.place.toml"
-    place.write_text(place.read_text().replace('Y = [["low", 0, 6], ["high", 6, 9]]', f"Y = {value}"))
+    text = place.read_text()
+    assert 'Y = [["low", 1, 8], ["high", 8, 11]]' in text
+    place.write_text(text.replace('Y = [["low", 1, 8], ["high", 8, 11]]', f"Y = {value}"))
     expect_fault(folder, row238, words, tmp_path, rules)
 
 
 def test_runs_in_pieces_load(root, row238):
     cell = load(root / "cells" / "umt_pfal_and2_1", row238)
-    assert cell.tracks["Y"] == [source.Segment("low", 0, 6), source.Segment("high", 6, 9)]
+    assert cell.tracks["Y"] == [source.Segment("low", 1, 8), source.Segment("high", 8, 11)]
     assert cell.tracks["Y_N"] == [source.Segment("low")]
 
 

@@ -9,45 +9,62 @@ from umtuck import draw, source, tracks
 from umtuck.layers import LAYERS
 
 BUFFER = "umt_pfal_buf_1"
+AND2 = "umt_pfal_and2_1"
 
 
-def plan_copy(folder, row, rules):
-    cell = source.load(folder / f"{BUFFER}.spice", folder / f"{BUFFER}.place.toml", row)
+def plan_copy(folder, row, rules, name=BUFFER):
+    cell = source.load(folder / f"{name}.spice", folder / f"{name}.place.toml", row)
     return tracks.plan(cell, row, rules)
+
+
+def edited_copy(cell_copy, name, *replacements, spice=()):
+    """Copy a cell's sources with text of its placement, then of its subcircuit, replaced."""
+    folder = cell_copy(name)
+    for path, pairs in ((folder / f"{name}.place.toml", replacements), (folder / f"{name}.spice", spice)):
+        text = path.read_text()
+        for old, new in pairs:
+            assert old in text, old
+            text = text.replace(old, new)
+        path.write_text(text)
+    return folder, folder / f"{name}.place.toml"
 
 
 def test_buffer_tracks(root, row238, rules):
     routing = plan_copy(root / "cells" / BUFFER, row238, rules)
-    (y,), (y_n,) = routing.trunks["Y"], routing.trunks["Y_N"]
-    assert y.y == 1.53 and y_n.y == 0.85
-    assert routing.clock_contacts == [0, 8] and routing.clock_joins == [] and routing.clock_pad == 4
-    assert sorted(routing.clock_mcons) == [(0, 0.51), (4, 1.87), (8, 0.51)]
+    print("buffer runs:", routing.trunks["Y"], routing.trunks["Y_N"])
+    (outer, crossing), (y_n,) = routing.trunks["Y"], routing.trunks["Y_N"]
+    assert (outer.y, outer.first, outer.last) == (0.85, 0, 4) and (crossing.y, crossing.first, crossing.last) == \
+        (1.53, 4, 7)
+    assert (y_n.y, y_n.first, y_n.last) == (0.85, 5, 12)
+    assert routing.clock_contacts == [2, 10] and routing.clock_joins == [] and routing.clock_pad == 6
+    assert sorted(routing.clock_mcons) == [(2, 0.51), (6, 1.87), (10, 0.51)]
     assert not any(feature.layer == "li1" and feature.net == "PC" and feature.y1 > row238.pc
                    for feature in routing.features)
 
 
 def test_clock_role_joins_at_a_cell_end(cell_copy, row238, rules):
-    # the li1 role climbs at the row's end, where the strap role would not
-    folder = cell_copy(BUFFER)
-    place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text().replace('PC = "pc_strap"', 'PC = "pc"'))
-    routing = plan_copy(folder, row238, rules)
+    # the li1 role climbs at the row's end, where the strap role would not;
+    # the and2's n row ends on PC at both sides, the buffer's on its outputs
+    folder, _ = edited_copy(cell_copy, AND2, ('PC = "pc_strap"', 'PC = "pc"'))
+    routing = plan_copy(folder, row238, rules, AND2)
     (clock,) = routing.trunks["PC"]
-    assert clock.y == 2.13 and (clock.first, clock.last) == (0, 4)
-    assert routing.clock_contacts == [0, 8] and routing.clock_joins == [0] and routing.clock_pad == -1
+    print("and2 clock run:", clock)
+    assert clock.y == 2.13 and (clock.first, clock.last) == (0, 10)
+    assert routing.clock_contacts == [0, 6, 14, 18] and routing.clock_joins == [0] and routing.clock_pad == -1
 
 
 @pytest.mark.parametrize("role, words", [
-    ("pad", "gate pad of Y_N at place 3 meets the run of Y"),
+    ("pad", "gate pad of Y_N at place 5 meets the run of Y"),
     ("met1_top", "met1 run joins gate pads only"),
 ])
 def test_output_role_is_refused(cell_copy, row238, rules, role, words):
-    folder = cell_copy(BUFFER)
-    place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text().replace('Y = "high"', f'Y = "{role}"'))
+    # Y crosses the latch on the run from place 4 to 7
+    line = f'Y = [["low", 0, 4], ["{role}", 4, 7]]'
+    folder, place = edited_copy(cell_copy, BUFFER, ('Y = [["low", 0, 4], ["high", 4, 7]]', line))
     with pytest.raises(tracks.RoutingError, match=words) as error:
         plan_copy(folder, row238, rules)
-    assert error.value.line == place.read_text().splitlines().index(f'Y = "{role}"') + 1
+    print("refused:", error.value)
+    assert error.value.line == place.read_text().splitlines().index(line) + 1
 
 
 def test_both_latch_runs_on_one_track_are_refused(cell_copy, row238, rules):
@@ -59,10 +76,18 @@ def test_both_latch_runs_on_one_track_are_refused(cell_copy, row238, rules):
 
 
 def test_latch_runs_mirror_each_other(root, row238, rules):
-    routing = plan_copy(root / "cells" / BUFFER, row238, rules)
-    (y,), (y_n,) = routing.trunks["Y"], routing.trunks["Y_N"]
-    assert y.last - y.first == y_n.last - y_n.first
-    assert y.y - row238.pad == pytest.approx(row238.pad - y_n.y)
+    folder = root / "cells" / BUFFER
+    cell = source.load(folder / f"{BUFFER}.spice", folder / f"{BUFFER}.place.toml", row238)
+    routing = tracks.plan(cell, row238, rules)
+    (outer, crossing), (y_n,) = routing.trunks["Y"], routing.trunks["Y_N"]
+    print("Y from place", outer.first, "to", crossing.last, "and Y_N from", y_n.first, "to", y_n.last)
+
+    # Y's reach mirrors Y_N's about the middle of the row, and its latch
+    # crossing mirrors Y_N's run about the pad row
+    end = cell.slots - 1
+    assert (end - crossing.last, end - outer.first) == (y_n.first, y_n.last)
+    assert outer.y == y_n.y
+    assert crossing.y - row238.pad == pytest.approx(row238.pad - y_n.y)
 
 
 def test_contacts_keep_clear_of_passing_runs(root, row238, rules):
@@ -77,9 +102,11 @@ def test_check_runs_refuses_a_run_over_a_foreign_strap(root, row238, rules):
     folder = root / "cells" / BUFFER
     cell = source.load(folder / f"{BUFFER}.spice", folder / f"{BUFFER}.place.toml", row238)
     routing = tracks.plan(cell, row238, rules)
-    xs = {place: 0.4 * place for place in range(9)}
+    xs = {place: 0.4 * place for place in range(cell.slots)}
     tracks.check_runs(cell, routing, xs, rules)
-    routing.trunks["Y"][0].last = 6
+
+    # stretch Y's latch crossing over Y_N's latch contact at place 8
+    routing.trunks["Y"][-1].last = 8
     with pytest.raises(tracks.RoutingError, match="passes the contact of Y_N") as error:
         tracks.check_runs(cell, routing, xs, rules)
     assert error.value.line > 0
@@ -89,8 +116,13 @@ def test_pads_lie_flat_only_where_a_run_passes(root, row238, rules):
     routing = plan_copy(root / "cells" / BUFFER, row238, rules)
     pads = {feature.place: feature.rects[0] for feature in routing.features if feature.kind == "pad"}
     print({place: (rect.half, rect.y0, rect.y1) for place, rect in pads.items()})
-    assert pads[1].half == pytest.approx(0.085) and pads[7].half == pytest.approx(0.085)
-    assert pads[3].half == pytest.approx(0.165) and pads[5].half == pytest.approx(0.165)
+
+    # no other net's run passes the recovery gates at the row ends
+    assert pads[1].half == pytest.approx(0.085) and pads[11].half == pytest.approx(0.085)
+
+    # Y's low run passes A, its high run Y_N, and Y_N's low run Y and A_N
+    for place in (3, 5, 7, 9):
+        assert pads[place].half == pytest.approx(0.165), place
 
 
 def test_pull_up_just_too_narrow_for_the_clock_contact(cell_copy, row238, rules):
@@ -112,42 +144,39 @@ def test_parallel_tree_reaches_the_latch(root, row238, rules):
     folder = root / "cells" / "umt_pfal_and2_1"
     cell = source.load(folder / "umt_pfal_and2_1.spice", folder / "umt_pfal_and2_1.place.toml", row238)
     routing = tracks.plan(cell, row238, rules)
-    assert routing.clock_contacts == [4, 12] and routing.clock_joins == []
-    middle = [feature for feature in routing.features if feature.place == 12 and feature.layer == "li1"][0]
+    print("and2 clock contacts:", routing.clock_contacts, "Y_N runs:", routing.trunks["Y_N"])
+    assert routing.clock_contacts == [0, 6, 14, 18] and routing.clock_joins == []
+    middle = [feature for feature in routing.features if feature.place == 14 and feature.layer == "li1"][0]
     assert middle.y1 <= row238.low - 0.085 - 0.17 + 1e-9
-    assert [(run.first, run.last) for run in routing.trunks["Y_N"]] == [(7, 14)]
+    assert [(run.first, run.last) for run in routing.trunks["Y_N"]] == [(9, 17)]
 
 
-def test_clock_line_straps_up_to_the_pull_ups(root, row238, rules):
-    # no PC contact ends the and2's n row, so met1 climbs from the line to the pad
-    folder = root / "cells" / "umt_pfal_and2_1"
-    cell = source.load(folder / "umt_pfal_and2_1.spice", folder / "umt_pfal_and2_1.place.toml", row238)
-    routing = tracks.plan(cell, row238, rules)
-    assert routing.clock_pad == 8 and sorted(routing.clock_mcons) == [(4, 0.51), (8, 1.87), (12, 0.51)]
-    strap = [feature for feature in routing.features if feature.layer == "met1" and feature.place == 8][0]
+def test_clock_line_straps_up_to_the_pull_ups(cell_copy, row238, rules):
+    # no PC contact ends the buffer's n row, so met1 climbs from the line to the pad
+    folder, _ = edited_copy(cell_copy, BUFFER, ('PC = "pc_strap"', 'PC = "pc"'))
+    routing = plan_copy(folder, row238, rules)
+    print("buffer clock mcons:", sorted(routing.clock_mcons))
+    assert routing.clock_joins == []
+    assert routing.clock_pad == 6 and sorted(routing.clock_mcons) == [(2, 0.51), (6, 1.87), (10, 0.51)]
+    strap = [feature for feature in routing.features if feature.layer == "met1" and feature.place == 6][0]
     assert strap.rects[0].y0 == pytest.approx(0.395) and strap.rects[0].y1 == pytest.approx(1.985)
     assert strap.rects[0].y1 <= row238.height - row238.rail_width / 2 - rules.value("met1.spacing") + 1e-9
     # the pull-up contact's li1 stops at its licons, since no li1 run remains
     contact = [item for item in routing.contacts if item.net == "PC" and item.row == "p"][0]
-    li1 = [feature for feature in routing.features if feature.layer == "li1" and feature.place == 8
+    li1 = [feature for feature in routing.features if feature.layer == "li1" and feature.place == 6
            and feature.net == "PC"][0]
     assert li1.y1 == pytest.approx(contact.licons[-1] + 0.17 + 0.08)
 
 
 def test_clock_with_no_pull_up_and_no_end_contact_is_refused(cell_copy, row238, rules):
-    folder = cell_copy(BUFFER)
-    place = folder / f"{BUFFER}.place.toml"
-    spice = folder / f"{BUFFER}.spice"
-    spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
-                                                                                          "XMP2 Y_N Y VPWR"))
-    place.write_text(place.read_text()
-                     .replace('n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]',
-                              'n = ["Y", "XMN3", "PC", "XMN4", "Y_N", "XMN2", "VGND", "XMN1", "Y"]')
-                     .replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                              'p = ["",   "",     "",  "",     "Y_N",  "XMP2", "VPWR", "XMP1", "Y"]')
-                     .replace('PC = "pc_strap"', 'PC = "pc"'))
-    with pytest.raises(tracks.RoutingError, match="PC has no contact in row p and none in row n at a cell end"):
+    # the buffer's n row ends on Y and Y_N, so only its pull-ups are taken to VPWR
+    folder, _ = edited_copy(cell_copy, BUFFER, ('"XMP1", "PC",   "XMP2"', '"XMP1", "VPWR", "XMP2"'),
+                            ('PC = "pc_strap"', 'PC = "pc"'),
+                            spice=[("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR"), ("XMP2 Y_N Y PC", "XMP2 Y_N Y VPWR")])
+    with pytest.raises(tracks.RoutingError, match="PC has no contact in row p and none in row n at a cell end") \
+            as error:
         plan_copy(folder, row238, rules)
+    print("refused:", error.value)
 
 
 def test_split_output_runs_meet_at_a_shared_column(root, row238, rules):
@@ -262,16 +291,13 @@ def test_met1_runs_on_one_track_are_refused(cell_copy, row238, rules, old, new, 
 
 @pytest.mark.parametrize("role", ["pc_strap", "pc_top", "pc_climb"])
 def test_clock_role_without_a_pull_up_says_so(cell_copy, row238, rules, role):
-    folder = cell_copy(BUFFER)
-    spice = folder / f"{BUFFER}.spice"
-    spice.write_text(spice.read_text().replace("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR").replace("XMP2 Y_N Y PC",
-                                                                                          "XMP2 Y_N Y VPWR"))
-    place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text().replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                                               'p = ["",   "",     "Y", "XMP1", "VPWR", "XMP2", "Y_N", "",     ""]')
-                     .replace('PC = "pc_strap"', f'PC = "{role}"'))
-    with pytest.raises(tracks.RoutingError, match=f"PC has the role {role}, but no contact in row p"):
-        plan_copy(folder, row238, rules)
+    # the and2 ends its n row on PC at both sides, which pc_top checks first
+    folder, _ = edited_copy(cell_copy, AND2, ('"XMP1", "PC",   "XMP2"', '"XMP1", "VPWR", "XMP2"'),
+                            ('PC = "pc_strap"', f'PC = "{role}"'),
+                            spice=[("XMP1 Y Y_N PC", "XMP1 Y Y_N VPWR"), ("XMP2 Y_N Y PC", "XMP2 Y_N Y VPWR")])
+    with pytest.raises(tracks.RoutingError, match=f"PC has the role {role}, but no contact in row p") as error:
+        plan_copy(folder, row238, rules, AND2)
+    print("refused:", error.value)
 
 
 def test_clock_top_role_joins_on_the_top_track(root, row238, rules):
@@ -313,40 +339,36 @@ def test_clock_top_line_is_drawn_across_the_cell(root, row238, rules):
 
 
 def test_clock_top_role_needs_both_row_ends(cell_copy, row238, rules):
-    # the right end of this buffer's n row is Y_N, so PC cannot climb there
-    folder = cell_copy(BUFFER)
-    place = folder / f"{BUFFER}.place.toml"
-    place.write_text(place.read_text()
-                     .replace('n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "XMN4", "PC"]',
-                              'n = ["PC", "XMN3", "Y", "XMN1", "VGND", "XMN2", "Y_N", "", "PC", "XMN4", "Y_N"]')
-                     .replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                              'p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "", "", "", ""]')
-                     .replace('PC = "pc_strap"', 'PC = "pc_top"'))
+    # the right end of this and2's n row is Y_N, so PC cannot climb there
+    folder, place = edited_copy(cell_copy, AND2, ('PC = "pc_strap"', 'PC = "pc_top"'))
+    placed = place.read_text()
+    place.write_text(placed.replace('"Y_N", "XMR2", "PC"]', '"Y_N", "", "PC", "XMR2", "Y_N"]')
+                     .replace('"Y_N", "",     "",   "",     "",    "",     ""]',
+                              '"Y_N", "",     "",   "",     "",    "",     "", "", ""]'))
     with pytest.raises(tracks.RoutingError, match="PC has the role pc_top, but its n-row contacts end the row at 1 "
                                                   "of its two ends") as error:
-        plan_copy(folder, row238, rules)
+        plan_copy(folder, row238, rules, AND2)
+    print("refused:", error.value)
     assert error.value.line == place.read_text().splitlines().index('PC = "pc_top"') + 1
 
-    # the buffer as placed ends its row with PC on both sides
-    place.write_text(place.read_text().replace('"Y_N", "", "PC", "XMN4", "Y_N"]', '"Y_N", "XMN4", "PC"]')
-                     .replace('"Y_N", "", "", "", ""]', '"Y_N", "",     ""]'))
-    routing = plan_copy(folder, row238, rules)
-    assert routing.clock_joins == [0, 8] and routing.clock_tops == [0, 4, 8]
+    # the and2 as placed ends its row with PC on both sides
+    place.write_text(placed)
+    routing = plan_copy(folder, row238, rules, AND2)
+    print("and2 clock joins:", routing.clock_joins, "tops:", routing.clock_tops)
+    assert routing.clock_joins == [0, 18] and routing.clock_tops == [0, 10, 18]
 
 
 def test_clock_top_role_is_refused_beside_a_vpwr_tab(cell_copy, row238, rules):
-    # a pull-up tied to VPWR hangs a met1 tab 0.1 um above the top line in row238
-    folder = cell_copy(BUFFER)
-    place = folder / f"{BUFFER}.place.toml"
-    spice = folder / f"{BUFFER}.spice"
-    spice.write_text(spice.read_text().replace(".ends", "XMP3 Y_N A_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 "
-                                                        "l=0.15\n.ends"))
-    place.write_text(place.read_text()
-                     .replace('p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "",     ""]',
-                              'p = ["",   "",     "Y", "XMP1", "PC",   "XMP2", "Y_N", "XMP3", "VPWR"]')
-                     .replace('PC = "pc_strap"', 'PC = "pc_top"'))
-    with pytest.raises(tracks.RoutingError, match="met1 line would lie 0.1 um from the met1 tab of a VPWR tie, where met1.spacing needs 0.14 um"):
-        plan_copy(folder, row238, rules)
+    # a pull-up tied to VPWR hangs a met1 tab 0.1 um above the top line in row238;
+    # it shares the gate column of XMN5, whose gate is A_N, in the and2
+    folder, _ = edited_copy(cell_copy, AND2, ('"XMP2", "Y_N", "",     "",', '"XMP2", "Y_N", "XMP3", "VPWR",'),
+                            ('PC = "pc_strap"', 'PC = "pc_top"'),
+                            spice=[(".ends", "XMP3 Y_N A_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15\n"
+                                             ".ends")])
+    with pytest.raises(tracks.RoutingError, match="met1 line would lie 0.1 um from the met1 tab of a VPWR tie, "
+                                                  "where met1.spacing needs 0.14 um") as error:
+        plan_copy(folder, row238, rules, AND2)
+    print("refused:", error.value)
 
 
 XOR = "umt_pfal_xor2_1"
@@ -357,36 +379,30 @@ def load_xor(folder, row):
 
 
 def xor_copy(cell_copy, *replacements):
-    folder = cell_copy(XOR)
-    place = folder / f"{XOR}.place.toml"
-    text = place.read_text()
-    for old, new in replacements:
-        assert old in text, old
-        text = text.replace(old, new)
-    place.write_text(text)
-    return folder, place
+    return edited_copy(cell_copy, XOR, *replacements)
 
 
 def test_xor_outputs_join_tree_contacts_on_met1_lines(root, row238, rules):
     routing = tracks.plan(load_xor(root / "cells" / XOR, row238), row238, rules)
     runs = {net: [(run.layer, run.y, run.first, run.last) for run in routing.trunks[net]] for net in ("Y", "Y_N")}
     print("xor output runs:", runs)
-    assert runs["Y"] == [("met1", 0.51, 0, 8), ("li1", 1.53, 8, 11)]
-    assert runs["Y_N"] == [("li1", 0.85, 9, 12), ("met1", 0.51, 12, 20)]
-    assert sorted(routing.line_mcons) == [(0, 0.51), (8, 0.51), (12, 0.51), (20, 0.51)]
+    assert runs["Y"] == [("li1", 0.85, 1, 2), ("met1", 0.51, 2, 10), ("li1", 1.53, 10, 13)]
+    assert runs["Y_N"] == [("li1", 0.85, 11, 14), ("met1", 0.51, 14, 22), ("li1", 0.85, 22, 23)]
+    assert sorted(routing.line_mcons) == [(2, 0.51), (10, 0.51), (14, 0.51), (22, 0.51)]
 
-    # the outer contacts keep their li1 below the low track, the latch's reach both rows
+    # The outer contacts rise no further than the low run to their recovery
+    # gates, and the latch's reach both rows.
     li1 = {(feature.place, feature.net): feature for feature in routing.features if feature.layer == "li1"}
-    for place, net in ((0, "Y"), (20, "Y_N")):
-        assert li1[(place, net)].y1 == pytest.approx(0.595)
-        assert li1[(place, net)].y1 <= row238.low - 0.085 - rules.value("li.spacing") + 1e-9
-    for place, net in ((8, "Y"), (12, "Y_N")):
+    for place, net in ((2, "Y"), (22, "Y_N")):
+        assert li1[(place, net)].y0 <= row238.pc_met1 - 0.085 + 1e-9
+        assert li1[(place, net)].y1 == pytest.approx(row238.low + 0.085)
+    for place, net in ((10, "Y"), (14, "Y_N")):
         assert li1[(place, net)].y0 <= row238.pc_met1 - 0.085 + 1e-9 and li1[(place, net)].y1 > row238.high
 
     # each line's mcons sit in met1 as tall as the power clock's line
     lines = [feature for feature in routing.features if feature.kind == "line"]
-    assert sorted((feature.place, feature.net) for feature in lines) == [(0, "Y"), (8, "Y"), (12, "Y_N"),
-                                                                         (20, "Y_N")]
+    assert sorted((feature.place, feature.net) for feature in lines) == [(2, "Y"), (10, "Y"), (14, "Y_N"),
+                                                                         (22, "Y_N")]
     for feature in lines:
         assert (feature.rects[0].y0, feature.rects[0].y1) == pytest.approx((0.395, 0.625))
         assert feature.rects[0].half == pytest.approx(0.145)
@@ -397,39 +413,41 @@ def test_xor_trees_are_equally_wide(root, row238, row272, rules):
         cell = load_xor(root / "cells" / XOR, row)
         routing = tracks.plan(cell, row, rules)
         xs = draw.compact(cell, routing, row, rules).xs
-        print(row.name, "Y tree", xs[8] - xs[0], "Y_N tree", xs[20] - xs[12])
-        assert xs[8] - xs[0] == pytest.approx(xs[20] - xs[12])
-        assert xs[5] - xs[3] == pytest.approx(xs[17] - xs[15])
+        print(row.name, "Y tree", xs[10] - xs[2], "Y_N tree", xs[22] - xs[14])
+        assert xs[10] - xs[2] == pytest.approx(xs[22] - xs[14])
+        assert xs[7] - xs[5] == pytest.approx(xs[19] - xs[17])
 
 
 def test_met1_line_on_a_gate_is_refused(cell_copy, row238, rules):
-    folder, place = xor_copy(cell_copy, ('Y = [["met1_bottom", 0, 8], ["high", 8, 11]]', 'Y = "met1_bottom"'))
+    # Y's whole span starts at the gate of its recovery device
+    folder, place = xor_copy(cell_copy, ('Y = [["low", 1, 2], ["met1_bottom", 2, 10], ["high", 10, 13]]',
+                                         'Y = "met1_bottom"'))
     with pytest.raises(tracks.RoutingError, match="the met1 line of Y on track 0.51 um joins contacts of row n "
-                                                  "only, but Y has a gate at place 11") as error:
+                                                  "only, but Y has a gate at place 1") as error:
         tracks.plan(load_xor(folder, row238), row238, rules)
+    print("refused:", error.value)
     assert error.value.line == place.read_text().splitlines().index('Y = "met1_bottom"') + 1
 
 
 @pytest.mark.parametrize("run, words", [
-    ('["met1_bottum", 0, 8]', "net Y has unknown track role 'met1_bottum'"),
-    ('["met1_bottom", 8, 0]', "not \\[role, first, last\\] with first before last"),
+    ('["met1_bottum", 2, 10]', "net Y has unknown track role 'met1_bottum'"),
+    ('["met1_bottom", 10, 2]', "not \\[role, first, last\\] with first before last"),
 ])
 def test_garbled_line_run_is_refused(cell_copy, row238, run, words):
-    folder, _ = xor_copy(cell_copy, ('["met1_bottom", 0, 8]', run))
+    folder, _ = xor_copy(cell_copy, ('["met1_bottom", 2, 10]', run))
     with pytest.raises(source.InputError, match=words):
         load_xor(folder, row238)
 
 
 def test_met1_line_over_the_clock_line_is_refused(cell_copy, row238, rules):
-    # the and2's clock line on track 0.51 runs from place 4 to 12, past Y's contact at 6
-    folder = cell_copy("umt_pfal_and2_1")
-    place = folder / "umt_pfal_and2_1.place.toml"
-    place.write_text(place.read_text().replace('Y = [["low", 0, 6], ["high", 6, 9]]',
-                                               'Y = [["met1_bottom", 0, 6], ["high", 6, 9]]'))
-    cell = source.load(folder / "umt_pfal_and2_1.spice", place, row238)
-    with pytest.raises(tracks.RoutingError, match="the met1 line of Y from place 0 to 6 overlaps the line of PC on "
-                                                  "track 0.51 um, from place 4 to 12"):
+    # the and2's clock line on track 0.51 runs from place 0 to 18, past Y's contacts at 2 and 8
+    folder, place = edited_copy(cell_copy, AND2, ('Y = [["low", 1, 8], ["high", 8, 11]]',
+                                                  'Y = [["low", 1, 2], ["met1_bottom", 2, 8], ["high", 8, 11]]'))
+    cell = source.load(folder / f"{AND2}.spice", place, row238)
+    with pytest.raises(tracks.RoutingError, match="the met1 line of Y from place 2 to 8 overlaps the line of PC on "
+                                                  "track 0.51 um, from place 0 to 18") as error:
         tracks.plan(cell, row238, rules)
+    print("refused:", error.value)
 
 
 def two_lines(folder, row, devices, n_row):
@@ -459,6 +477,12 @@ def test_met1_line_keeps_spacing_from_the_next_line(tmp_path, row238, rules):
     print("two lines at", xs)
     tracks.check_runs(cell, routing, xs, rules)
 
+    # each contact, which has only its line, keeps its li1 below the low track
+    for place in (0, 4, 6, 10):
+        (contact,) = [feature for feature in routing.features if feature.place == place and feature.layer == "li1"]
+        assert contact.y1 == pytest.approx(0.595)
+        assert contact.y1 <= row238.low - 0.085 - rules.value("li.spacing") + 1e-9
+
     # two mcon landings 0.145 um wide each side and met1.spacing apart
     xs[6] = xs[4] + 0.43
     tracks.check_runs(cell, routing, xs, rules)
@@ -470,16 +494,19 @@ def test_met1_line_keeps_spacing_from_the_next_line(tmp_path, row238, rules):
 def test_xor_clock_climbs_to_its_run_with_no_line(root, row238, rules):
     routing = tracks.plan(load_xor(root / "cells" / XOR, row238), row238, rules)
     (clock,) = routing.trunks["PC"]
-    assert (clock.layer, clock.y, clock.first, clock.last) == ("li1", row238.pc, 4, 16)
+    assert (clock.layer, clock.y, clock.first, clock.last) == ("li1", row238.pc, 0, 24)
     assert routing.clock_contacts == [] and routing.clock_pad == -1
     climbs = {feature.place: feature for feature in routing.features if feature.net == "PC" and feature.layer == "li1"}
-    for place in (4, 16):
+    for place in (0, 6, 18, 24):
         assert climbs[place].y0 < row238.low and climbs[place].y1 == pytest.approx(row238.pc + 0.085)
 
-    # each climb carries a pin pad on the pad track, between an A and an A_N landing
-    assert routing.clock_pins == [(4, row238.pad), (16, row238.pad)]
+    # Each climb carries a pin pad on the pad track: at the row ends beside a
+    # recovery gate, and in each tree between an A and an A_N landing.
+    print("clock pins:", routing.clock_pins)
+    assert routing.clock_pins == [(0, row238.pad), (6, row238.pad), (18, row238.pad), (24, row238.pad)]
+    assert [routing.pads[place] for place in (5, 7, 17, 19)] == ["A", "A_N", "A", "A_N"]
     metal = [feature for feature in routing.features if feature.net == "PC" and feature.layer == "met1"]
-    assert sorted(feature.kind for feature in metal) == ["pin", "pin"]
+    assert sorted(feature.kind for feature in metal) == ["pin", "pin", "pin", "pin"]
     for feature in metal:
         rect = feature.rects[0]
         assert 2 * rect.half * (rect.y1 - rect.y0) >= rules.value("met1.area") - 1e-9
@@ -492,31 +519,31 @@ def test_clock_pin_pad_keeps_spacing_from_the_landings(root, row238, rules):
     placement = draw.compact(cell, routing, row238, rules)
 
     # the pad 0.185 um each side and a landing 0.145 um, met1.spacing apart
-    for first, second in ((3, 4), (4, 5), (15, 16), (16, 17)):
+    for first, second in ((5, 6), (6, 7), (17, 18), (18, 19)):
         edge = placement.graph[first][second]
         assert (edge["weight"], edge["rule"]) == (0.47, rules.name("met1.spacing"))
         assert placement.xs[second] - placement.xs[first] >= 0.47 - 1e-9
 
 
 def test_clock_pin_pad_keeps_spacing_from_a_run(root, row238, rules):
-    # a pad on the high track at place 4 would face A_N's run, which starts at place 5
+    # a pad on the high track at place 6 would face A_N's run, which starts at place 7
     cell = load_xor(root / "cells" / XOR, row238)
     routing = tracks.plan(cell, row238, rules)
-    routing.clock_pins = [(4, row238.high)]
-    (pin,) = [feature for feature in routing.features if feature.kind == "pin" and feature.place == 4]
+    routing.clock_pins = [(6, row238.high)]
+    (pin,) = [feature for feature in routing.features if feature.kind == "pin" and feature.place == 6]
     pin.rects[0] = tracks.Rect(pin.rects[0].half, row238.high - 0.115, row238.high + 0.115)
     xs = dict(draw.compact(cell, routing, row238, rules).xs)
-    xs[4] = xs[5] - 0.47
+    xs[6] = xs[7] - 0.47
     tracks.check_runs(cell, routing, xs, rules)
-    xs[4] = xs[5] - 0.465
+    xs[6] = xs[7] - 0.465
     with pytest.raises(tracks.RoutingError, match="run of A_N on track 1.53 um passes the pin of PC"):
         tracks.check_runs(cell, routing, xs, rules)
 
 
 def test_clock_climb_across_a_run_is_refused(cell_copy, row238, rules):
-    # A in li1 on the low track passes the climb at place 4
+    # A in li1 on the low track, from its pad at place 5 to 17, passes the climb at place 6
     folder, place = xor_copy(cell_copy, ('A = "met1_low"', 'A = "low"'))
-    with pytest.raises(tracks.RoutingError, match="contact li1 of PC at place 4 meets the run of A on track "
+    with pytest.raises(tracks.RoutingError, match="contact li1 of PC at place 6 meets the run of A on track "
                                                   "0.85 um") as error:
         tracks.plan(load_xor(folder, row238), row238, rules)
     assert error.value.line == place.read_text().splitlines().index('A = "low"') + 1
@@ -548,24 +575,27 @@ def test_xor_lines_and_pin_pads_are_drawn(root, row238, rules):
     lines = sorted((round(left, 3), round(right, 3)) for (left, bottom), (right, top) in boxes
                    if bottom == pytest.approx(0.395) and top == pytest.approx(0.625))
     print("met1 pins on track 0.51:", lines)
-    assert lines == [(round(xs[0], 3), round(xs[8], 3)), (round(xs[12], 3), round(xs[20], 3))]
+    assert lines == [(round(xs[2], 3), round(xs[10], 3)), (round(xs[14], 3), round(xs[22], 3))]
     pads = [box for box in boxes if box[0][1] > row238.low and box[1][1] < 1.7 and
             (box[1][0] - box[0][0]) == pytest.approx(0.37)]
     assert sorted(round((left + right) / 2, 3) for (left, _), (right, _) in pads) == \
-        [round(xs[4], 3), round(xs[16], 3)]
+        [round(xs[0], 3), round(xs[6], 3), round(xs[18], 3), round(xs[24], 3)]
 
 
 def test_clock_pin_sits_on_a_run_that_lies_on_a_free_track(root, row272, rules):
-    # row272's clock run on track 2.21 keeps met1.spacing from the rail and track 1.87, so one pad serves
+    # row272's clock run on track 2.21 keeps met1.spacing from the rail and track 1.87, so one pad serves,
+    # over the latch's PC contact at place 12
     routing = tracks.plan(load_xor(root / "cells" / XOR, row272), row272, rules)
-    assert routing.clock_pins == [(10, row272.pc)]
+    print("clock pins:", routing.clock_pins)
+    assert routing.clock_pins == [(12, row272.pc)]
     (pin,) = [feature for feature in routing.features if feature.net == "PC" and feature.layer == "met1"]
     rect = pin.rects[0]
     assert row272.height - row272.rail_width / 2 - rect.y1 == pytest.approx(0.155)
     assert rect.y0 - (row272.top + 0.07) == pytest.approx(0.155)
 
 
-@pytest.mark.parametrize("rail, pins", [(0.51, [(10, 2.21)]), (0.52, [(4, 1.19), (16, 1.19)])])
+@pytest.mark.parametrize("rail, pins", [(0.51, [(12, 2.21)]),
+                                        (0.52, [(0, 1.19), (6, 1.19), (18, 1.19), (24, 1.19)])])
 def test_clock_pin_leaves_the_run_just_past_the_rail_spacing(root, row272, rules, rail, pins):
     row = dataclasses.replace(row272, rail_width=rail)
     routing = tracks.plan(load_xor(root / "cells" / XOR, row), row, rules)

@@ -81,10 +81,11 @@ def build(cell, routing, template, rules):
         for second in features:
             if second.layer != first.layer or second.place <= first.place:
                 continue
-            if first.layer in ("li1", "met1") and first.net == second.net:
-                continue
+            same = first.layer in ("li1", "met1") and first.net == second.net
             for one in first.rects:
                 for two in second.rects:
+                    if same and not _notch(routing, first, second, one, two, value("li.width") / 2):
+                        continue
                     if one.y0 < two.y1 + space - EPSILON and two.y0 < one.y1 + space - EPSILON:
                         constrain(graph, first.place, second.place, one.half + space + two.half, name(rule))
 
@@ -100,6 +101,25 @@ def build(cell, routing, template, rules):
     for first, second in zip(places, places[1:]):
         constrain(graph, first, second, 0.0, "order")
     return graph
+
+
+def _notch(routing, first, second, one, two, half):
+    """Whether two li1 shapes of one net in different columns face each other beyond the runs that join them.
+
+    Shapes of one net merge only where a run of that net crosses both columns, so
+    elsewhere they face each other across a notch, which li.3 spaces like a gap
+    between two nets."""
+    if first.layer != "li1":
+        return False
+    low, high = max(one.y0, two.y0), min(one.y1, two.y1)
+    if high <= low + EPSILON:
+        return False
+    for run in routing.trunks.get(first.net, []):
+        if run.layer != "li1" or not run.first <= first.place <= run.last or not run.first <= second.place <= run.last:
+            continue
+        if run.y - half <= low + EPSILON and high <= run.y + half + EPSILON:
+            return False
+    return True
 
 
 def _chains(row):

@@ -10,4 +10,7 @@ XMN3 n1 A PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN4 Y B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN5 Y_N A_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN6 Y_N B_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* recovery diodes, which let each output follow PC down to an nMOS threshold
+XMR1 Y Y PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMR2 Y_N Y_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

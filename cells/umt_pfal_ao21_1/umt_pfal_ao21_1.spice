@@ -13,4 +13,7 @@ XMN5 Y B1 PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN6 n2 B1_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN7 Y_N A1_N n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN8 Y_N A2_N n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* recovery diodes, which let each output follow PC down to an nMOS threshold
+XMR1 Y Y PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMR2 Y_N Y_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

@@ -14,4 +14,7 @@ XMN7 Y_N B n3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN8 n3 A PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN9 n4 A_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN10 Y_N B_N n4 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* recovery diodes, which let each output follow PC down to an nMOS threshold
+XMR1 Y Y PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMR2 Y_N Y_N PC VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

@@ -20,6 +20,10 @@ PROBES = STEPS + 2
 # failing and passing ends, and the checks above the figure, in ramps
 BRACKETS = {"setup": (-1.0, 1.0), "hold": (-1.0, 2.0)}
 CHECKS = (1 / 128, 1 / 16)
+
+# searches again above a check that reads wrong, at most this often
+RESTARTS = 3
+LIMIT = 2 + (RESTARTS + 1) * (STEPS + len(CHECKS))
 SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
 READINGS = ("x", "ok", "right_end", "twin_end", "right_mid", "twin_mid")
 
@@ -188,30 +192,43 @@ def probe(search, vdd, time, name):
 
 
 def bisection(search, cell, vdd, divisions=DIVISIONS):
-    """Control lines of one search: the passing end, the failing end, the fixed count of steps, then the checks."""
+    """Control lines of one search: the passing end, the failing end, the fixed count of steps, then the checks.
+
+    A check that reads wrong starts the steps again between it and the passing
+    end, so that a cell that reads right and wrong by turns near its edge gets
+    the latest edge, which is the safe figure."""
     time = timing(search.transition, divisions)
     low, high = (end * time.ramp for end in BRACKETS[search.kind])
-    body = ["let x = (lo + hi) / 2",
+    last = PROBES + len(CHECKS) - 1
+    body = ["let j = k - base",
+            "let x = (lo + hi) / 2",
             "if k eq 0", "  let x = hi", "end",
             "if k eq 1", "  let x = lo", "end"]
     for index, offset in enumerate(CHECKS):
-        body += [f"if k eq {PROBES + index}", f"  let x = hi + {offset * time.ramp:.6g}", "end"]
+        body += [f"if j eq {PROBES + index}", f"  let x = hi + {offset * time.ramp:.6g}", "end"]
     body += [f"if x gt {high:.6g}", f"  let x = {high:.6g}", "end"]
     body += probe(search, vdd, time, search.label)
-    body += ["if k gt 1", f"  if k lt {PROBES}", "    if tran1.ok eq 1", "      let hi = x", "    else",
+    body += ["if k gt 1", f"  if j lt {PROBES}", "    if tran1.ok eq 1", "      let hi = x", "    else",
              "      let lo = x", "    end", "  end", "end",
+
+             # search again above a wrong check, or stop after the last one
+             f"if j gt {PROBES - 1}", "  if tran1.ok eq 0", f"    if restarts lt {RESTARTS}",
+             "      let lo = x", f"      let hi = {high:.6g}", "      let restarts = restarts + 1",
+             "      let base = k - 1", "    else", "      let done = 1", "    end", "  end", "end",
+             f"if j eq {last}", "  if tran1.ok eq 1", "    let done = 1", "  end", "end",
 
              # stop after both bracket ends if either misbehaves
              "if k eq 0", "  if tran1.ok eq 0", "    let bad = 1", "  end", "end"]
     if search.kind == "hold":
         body += ["if k eq 1", "  if tran1.ok eq 1", "    if bad eq 0", "      let hi = lo", "    end", "  end", "end"]
     body += ["if k eq 1", "  if tran1.ok eq 1", "    let bad = 1", "  end",
-             "  if bad eq 1", f"    let k = {PROBES + len(CHECKS)}", "  end", "end",
+             "  if bad eq 1", "    let done = 1", "  end", "end",
+             f"if k eq {LIMIT - 1}", "  let done = 1", "end",
              "destroy all",
              "let k = k + 1"]
     lines = setting(search, cell, vdd, time)
-    lines += [f"let lo = {low:.6g}", f"let hi = {high:.6g}", "let k = 0", "let bad = 0",
-              f"while k lt {PROBES + len(CHECKS)}"]
+    lines += [f"let lo = {low:.6g}", f"let hi = {high:.6g}", "let k = 0", "let bad = 0", "let base = 0",
+              "let restarts = 0", "let done = 0", "while done eq 0"]
     lines += [f"  {line}" for line in body]
     lines += ["end", f"echo RESULT {search.label}_figure $&hi"]
     return lines
@@ -312,25 +329,41 @@ def replay(search, results, peak):
         faults.append(f"the failing end {low * 1e9:.4g} ns does not fail ({levels(failing)})")
     if faults:
         raise ConstraintError(f"{describe(search)}: {', and '.join(faults)}")
-    passing_end = high
-    for k in range(2, PROBES):
-        values, verdict = probe_at(k, (low + high) / 2)
-        if verdict:
-            high = values["x"]
-        else:
-            low = values["x"]
+    high = bisect_above(search, probe_at, low, high, time.ramp)
     figure = results.get(f"{search.label}_figure")
     if figure is None or abs(figure - high) > tolerance:
         raise ConstraintError(f"{describe(search)}: ngspice's figure {figure} is not the replayed {high:.6g} s")
-
-    # a cell that reads right and wrong by turns near the edge has no single figure
-    for index, offset in enumerate(CHECKS):
-        values, verdict = probe_at(PROBES + index, min(high + offset * time.ramp, passing_end))
-        if not verdict:
-            raise ConstraintError(f"{describe(search)}: reads wrong at {values['x'] * 1e9:.4g} ns, above the figure"
-                                  f" {high * 1e9:.4g} ns, so right and wrong alternate near the edge"
-                                  f" ({levels(values)})")
     return high * 1e9
+
+
+def bisect_above(search, probe_at, low, high, ramp):
+    """The replayed edge: the steps, then the checks above it, again from a check that reads wrong."""
+    passing_end, k = high, 2
+    for restart in range(RESTARTS + 1):
+        for _ in range(STEPS):
+            values, verdict = probe_at(k, (low + high) / 2)
+            k += 1
+            if verdict:
+                high = values["x"]
+            else:
+                low = values["x"]
+        wrong = None
+        for offset in CHECKS:
+            values, verdict = probe_at(k, min(high + offset * ramp, passing_end))
+            k += 1
+            if not verdict:
+                wrong = values
+                break
+        if wrong is None:
+            return high
+
+        # a cell that reads right and wrong by turns past every restart has no single figure
+        if restart == RESTARTS:
+            raise ConstraintError(f"{describe(search)}: reads wrong at {wrong['x'] * 1e9:.4g} ns, above the figure"
+                                  f" {high * 1e9:.4g} ns, so right and wrong alternate near the edge"
+                                  f" {RESTARTS + 1} times ({levels(wrong)})")
+        low, high = wrong["x"], passing_end
+    return high
 
 
 def gather(found, figures, transitions):

@@ -84,11 +84,13 @@ def load(path=STUDY):
     return variants
 
 
-def device_class(model, gate):
-    """tree, latch or pull for a device of a dual-rail cell."""
+def device_class(model, gate, drain):
+    """tree, latch, pull or recovery for a device of a dual-rail cell."""
     if "pfet" in model:
         return "pull"
-    return "latch" if gate in (logic.OUTPUT, logic.TWIN) else "tree"
+    if gate in (logic.OUTPUT, logic.TWIN):
+        return "recovery" if drain == gate else "latch"
+    return "tree"
 
 
 def resize(text, variant, path="subcircuit", without=()):
@@ -101,10 +103,13 @@ def resize(text, variant, path="subcircuit", without=()):
             if not match:
                 raise StudyError(f"{path}:{number}: device line not read: {line.strip()}")
             name, drain, gate, source_net, body, model = match.groups()[:6]
-            kind = device_class(model, gate)
+            kind = device_class(model, gate, drain)
             found.add(kind)
-            width, length = variant.sizes[kind]
-            line = f"{name} {drain} {gate} {source_net} {body} {model} w={width:g} l={length:g}"
+
+            # keep the recovery devices as drawn, since no variant sizes them
+            if kind in variant.sizes:
+                width, length = variant.sizes[kind]
+                line = f"{name} {drain} {gate} {source_net} {body} {model} w={width:g} l={length:g}"
         lines.append(line)
     missing = [kind for kind in CLASSES if kind not in found and kind not in without]
     if missing:

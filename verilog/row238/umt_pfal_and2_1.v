@@ -32,12 +32,12 @@ module umt_pfal_and2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A)) = (0.33775, 0);
-        (posedge PC => (Y_N -: A)) = (0.178948, 0);
-        $setuphold(posedge PC, A, 1.0498, 8.6731);
-        $setuphold(posedge PC, A_N, 0.390625, 8.25195);
-        $setuphold(posedge PC, B, 1.15967, 8.54492);
-        $setuphold(posedge PC, B_N, 0.390625, 8.12378);
+        (posedge PC => (Y +: A)) = (0.349965, 0);
+        (posedge PC => (Y_N -: A)) = (0.186149, 0);
+        $setuphold(posedge PC, A, -1.50447, 2.19187);
+        $setuphold(posedge PC, A_N, -1.64589, 2.08139);
+        $setuphold(posedge PC, B, -1.2292, 2.11863);
+        $setuphold(posedge PC, B_N, -1.60926, 2.12686);
     endspecify
 endmodule
 `endcelldefine

@@ -34,14 +34,14 @@ module umt_pfal_ao21_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A1)) = (0.366632, 0);
-        (posedge PC => (Y_N -: A1)) = (0.372968, 0);
-        $setuphold(posedge PC, A1, 1.0498, 8.70972);
-        $setuphold(posedge PC, A1_N, 1.17187, 8.74634);
-        $setuphold(posedge PC, A2, 1.17187, 8.59985);
-        $setuphold(posedge PC, A2_N, 1.17187, 8.59985);
-        $setuphold(posedge PC, B1, 0.415039, 8.41675);
-        $setuphold(posedge PC, B1_N, 1.06201, 8.83789);
+        (posedge PC => (Y +: A1)) = (0.379671, 0);
+        (posedge PC => (Y_N -: A1)) = (0.386647, 0);
+        $setuphold(posedge PC, A1, -1.49365, 2.25482);
+        $setuphold(posedge PC, A1_N, -1.24284, 2.19989);
+        $setuphold(posedge PC, A2, -1.214, 2.18823);
+        $setuphold(posedge PC, A2_N, -1.214, 2.20654);
+        $setuphold(posedge PC, B1, -1.6224, 2.24316);
+        $setuphold(posedge PC, B1_N, -1.48145, 2.30975);
     endspecify
 endmodule
 `endcelldefine

@@ -30,10 +30,10 @@ module umt_pfal_buf_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A)) = (0.165407, 0);
-        (posedge PC => (Y_N -: A)) = (0.16568, 0);
-        $setuphold(posedge PC, A, 0.390661, 7.96276);
-        $setuphold(posedge PC, A_N, 0.395097, 7.96276);
+        (posedge PC => (Y +: A)) = (0.180355, 0);
+        (posedge PC => (Y_N -: A)) = (0.18065, 0);
+        $setuphold(posedge PC, A, -1.63999, 2.04477);
+        $setuphold(posedge PC, A_N, -1.63368, 2.07193);
     endspecify
 endmodule
 `endcelldefine

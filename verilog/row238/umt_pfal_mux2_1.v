@@ -34,14 +34,14 @@ module umt_pfal_mux2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A0)) = (0.394317, 0);
-        (posedge PC => (Y_N -: A0)) = (0.394804, 0);
-        $setuphold(posedge PC, A0, 1.17187, 8.69141);
-        $setuphold(posedge PC, A0_N, 1.18408, 8.69141);
-        $setuphold(posedge PC, A1, 1.17187, 8.69141);
-        $setuphold(posedge PC, A1_N, 1.17187, 8.69141);
-        $setuphold(posedge PC, S, 1.15967, 8.91113);
-        $setuphold(posedge PC, S_N, 1.15967, 8.89282);
+        (posedge PC => (Y +: A0)) = (0.410239, 0);
+        (posedge PC => (Y_N -: A0)) = (0.410735, 0);
+        $setuphold(posedge PC, A0, -1.18958, 2.19323);
+        $setuphold(posedge PC, A0_N, -1.18181, 2.20654);
+        $setuphold(posedge PC, A1, -1.18181, 2.18157);
+        $setuphold(posedge PC, A1_N, -1.18181, 2.20654);
+        $setuphold(posedge PC, S, -1.49365, 2.30975);
+        $setuphold(posedge PC, S_N, -1.49809, 2.26647);
     endspecify
 endmodule
 `endcelldefine

@@ -32,12 +32,12 @@ module umt_pfal_xor2_1 (
     assign Y_N = PC & ~stored;
 
     specify
-        (posedge PC => (Y +: A)) = (0.366737, 0);
-        (posedge PC => (Y_N -: A)) = (0.365858, 0);
-        $setuphold(posedge PC, A, 1.2995, 9.01137);
-        $setuphold(posedge PC, A_N, 1.09544, 8.82302);
-        $setuphold(posedge PC, B, 1.18956, 8.58236);
-        $setuphold(posedge PC, B_N, 1.16514, 8.56142);
+        (posedge PC => (Y +: A)) = (0.381858, 0);
+        (posedge PC => (Y_N -: A)) = (0.380927, 0);
+        $setuphold(posedge PC, A, -1.44149, 2.35137);
+        $setuphold(posedge PC, A_N, -1.51807, 2.28478);
+        $setuphold(posedge PC, B, -1.18181, 1.90026);
+        $setuphold(posedge PC, B_N, -1.17404, 1.90692);
     endspecify
 endmodule
 `endcelldefine
