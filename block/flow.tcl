@@ -95,7 +95,12 @@ pdngen
 # place the pins and the cells
 step place
 place_pins -hor_layers met3 -ver_layers met2
+
+# Place on one thread, because with eight the Nesterov iterations on a block
+# this small took 31 s against well under a second on one or two.
+set_thread_count 1
 global_placement -density $place_density
+set_thread_count $::env(THREADS)
 detailed_placement
 check_placement
 

@@ -60,7 +60,7 @@ Input load
 
 ``umtuck.electrical.input_load`` measures each input rail's pin capacitance as the characteriser measures it for the Liberty, with the same deck and points. The cell is driven as in a pipeline. For every legal vector the rails that are high rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each high rail's charge over the swing is read on its own source, with 5 fF on each output. A rail's load at a vector is the mean of its rise and its fall, and its pin capacitance is the mean over the vectors that raise it, which is the Liberty's figure. The input transition is 15 ns, the power clock's in the block (0.6 of a 25 ns phase).
 
-The figure compares each rail's pin capacitance with its complement rail's. Beside it the command gives the worst single case, a rail at one vector against its complement at the same vector with that pair flipped. That case shows how the load depends on the other inputs' data. In the mux it reaches 15.5 % on A0 and 15.6 % on A1 at tt in the run named under Results, against 3.3 % and 3.5 % between their means, because the data device's drain sits at the held output, high for one rail and low for the other. The spread report, not this figure, judges that dependence.
+The figure compares each rail's pin capacitance with its complement rail's. Beside it the command gives the worst single case, a rail at one vector against its complement at the same vector with that pair flipped. That case shows how the load depends on the other inputs' data. In the mux it reaches 16.3 % on A0 and on A1 at tt in the run named under Results, against 3.4 % and 3.5 % between their means, because the data device's drain sits at the held output, high for one rail and low for the other. The spread report, not this figure, judges that dependence.
 
 The command reads ``$SIGNOFF_NETLIST``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_CORNER``, runs ngspice with one thread in ``$SIGNOFF_DIR``, and prints for each input pair P:
 
@@ -88,7 +88,7 @@ Each dual-rail cell has an ``input_load_NAME`` bench that runs at tt and ss in b
 Results
 -------
 
-These figures come from ``make extract``, the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit b12c734, with the series devices at 0.65 um and the pull-ups at 0.58 um (see "Sizing and the pull-up body tie") and the cells drawn as "Rows and cells as drawn" describes them. The rows of umt_pfal_xor2_1 and umt_pfal_ao21_1 come from the same commands in the fresh-clone run of ``.ci/run`` at commit 9464d26, and those of the comparison buffers from the fresh-clone run at commit f560ae0, each of which gave the other cells' figures again. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
+These figures come from signoff's runs of the balance command and the input-load command (at tt and ss) on the netlists of the fresh-clone run of ``.ci/run`` at commit ba98710, with the cells drawn as "Rows and cells as drawn" describes them. A figure over 5 % fails its spec row, and each such row stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -99,30 +99,30 @@ These figures come from ``make extract``, the balance command and the input-load
      - inputs, worst pair
      - input load, worst pair, tt and ss
    * - umt_pfal_buf_1, row238
-     - 0.89 %, 6.8 aF
-     - 2.66 %, 20.3 aF
-     - 1.67 % (A), 0.2 aF
-     - 0.02 % and 0.02 % (A), 0.2 aF
+     - 0.31 %, 3.5 aF
+     - 2.19 %, 25.0 aF
+     - 0.18 % (A), 0.0 aF
+     - 0.01 % and 0.01 % (A), 0.1 aF
    * - umt_pfal_and2_1, row238
-     - 1.08 %, 10.7 aF
-     - 3.55 %, 35.8 aF
-     - 42.45 % (A), 4.7 aF
-     - 5.30 % and 4.11 % (A), 47 aF
+     - 1.88 %, 23.2 aF
+     - 1.68 %, 20.7 aF
+     - 16.94 % (B), 1.7 aF
+     - 4.96 % and 4.02 % (A), 44 aF
    * - umt_pfal_mux2_1, row238
-     - 0.10 %, 1.1 aF
-     - 2.13 %, 23.0 aF
+     - 0.20 %, 2.5 aF
+     - 1.81 %, 22.8 aF
      - 17.18 % (A0), 1.9 aF
-     - 3.45 % and 3.41 % (A1), 30 aF
+     - 3.50 % and 3.46 % (A1), 30 aF
    * - umt_pfal_xor2_1, row238
-     - 3.55 %, 52.4 aF
-     - 0.66 %, 9.7 aF
-     - 85.97 % (B), 107.8 aF
-     - 28.41 % and 28.79 % (B), 830 aF
+     - 3.08 %, 54.6 aF
+     - 0.68 %, 11.9 aF
+     - 91.49 % (B), 189.1 aF
+     - 30.46 % and 30.81 % (B), 918 aF
    * - umt_pfal_ao21_1, row238
-     - 1.11 %, 13.3 aF
-     - 5.84 %, 71.4 aF
+     - 0.89 %, 12.4 aF
+     - 5.22 %, 74.1 aF
      - 31.05 % (B1), 4.6 aF
-     - 8.30 % and 8.71 % (A1), 75 aF
+     - 8.27 % and 8.61 % (A1), 75 aF
    * - umt_2n2n2p_buf_1, row238
      - 0.85 %, 5.9 aF
      - 5.53 %, 39.1 aF
@@ -132,37 +132,37 @@ These figures come from ``make extract``, the balance command and the input-load
      - 0.35 %, 2.1 aF
      - 7.10 %, 43.4 aF
      - 0 % (A), no coupling
-     - 0.02 % and 0.01 % (A), 0.2 aF
+     - 0.02 % and 0.01 % (A), 0.1 aF
    * - umt_pfal_buf_1, row272
-     - 2.43 %, 18.3 aF
-     - 3.98 %, 30.3 aF
-     - 3.90 % (A), 0.5 aF
-     - 0.02 % and 0.02 % (A), 0.2 aF
-   * - umt_pfal_and2_1, row272
-     - 1.41 %, 14.3 aF
-     - 4.67 %, 48.3 aF
-     - 45.16 % (A), 4.7 aF
-     - 4.93 % and 4.05 % (A), 43 aF
-   * - umt_pfal_mux2_1, row272
      - 0.71 %, 8.0 aF
-     - 2.76 %, 31.2 aF
+     - 3.81 %, 43.7 aF
+     - 3.55 % (A), 0.4 aF
+     - 0.05 % and 0.06 % (A), 0.5 aF
+   * - umt_pfal_and2_1, row272
+     - 2.08 %, 26.4 aF
+     - 2.31 %, 29.3 aF
+     - 14.96 % (B), 1.3 aF
+     - 4.59 % and 4.17 % (A), 40 aF
+   * - umt_pfal_mux2_1, row272
+     - 0.79 %, 10.3 aF
+     - 2.22 %, 29.1 aF
      - 13.10 % (A0), 1.3 aF
-     - 3.56 % and 3.53 % (A1), 32 aF
+     - 3.55 % and 3.52 % (A1), 31 aF
    * - umt_pfal_xor2_1, row272
-     - 3.49 %, 55.2 aF
-     - 2.91 %, 46.0 aF
-     - 90.90 % (B), 155.2 aF
-     - 25.82 % and 26.15 % (B), 739 aF
+     - 3.03 %, 56.4 aF
+     - 2.41 %, 44.8 aF
+     - 93.36 % (B), 218.5 aF
+     - 27.26 % and 27.57 % (B), 798 aF
    * - umt_pfal_ao21_1, row272
-     - 2.16 %, 26.2 aF
-     - 7.05 %, 87.6 aF
-     - 100 % (A2), 1.0 aF
-     - 8.25 % and 8.68 % (A1), 74 aF
+     - 1.78 %, 25.3 aF
+     - 6.23 %, 90.3 aF
+     - 30.15 % (A1), 4.2 aF
+     - 8.20 % and 8.56 % (A1), 74 aF
    * - umt_2n2n2p_buf_1, row272
      - 0.28 %, 1.9 aF
      - 7.76 %, 54.2 aF
      - 0 % (A), no coupling
-     - 0.03 % and 0.03 % (A), 0.3 aF
+     - 0.03 % and 0.03 % (A), 0.2 aF
    * - umt_ecrl_buf_1, row272
      - 0.83 %, 4.8 aF
      - 9.47 %, 57.5 aF
@@ -171,7 +171,7 @@ These figures come from ``make extract``, the balance command and the input-load
 
 The comparison buffers have no capacitor between PC and their inputs, whose devices lie at the row ends on VGND, so their inputs figure is 0 %, which the command notes. Their clock-charge figures miss in both rows. PC reaches only the pull-ups, through their shared contact between the latch columns, and Y's crossing run on the high track lies just under that contact while Y_N's crossing run lies on the low track. PC so couples 40.5 aF to Y against 18.0 aF to Y_N in the row238 2N-2N2P buffer, and the difference counts twice in the figure. The ECRL buffer has the same couplings on less output wire, so its figure is larger.
 
-The wider devices moved the whole-wire and clock-charge figures a little, because the wider diffusion lies closer to the runs. The and2's clock charge in row272 rose from 4.08 % to 4.67 %, and its input load in row272 from 4.90 % to 4.93 %, both near the limit.
+The and2's input load lies near the limit in both rows (4.96 % in row238 and 4.59 % in row272, at tt), because A's device drives the series tree's inner node and A_N's drives Y_N, so their channels see different drains while the latch holds a value.
 
 The pin capacitances behind the input-load figure, at tt in row238, are these. The wire-only part is the netlist's capacitance from the rail to every other net, and the worst case is a rail at one vector against its complement at the same other inputs.
 
@@ -183,37 +183,37 @@ The pin capacitances behind the input-load figure, at tt in row238, are these. T
      - wire only (fF)
      - worst case (fF)
    * - umt_pfal_buf_1, A and A_N
-     - 0.8734, 0.8736
-     - 0.2004, 0.2006
+     - 0.9147, 0.9148
+     - 0.2404, 0.2405
      - the same
    * - umt_pfal_and2_1, A and A_N
-     - 0.8397, 0.8868
-     - 0.2257, 0.2378
-     - 0.8076, 0.9115 at B=1
+     - 0.8413, 0.8852
+     - 0.2275, 0.2388
+     - 0.8090, 0.9099 at B=1
    * - umt_pfal_and2_1, B and B_N
-     - 0.8904, 0.8711
-     - 0.2201, 0.2228
-     - 0.9710, 0.8461 at A=0
+     - 0.9170, 0.8962
+     - 0.2456, 0.2482
+     - 0.9978, 0.8713 at A=0
    * - umt_pfal_mux2_1, A0 and A0_N
-     - 0.8667, 0.8383
-     - 0.2467, 0.2258
-     - 0.9886, 0.8355 at A1=0 S=1
+     - 0.8675, 0.8384
+     - 0.2469, 0.2258
+     - 0.9962, 0.8342 at A1=0 S=1
    * - umt_pfal_mux2_1, A1 and A1_N
-     - 0.8381, 0.8680
-     - 0.2257, 0.2487
-     - 0.8360, 0.9901 at A0=1 S=0
+     - 0.8383, 0.8687
+     - 0.2258, 0.2488
+     - 0.8349, 0.9976 at A0=1 S=0
    * - umt_pfal_mux2_1, S and S_N
-     - 2.6794, 2.6523
-     - 1.4701, 1.4431
-     - 2.6931, 2.6402 at A0=0 A1=0
+     - 2.7424, 2.7124
+     - 1.5336, 1.5035
+     - 2.7577, 2.6993 at A0=0 A1=0
    * - umt_pfal_xor2_1, A and A_N
-     - 2.5264, 2.3432
-     - 1.4716, 1.4963
-     - 2.6352, 2.2361 at B=0
+     - 2.5286, 2.3474
+     - 1.4755, 1.5009
+     - 2.6369, 2.2403 at B=0
    * - umt_pfal_xor2_1, B and B_N
-     - 2.0914, 2.9215
-     - 1.0299, 1.8605
-     - 2.0846, 3.1286 at A=1
+     - 2.0965, 3.0149
+     - 1.0299, 1.9502
+     - 2.0899, 3.2221 at A=1
    * - umt_2n2n2p_buf_1, A and A_N
      - 1.0268, 1.0266
      - 0.1979, 0.1977
@@ -223,21 +223,21 @@ The pin capacitances behind the input-load figure, at tt in row238, are these. T
      - 0.1979, 0.1979
      - the same
    * - umt_pfal_ao21_1, A1 and A1_N
-     - 0.8323, 0.9076
-     - 0.2226, 0.2367
-     - 0.7918, 0.9947 at A2=1 B1=1
+     - 0.8345, 0.9097
+     - 0.2246, 0.2367
+     - 0.7941, 1.0007 at A2=1 B1=1
    * - umt_pfal_ao21_1, A2 and A2_N
-     - 0.8781, 0.8965
-     - 0.2105, 0.2107
-     - 0.9640, 0.8352 at A1=0 B1=0
+     - 0.8848, 0.9045
+     - 0.2166, 0.2166
+     - 0.9756, 0.8399 at A1=0 B1=0
    * - umt_pfal_ao21_1, B1 and B1_N
-     - 0.8814, 0.8483
+     - 0.8794, 0.8483
      - 0.2332, 0.2435
-     - 0.9058, 0.8033 at A1=0 A2=0
+     - 0.9039, 0.8033 at A1=0 A2=0
 
-The buffer joins its power clock to the pull-ups through the met1 strap at the latch (the role pc_strap). Before, its left n-row PC contact climbed in li1 to the PC run above the p diffusion, and that run ended at the latch's pull-up, so the column and the run lay on the side of A and Y only. A Magic extraction outside CI, with PC cut into labelled pieces, put 57.0 aF of the column and 70.0 aF of the run on Y against 18.3 aF on Y_N, and 36.6 aF of the column on A. That join gave 17.73 % (clock charge) and 79.1 % (inputs) in row238. The planted fault ``buffer_clock_column`` gives the buffer that join again, and the clock-charge row must fail on it (17.71 % with the wider devices, in the run named under Results). The strap costs no site, but it closes the met1 tracks across the middle of the cell, so Y keeps 49 and Y_N 2 via landings in row238, against 219 and 35 with the li1 join, and 102 and 2 in row272, against 265 and 35.
+The buffer joins its power clock to the pull-ups through the met1 strap at the latch (the role pc_strap), so that PC's met1 lies alike over both halves of the cell. The planted fault ``buffer_clock_column`` moves a PC contact to the left row end and gives the clock the li1 role, whose column and run above the p diffusion lie on the side of A and Y only, and the clock-charge row must fail on it (22.68 % in the run named under Results). The strap closes the met1 tracks across the middle of the cell, so Y keeps 58 and Y_N 21 via landings in row238, and 117 and 63 in row272.
 
-The mux joins its power clock with the role pc_top. Its PC contacts at both row ends climb in li1 to a met1 line on track 1.87, which takes the pull-ups' contact, so that PC's met1 is a mirror image of itself about the pad row. The Y_N tree repeats the Y tree in the same order, so S joins columns 1 and 17 on the low track and S_N columns 7 and 23 on the high track. Each select run is then as long as the other and lies 0.34 um from one of PC's lines. PC couples 0.636 fF to S and 0.637 fF to S_N, and S has a pin capacitance of 2.679 fF against 2.652 fF on S_N at tt. An earlier drawing in this change, with mirrored trees, S on the top track and the clock's li1 run above the p diffusion climbing at both row ends, gave 47.9 % (inputs), 25.7 % (input load) and 5.08 % (clock charge) in row238. The second climb costs row272 one site (21, against 20 with one climb), and row238 keeps 16.
+The mux joins its power clock with the role pc_top. Its PC contacts at both row ends climb in li1 to a met1 line on track 1.87, which takes the pull-ups' contact, so that PC's met1 is a mirror image of itself about the pad row. The Y_N tree repeats the Y tree in the same order, so S joins columns 1 and 17 on the low track and S_N columns 7 and 23 on the high track. Each select run is then as long as the other and lies 0.34 um from one of PC's lines. PC couples 0.654 fF to S and 0.655 fF to S_N, and S has a pin capacitance of 2.742 fF against 2.712 fF on S_N at tt. An earlier drawing in this change, with mirrored trees, S on the top track and the clock's li1 run above the p diffusion climbing at both row ends, gave 47.9 % (inputs), 25.7 % (input load) and 5.08 % (clock charge) in row238. The mux takes 16 sites in row238 and 22 in row272.
 
 The arrangements of the output runs that the tracks allow were each drawn and measured in both rows, with both assignments of the selects to the low and high tracks. The figures below are row238's (row272's in parentheses) and come from ``make extract``, the balance command and the input-load command at tt on copies of the placement outside CI, with the devices as they were before the sizing study (tree nMOS 0.52 um, pull-ups 0.55 um). Every arrangement took 16 sites in row238 and 21 in row272, kept a via landing on every li1 pin, and missed the inputs row on A0 or A1 (17.18 % or 17.27 % in row238, 12.80 % or 13.10 % in row272). Two more arrangements (Y high with Y_N low over the latch and high out to its tree, and Y high out to its tree and low over the latch with Y_N high) take 17 sites in row238 and 22 in row272, and were not measured.
 

@@ -110,7 +110,7 @@ An inserted buffer therefore fails twice, once as an added instance and once as 
 Results
 -------
 
-These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit f560ae0, on eight cores, with the comparison buffers, umt_buf_2 and umt_tie_1 in the block. The run at 9464d26, before they were added, gave 17 cells, 448 um of wire and 53 violations after the first pass, and the run at b12c734 15 cells in 6 rows and 365 um of wire.
+These figures are from the block step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit ba98710, on eight cores, with the PFAL cells' recovery devices drawn.
 
 .. list-table::
    :header-rows: 1
@@ -120,25 +120,25 @@ These figures are from the block step of ``make check`` in the fresh-clone run o
    * - cells of block/first.v
      - 19 (5 umt_inv_1, 1 umt_buf_2, 1 umt_tie_1, 4 umt_pfal_and2_1, 2 umt_pfal_mux2_1, 2 umt_pfal_buf_1, 1 umt_2n2n2p_buf_1, 1 umt_ecrl_buf_1, 1 umt_pfal_xor2_1, 1 umt_pfal_ao21_1)
    * - added by the flow
-     - 18 umt_tap_1, 114 umt_fill_1
+     - 21 umt_tap_1, 126 umt_fill_1
    * - rows, core
-     - 7 rows, 18.86 by 16.66 um (314.2 um2)
+     - 8 rows, 18.40 by 19.04 um (350.3 um2)
    * - die
-     - 24.38 by 21.42 um
+     - 23.92 by 23.80 um
    * - utilization
-     - 0.540 of the netlist's cells (169.69 um2), 0.603 with the taps
+     - 0.541 of the netlist's cells (189.40 um2), 0.606 with the taps
    * - wire length
-     - 452 um (met1 147, met2 234, met3 70)
+     - 587 um (met1 181, met2 298, met3 104)
    * - detailed router violations
-     - 25 after the first pass, 0 after the fourth
+     - 33 after the first pass, 0 after the fourth
    * - routing time, global and detailed
-     - 6 s
+     - 7 s
    * - antenna violations
      - 0
    * - signoff routed
-     - pass: every row cell as now drawn, lvs (118 devices match), drc in Magic and in the kit's KLayout deck
+     - pass: every row cell as now drawn, lvs (138 devices match), drc in Magic and in the kit's KLayout deck
 
-The route depends on how many via landings each cell leaves on its pins, which ``make access`` counts on every li1 pin. The outputs keep these in row238: umt_pfal_buf_1 Y 49 and Y_N 2, umt_pfal_and2_1 Y 157 and Y_N 24, umt_pfal_mux2_1 Y 34 and Y_N 34, umt_pfal_ao21_1 Y 510 and Y_N 463, umt_2n2n2p_buf_1 and umt_ecrl_buf_1 each Y 76 and Y_N 221, umt_tie_1 HI 70 and LO 71, umt_inv_1 Y 4. umt_buf_2's X is a met1 line on track 0.51 with its li1 columns, which ``make access`` does not count, and its A has 33. umt_pfal_xor2_1 has no li1 pin, so ``make access`` has nothing of it to count. The router reaches its met1 pins with a via from met2, as it does the mux's select pins. The buffer's strap closes met1 across the middle of the cell, so its Y_N has 2 landings where its li1 join of the clock left 35. The mux's inputs A0_N and A1 have 1 each, as do the buffer's A and A_N. In runs of ``make block`` outside CI, the same block needed 8 passes and 14 s with the earlier joins of both cells, and 9 passes and 24 s with the buffer's strap and the mux's clock as a li1 run above the p diffusion that climbed at both row ends.
+The route depends on how many via landings each cell leaves on its pins, which ``make access`` counts on every li1 pin. The outputs keep these in row238: umt_pfal_buf_1 Y 58 and Y_N 21, umt_pfal_and2_1 Y 50 and Y_N 3, umt_pfal_mux2_1 Y 35 and Y_N 35, umt_pfal_ao21_1 Y 577 and Y_N 530, umt_2n2n2p_buf_1 and umt_ecrl_buf_1 each Y 76 and Y_N 221, umt_tie_1 HI 70 and LO 71, umt_inv_1 Y 4. umt_buf_2's X is a met1 line on track 0.51 with its li1 columns, which ``make access`` does not count, and its A has 33. umt_pfal_xor2_1 has no li1 pin, so ``make access`` has nothing of it to count. The router reaches its met1 pins with a via from met2, as it does the mux's select pins. The buffer's and the and2's straps close met1 across the middle of each cell, and the and2's Y_N keeps only 3 landings. The mux's inputs A0_N and A1 have 1 each, as do the comparison buffers' inputs. In runs of ``make block`` outside CI, the same block needed 8 passes and 14 s with the earlier joins of both cells, and 9 passes and 24 s with the buffer's strap and the mux's clock as a li1 run above the p diffusion that climbed at both row ends.
 
 In the review of this block, before the row-end taps were added, the route also finished with no violation for utilizations from 0.40 to 0.90 and placement densities from 0.60 to 0.95. Its time varied from 13 s to 144 s with the settings, on one thread, so the time of a larger block must be measured before it goes into CI.
 

@@ -76,7 +76,7 @@ The tables are indexed by PC's 20 to 80 % transition and by the output load, and
 
 The block's phase time is 25 ns, a PC transition of 15 ns, and a test holds it inside every dual-rail table at both corners.
 
-Pin capacitance is charge over swing. A dual-rail cell's inputs are driven as in a pipeline: for every legal vector the high rails rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each rail's capacitance is the mean of its rises and falls over the vectors that raise it. A static cell's input is swept with the other inputs low. PC's capacitance is its largest charge over swing, over its rise and hold, with the lightest table load on each output. It is read at the shortest table transition for every input vector, once after a cycle of the same vector and once after a cycle that raised the other output. An ECRL or 2N-2N2P latch draws a crowbar current from PC while it flips, and that charge grows as the ramp shortens, so the flipped rise at the fastest ramp sets the figure. The sign-off measures it on a flipped rise with a 0.08 ns edge and compares within a factor of 1.35. At tt the extracted 2N-2N2P buffer gives 7.17 fF against the sign-off's 6.13 fF, the ECRL buffer 4.82 against 4.44 fF and the PFAL buffer 6.30 against 6.19 fF, in the sign-off run of the fresh-clone run named under Results. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
+Pin capacitance is charge over swing. A dual-rail cell's inputs are driven as in a pipeline: for every legal vector the high rails rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each rail's capacitance is the mean of its rises and falls over the vectors that raise it. A static cell's input is swept with the other inputs low. PC's capacitance is its largest charge over swing, over its rise and hold, with the lightest table load on each output. It is read at the shortest table transition for every input vector, once after a cycle of the same vector and once after a cycle that raised the other output. An ECRL or 2N-2N2P latch draws a crowbar current from PC while it flips, and that charge grows as the ramp shortens, so the flipped rise at the fastest ramp sets the figure. The sign-off measures it on a flipped rise with a 0.08 ns edge and compares within a factor of 1.35. At tt the extracted 2N-2N2P buffer gives 7.17 fF against the sign-off's 6.13 fF, the ECRL buffer 4.82 against 4.44 fF and the PFAL buffer 7.59 against 7.48 fF, in the sign-off run of the fresh-clone run named under Results. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
 
 Leakage is the power that every source delivers at the DC operating point, for each input vector with PC low and with PC high. With PC high the latch has two stable states, so the outputs are set to the state's levels by ``.nodeset`` and read back, and a state that lands elsewhere stops the run.
 
@@ -144,7 +144,7 @@ Every pin of a dual-rail cell carries a max_transition that its own tables cover
      - 50 ns
    * - Y, Y_N
      - the largest value of its rise_transition table
-     - 50.2268 and 50.227 ns
+     - 50.2341 and 50.2343 ns
 
 OpenSTA checks no slew on a pin of an ideal clock, so the runner lists each PC pin with its clock's transition and holds it to the pin's max_transition itself. Note that max_transition bounds only the slow end. A phase shorter than a cell's data-change figure evaluates wrong, and no timing check can see it, so keep the phase inside every dual-rail table (a test holds the first block's phase there).
 
@@ -152,7 +152,7 @@ OpenSTA times hold only where an input falls, which in this model is at the stat
 
 ``make timing`` runs block/timing.py on the committed Liberty of both corners with block/first.v and block/first.sdc. You can run it on your own block as ``.venv/bin/python block/timing.py --liberty LIB --netlist BLOCK.v --top TOP --sdc BLOCK.sdc``, with one ``--liberty`` a corner and further ``--sdc`` files read in the order given. For each corner it prints the worst setup and hold slack, the worst max-slew and max-capacitance pin and the clock pins' margin, and writes the paths and violators to build/timing/CORNER. It exits with 1 on any violation or unconstrained port, and with 2 when a file is missing, OpenSTA stops with an error, or a line of the report is not understood.
 
-.. list-table:: The first block in ``make timing`` in the fresh-clone run at commit f560ae0
+.. list-table:: The first block in ``make timing`` on the Liberty of the fresh-clone run at commit ba98710
    :header-rows: 1
 
    * - corner
@@ -161,29 +161,31 @@ OpenSTA times hold only where an input falls, which in this model is at the stat
      - least max-slew slack
      - largest load
    * - tt
-     - 11.34 ns (b to p0_and_ab)
-     - 28.827 ns (a to p0_and_ab)
+     - 13.729 ns (b to p0_and_ab)
+     - 35.308 ns (a to p0_and_ab)
      - 1.449 ns (buf_s/X, 0.051 ns against 1.5 ns)
-     - 0.0047 pF against 0.02 pF (p2_buf_m/Y_N)
+     - 0.00479 pF against 0.02 pF (p2_buf_m/Y_N)
    * - ss
-     - 9.431 ns (s to p0_and_s)
-     - 26.06 ns (a to p0_and_ab)
+     - 12.173 ns (b to p0_and_ab)
+     - 32.327 ns (a to p0_and_ab)
      - 1.422 ns (buf_s/X, 0.078 ns against 1.5 ns)
-     - 0.00463 pF against 0.02 pF (p2_buf_m/Y_N)
+     - 0.00472 pF against 0.02 pF (p2_buf_m/Y_N)
 
 Every PC pin sees 15 ns against its limit of 50 ns. The outputs carry no load of their own in block/first.sdc.
 
 Data change
 -----------
 
-The data-change bench (``umtuck.electrical.data_change``) gives the shortest PC ramp, 0 to 100 % in one phase, at which every cycle reads right. The inputs are pipelined, as from the gate of the phase before: the rail that carries the cycle's value rises during the cell's wait, stays high through evaluate, falls to 0 V during hold and stays low through recover, while the other rail stays at 0 V. So the output that was high keeps a residual after recover. Every legal vector is run after every legal vector, in a de Bruijn order after two settling cycles, and both rails are judged at the end of evaluate and in mid-hold at 80 % and 20 % of the PC peak, with 20 fF on each output, which is the outputs' max_capacitance in the Liberty. The ramps tried are 2 to 16 ns in 1 ns steps, then 18, 20, 25 and 30 ns. The figure is the shortest of them at which it and every longer one read right, and a cell whose longest ramp fails has no figure and fails the run. The bench is a sign-off bench with a spec row of at most 10 ns for each dual-rail cell, and the characteriser runs it first to start the tables. Its ``--body PC`` option ties the pull-up bodies to PC in the deck, for the sizing study only (see "Sizing and the pull-up body tie").
+The data-change bench (``umtuck.electrical.data_change``) gives the shortest PC ramp, 0 to 100 % in one phase, at which every cycle reads right. The inputs are pipelined, as from the gate of the phase before: the rail that carries the cycle's value rises during the cell's wait, stays high through evaluate, falls to 0 V during hold and stays low through recover, while the other rail stays at 0 V. So the output that was high keeps a residual after recover, which the new value must overpower. Every legal vector is run after every legal vector, in a de Bruijn order after two settling cycles, and both rails are judged at the end of evaluate and in mid-hold at 80 % and 20 % of the PC peak, with 20 fF on each output, which is the outputs' max_capacitance in the Liberty. The ramps tried are 2 to 16 ns in 1 ns steps, then 18, 20, 25 and 30 ns. The figure is the shortest of them at which it and every longer one read right, and a cell whose longest ramp fails has no figure and fails the run. The bench is a sign-off bench with a spec row of at most 10 ns for each dual-rail cell at tt and ss, and the characteriser runs it first to start the tables. The row238 configuration also runs it at ss and 1.6 V at 25 and 60 C, where its row (data_change_range_NAME) holds each figure to the first block's 25 ns phase, because the residual grows as the die cools. Its ``--body PC`` option ties the pull-up bodies to PC in the deck, for the sizing study only (see "Sizing and the pull-up body tie").
+
+Every PFAL cell has a recovery nMOS from each output to PC, with its gate on that output (XMR1 and XMR2). While PC falls, the output that was high follows it down through its pull-up and through this device, which conducts only while the output lies an nMOS threshold above PC. The residual is therefore an nMOS threshold with no body effect, not the hvt pull-up's threshold, whose body sits on VPWR. At ss and 1.6 V below 100 C the pull-up's threshold lies above the level to which a tree device whose gate sits at the 1.6 V input can raise the new rail, so without the recovery devices the cell would keep its old value. The device stays off while PC rises and holds, because the output then lies at or below PC.
 
 A gate driven by another PFAL gate sees its old input fall to the driver's residual, not to 0 V, but a driver that reads right pulls that rail down in its own evaluate, which is the driven gate's wait. So the driven gate meets the same contest as in the bench, and the pipeline of the second opinion below gives the bench's figure.
 
 Results
 -------
 
-The figures below come from the fresh-clone run of ``.ci/run`` at commit f560ae0 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The row238 data-change figures are the characteriser's, and the sign-off's own runs of the bench in both rows gave the same for row238. The row272 figures are the sign-off's runs of the bench on that row's netlists.
+The figures below come from the fresh-clone run of ``.ci/run`` at commit ba98710 (``make characterise`` on the row238 netlists of ``make extract``, 8 cores). The row238 data-change figures at tt and ss are the characteriser's, and the sign-off's own runs of the bench in both rows gave the same. The row272 figures and those at 25 and 60 C are the sign-off's runs of the bench.
 
 .. list-table:: Shortest working ramp, 20 fF, and the first PC transition of the row238 tables
    :header-rows: 1
@@ -191,37 +193,45 @@ The figures below come from the fresh-clone run of ``.ci/run`` at commit f560ae0
    * - cell
      - row238, tt and ss
      - row272, tt and ss
+     - row238, ss and 1.6 V at 25 and 60 C
      - first transition, tt and ss
    * - umt_pfal_buf_1
-     - 4 and 9 ns
-     - 4 and 9 ns
-     - 3.0 and 7.0 ns
+     - 3 and 6 ns
+     - 3 and 6 ns
+     - 11 and 8 ns
+     - 2.5 and 4.5 ns
    * - umt_pfal_and2_1
-     - 6 and 13 ns
-     - 6 and 13 ns
-     - 4.5 and 10.0 ns
+     - 3 and 8 ns
+     - 3 and 8 ns
+     - 14 and 10 ns
+     - 2.5 and 6.0 ns
    * - umt_pfal_mux2_1
-     - 6 and 15 ns
-     - 7 and 15 ns
-     - 4.5 and 11.5 ns
+     - 4 and 8 ns
+     - 4 and 8 ns
+     - 15 and 11 ns
+     - 3.0 and 6.0 ns
    * - umt_pfal_xor2_1
-     - 7 and 15 ns
-     - 7 and 15 ns
-     - 5.5 and 11.5 ns
+     - 4 and 8 ns
+     - 4 and 8 ns
+     - 16 and 11 ns
+     - 3.0 and 6.0 ns
    * - umt_pfal_ao21_1
-     - 6 and 15 ns
-     - 6 and 15 ns
-     - 4.5 and 11.5 ns
+     - 4 and 8 ns
+     - 4 and 8 ns
+     - 16 and 11 ns
+     - 3.0 and 6.0 ns
    * - umt_2n2n2p_buf_1
      - 4 and 5 ns
      - 4 and 5 ns
+     - 7 and 6 ns
      - 3.0 and 4.0 ns
    * - umt_ecrl_buf_1
      - 3 and 5 ns
      - 3 and 5 ns
+     - 7 and 6 ns
      - 2.5 and 4.0 ns
 
-With the series devices at 0.65 um and the pull-ups at 0.58 um, the buffer meets the 10 ns limit at ss, and every cell with a series tree (the and2, the mux, the xor2 and the ao21) misses it in both rows, so their ss rows stand on the pending list. The xor2 and the ao21 are sized as the mux, whose rule the sizing study chose. Before the sizing study the figures at ss were 11, 16 and 18 ns. The planted fault ``buffer_narrow_tree`` narrows the buffer's tree devices back to 0.52 um, and the buffer's data-change row must fail on it. The recovered rail keeps 0.85 V at tt and 0.79 V at ss at a 30 ns ramp.
+Every dual-rail cell meets the 10 ns limit at tt and ss in both rows, and the first block's 25 ns phase at ss and 1.6 V from 25 to 100 C. The series-tree cells (the and2, the mux, the xor2 and the ao21) need 2 to 5 ns more than the buffer at ss, where their two devices in series raise the new rail more slowly. The recovered rail keeps 0.70 V at tt, 0.68 V at ss and 0.74 V at ss and 25 C, at a 30 ns ramp. The planted fault ``buffer_no_recovery`` takes the buffer's recovery devices out, and the buffer's row at 25 C must fail on it. The planted fault ``buffer_narrow_tree`` narrows the buffer's tree devices to 0.52 um, which gives 7 ns at ss, inside the 10 ns row, so that fault stands on the pending list as a listed miss.
 
 Comparison buffers
 ------------------
@@ -232,15 +242,27 @@ Both are sized as the PFAL cells: the input nMOS at 0.65 um, the 2N-2N2P latch n
 
 Their first energies come from the sizing study's meter (``umtuck.electrical.cycle_energy``), with every legal vector following every legal vector once after two settling cycles. Energy is drawn from PC and VPWR, with the returned energy counted against it, over each whole cycle.
 
-.. list-table:: Energy per cycle, extracted row238 cells, 25 ns phase, tt, 20 fF on each output, from ``python -m umtuck.electrical.cycle_energy --netlists build/row238/extracted`` at commit 57874a2
+.. list-table:: Energy per cycle, extracted row238 cells, 25 ns phase, tt, 20 fF on each output, from ``python -m umtuck.electrical.cycle_energy --netlists build/row238/extracted`` at commit ba98710
    :header-rows: 1
 
    * - cell
      - repeated value
      - flipped value
    * - umt_pfal_buf_1
-     - 12.61 fJ
-     - 33.12 fJ
+     - 13.01 fJ
+     - 13.68 fJ
+   * - umt_pfal_and2_1
+     - 14.17 fJ
+     - 14.97 fJ
+   * - umt_pfal_mux2_1
+     - 19.06 fJ
+     - 19.85 fJ
+   * - umt_pfal_xor2_1
+     - 17.62 fJ
+     - 18.48 fJ
+   * - umt_pfal_ao21_1
+     - 15.56 fJ
+     - 16.52 fJ
    * - umt_2n2n2p_buf_1
      - 4.69 fJ
      - 29.57 fJ
@@ -248,7 +270,7 @@ Their first energies come from the sizing study's meter (``umtuck.electrical.cyc
      - 4.26 fJ
      - 30.34 fJ
 
-A repeated value costs the two comparison buffers about a third of the PFAL buffer's, and a flipped value about 10 % less. The energy study compares the families over the phase time, beside sky130_fd_sc_hd__buf_1.
+A repeated value costs the two comparison buffers about a third of the PFAL buffer's, and a flipped value more than twice as much, because the rail that they leave at the pull-up's threshold is pulled to VGND when the value flips. The PFAL cells take their recovered rail down to an nMOS threshold into PC, so a flipped value costs them 4 to 6 % more than a repeated one. The energy study compares the families over the phase time, beside sky130_fd_sc_hd__buf_1.
 
 Static cells
 ------------
@@ -296,7 +318,7 @@ Second opinions
 
 The energy meter of ``umtuck.electrical.cycle_energy`` is also held to the hand formula of a capacitor charged through a resistor by a ramp (tests/test_cycle_energy.py, within 1 %).
 
-In the pipeline, X2 on its own reads right at ramps where X1 fails, because a failing X1 leaves both of its rails part way up in X2's wait and they drain X2's old output. A stage driven by a gate that works does not gain this, so the pipeline's figure is taken where both stages read right, and it is the bench's 9 ns at ss in the run named above.
+In the pipeline, X2 on its own reads right at ramps where X1 fails, because a failing X1 leaves both of its rails part way up in X2's wait and they drain X2's old output. A stage driven by a gate that works does not gain this, so the pipeline's figure is taken where both stages read right, and it is the bench's 6 ns at ss in the run named above.
 
 What the sign-off checks
 ------------------------

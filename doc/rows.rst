@@ -59,11 +59,11 @@ In row272 psdm starts at 1.385 um rather than the kit's 1.355 um, so that a cont
 Column grid
 -----------
 
-Both rows take their columns from the same rule-derived constraint graph. Row272 rounds each column up to a 0.23 um grid, the half-site grid of the symbolic placement, and row238 rounds it up to the 0.005 um manufacturing grid. Drawn on the manufacturing grid, row272 takes the same number of sites as row238 for each cell measured below but umt_pfal_xor2_1, which takes one site less there (see Met1 lines and a climbing clock). The saving in sites therefore comes from the source grid, and row238 adds its lower height of 2.38 um against 2.72 um.
+Both rows take their columns from the same rule-derived constraint graph. Two li1 shapes of one net in neighbouring columns are spaced there like shapes of two nets wherever they face each other beyond the run that joins them, because li.3 spaces the notch between them too. A recovery gate's pad beside its own output's full-height contact at the latch (in the mux and the ao21) is such a pair. Row272 rounds each column up to a 0.23 um grid, the half-site grid of the symbolic placement, and row238 rounds it up to the 0.005 um manufacturing grid. Drawn on the manufacturing grid, row272 takes the same number of sites as row238 for each cell measured below but umt_pfal_xor2_1, which takes one site less there (see Met1 lines and a climbing clock). The saving in sites therefore comes from the source grid, and row238 adds its lower height of 2.38 um against 2.72 um.
 
 You can draw a row on another column grid without a template of its own, for example ``python -m umtuck.build --row row272 --grid 0.005 --out build/grid``. The grid must be a positive whole multiple of 0.005 um, and any other value stops the build with exit status 2. ``make draw`` draws every cell of row272 on the 0.005 um grid into build/grid/row272/gds, and ``make own-rules`` runs the project's rule script on them with the row272 template. These copies get no Magic views, no LEF and no signoff DRC or LVS. ``make area`` reads their widths from the boundary (235/4) of each GDS and prints them beside both rows. Its verdict still holds each row238 cell to the area of the same cell in row272.
 
-The figures below come from the area step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit b12c734, whose own-rules step found no violation in the grid copies, for the xor2 and the ao21 from the same step in the fresh-clone run at commit 9464d26, and for the comparison buffers, umt_buf_2 and umt_tie_1 from the same step in the fresh-clone run at commit f560ae0, which gave the other cells' figures again.
+The figures below come from the area step of ``make check`` in the fresh-clone run of ``.ci/run`` at commit ba98710, whose own-rules step found no violation in the grid copies.
 
 .. list-table::
    :header-rows: 1
@@ -76,40 +76,40 @@ The figures below come from the area step of ``make check`` in the fresh-clone r
      - row272 on 0.005 um, area (um2)
      - row238 area (um2)
    * - umt_pfal_buf_1
+     - 12
      - 9
-     - 7
-     - 7
+     - 9
+     - 15.0144
      - 11.2608
-     - 8.7584
-     - 7.6636
+     - 9.8532
    * - umt_pfal_and2_1
-     - 13
-     - 10
-     - 10
-     - 16.2656
-     - 12.5120
-     - 10.9480
+     - 16
+     - 12
+     - 12
+     - 20.0192
+     - 15.0144
+     - 13.1376
    * - umt_pfal_mux2_1
-     - 21
+     - 22
      - 16
      - 16
-     - 26.2752
+     - 27.5264
      - 20.0192
      - 17.5168
    * - umt_pfal_xor2_1
-     - 19
-     - 14
-     - 15
-     - 23.7728
-     - 17.5168
-     - 16.4220
-   * - umt_pfal_ao21_1
+     - 23
+     - 17
      - 18
-     - 14
-     - 14
-     - 22.5216
-     - 17.5168
-     - 15.3272
+     - 28.7776
+     - 21.2704
+     - 19.7064
+   * - umt_pfal_ao21_1
+     - 21
+     - 17
+     - 17
+     - 26.2752
+     - 21.2704
+     - 18.6116
    * - umt_2n2n2p_buf_1
      - 10
      - 7
@@ -160,7 +160,7 @@ The figures below come from the area step of ``make check`` in the fresh-clone r
      - 1.2512
      - 1.0948
 
-The mux's power clock climbs at both row ends, and in row272 the second climb on the 0.23 um grid takes one site more than a single climb (21 sites, against 20). Row238 and the copy on the manufacturing grid keep 16.
+Each PFAL cell carries two more devices than the plan's count, its recovery nMOS (see "Characterisation, Liberty and Verilog", section Data change), and each takes a gate column and mostly a contact of the n row: the buffer and the and2 take 2 sites more in row238 than without them and the xor2 and the ao21 3 more, against ``python -m umtuck.build`` at commit 12898e7. The mux puts them in the diffusion breaks that it had beside its latch and keeps 16 sites in row238.
 
 Supplies
 --------
@@ -178,18 +178,32 @@ The power clock has met1 inside every cell that has one, and a select net of umt
 
 The met1 line 0.395 to 0.625 um high keeps met1.spacing from a wire on track 0.85, but not from the met1 of a via there, so the router can put no via on track 0.85 along the line. Every other pin reaches track 1.19 or 1.53 as well.
 
-umt_pfal_buf_1 places the nMOS trees at both ends of the n row on PC and the latch in the middle on VGND, with the two pull-ups above the latch. Y crosses the latch on the high track and Y_N on the low track, so the two outputs are mirror images about the pad row with runs of equal length and no poly jumper. Its power clock has the role pc_strap and joins the pull-ups through the strap at the latch. With the role pc, the clock's li1 would climb at the left end of the row and run above the p diffusion only as far as the latch, over the half of the cell that holds A and Y, and PC would couple 0.169 fF to Y against 0.096 fF to Y_N, and five times more to A than to A_N, which gave 17.7 % on the clock-charge figure (see "Output balance").
-
-umt_pfal_and2_1 turns its series tree so that Y ends the row on the left, and a diffusion break parts the tree's PC contact from the latch's Y contact. The parallel tree puts a PC contact between its two Y_N contacts, and Y_N ends the row on the right. Each output so has a contact at a cell end and one at the latch. No PC contact ends the n row, so the power clock joins its pull-ups through a strap.
-
-umt_pfal_ao21_1 has a node in each tree that joins three devices: n1 in the Y tree (A1 from PC, A2 to Y) and n2 in the Y_N tree (B1_N from PC, A1_N and A2_N to Y_N). Each of these nodes is contacted twice, once on each side of a diffusion break, and joins on the low track.
+umt_pfal_buf_1 places the latch in the middle of the n row on VGND, with the two pull-ups above it. Each tree device shares its PC contact with its output's recovery device, which ends the row on that output:
 
 .. code-block:: text
 
-   n:  Y  A2  n1 | n1  A1  PC  B1  Y  XMN1  VGND  XMN2  Y_N  A1_N  n2  B1_N  PC | n2  A2_N  Y_N
-   p:                              Y  XMP1  PC    XMP2  Y_N
+   n:  Y  XMR1  PC  A  Y  XMN1  VGND  XMN2  Y_N  A_N  PC  XMR2  Y_N
+   p:                  Y  XMP1  PC    XMP2  Y_N
 
-Each output so has a contact at a cell end and one at the latch, and both reach their outer contacts on the high track, over their tree's inner node. The two trees cannot be mirror images, because B1 joins Y to PC directly and no device of the Y_N tree touches both Y_N and PC. The Y tree's PC contact therefore faces the latch's Y column across B1's gate, and PC couples more to Y than to Y_N (see "Output balance"). No PC contact ends the n row, so the power clock joins its pull-ups through a strap, as in the and2. Placed with only n2 contacted twice and Y's outer run over a tree with an uncontacted n1, the cell gave 7.3 % on the whole-wire figure in row238, because n2's run lay under Y_N's alone.
+Y runs on the low track out to its end contact, as Y_N does, and crosses the latch on the high track, so the two outputs need no poly jumper and each input pad has its output's run below it. Its power clock has the role pc_strap and joins the pull-ups through the strap at the latch. With a PC contact at the left row end and the role pc, the clock's li1 would climb there and run above the p diffusion only as far as the latch, over the half of the cell that holds A and Y. The planted fault ``buffer_clock_column`` draws the buffer that way, and the clock-charge row must fail on it (see "Output balance").
+
+umt_pfal_and2_1 ends its n row on PC at both sides, with each recovery device beside its output's outer contact. A diffusion break parts the series tree's PC contact from the latch's Y contact, and the parallel tree puts a PC contact between its two Y_N contacts:
+
+.. code-block:: text
+
+   n:  PC  XMR1  Y  B  ~n1  A  PC | Y  XMN1  VGND  XMN2  Y_N  A_N  PC  B_N  Y_N  XMR2  PC
+   p:                               Y  XMP1  PC    XMP2  Y_N
+
+Each output so has a contact near a cell end and one at the latch, and both reach their outer contacts on the low track. The power clock joins its pull-ups through a strap, because with the role pc a li1 run from one row end would lie over one half only.
+
+umt_pfal_ao21_1 has a node in each tree that joins three devices: n1 in the Y tree (A1 from PC, A2 to Y) and n2 in the Y_N tree (B1_N from PC, A1_N and A2_N to Y_N). Each of these nodes is contacted twice, once on each side of a diffusion break, and joins on the low track. The recovery devices end the row on PC at both sides, as in the and2.
+
+.. code-block:: text
+
+   n:  PC  XMR1  Y  A2  n1 | n1  A1  PC  B1  Y  XMN1  VGND  XMN2  Y_N  A1_N  n2  B1_N  PC | n2  A2_N  Y_N  XMR2  PC
+   p:                                        Y  XMP1  PC    XMP2  Y_N
+
+Each output so has a contact near a cell end and one at the latch, and both reach their outer contacts on the high track, over their tree's inner node. The two trees cannot be mirror images, because B1 joins Y to PC directly and no device of the Y_N tree touches both Y_N and PC. The Y tree's PC contact therefore faces the latch's Y column across B1's gate, and PC couples more to Y than to Y_N (see "Output balance"). The power clock joins its pull-ups through a strap, as in the and2. Placed with only n2 contacted twice and Y's outer run over a tree with an uncontacted n1, the cell gave 7.3 % on the whole-wire figure in row238, because n2's run lay under Y_N's alone.
 
 Where the placement asks for it, or no PC contact ends the n row, the met1 line on track 0.51 is strapped up in met1 to an mcon on track 1.87 over the first pull-up PC contact. The strap is 0.29 um wide and reaches 1.985 um, which keeps met1.spacing from the VPWR rail. The pull-ups' li1 then stops at their licons, with no li1 run above the p diffusion. The strap closes every met1 track between the rails across its own width, and the router sees it as part of the PC pin.
 
@@ -198,7 +212,7 @@ The top line of pc_top is as tall as the line on track 0.51 (1.755 to 1.985 um),
 Runs in pieces
 --------------
 
-A net's run may change track at a column where its li1 already spans both tracks, such as an output's contact at the latch, which reaches from the n row to the p row. The placement then gives the net a list of runs, each with its role and its first and last place, for example ``Y = [["low", 0, 6], ["high", 6, 9]]``. Every place of the net must lie on one of its runs, and a run must end at a place of the net. The and2 and the mux use this, so that each output reaches its outer contact on the low track and only the latch crossing uses the high track. The two outputs' outer contacts then rise equally far, which keeps their wire capacitance within 1.2 % in both rows (see "Output balance").
+A net's run may change track at a column where its li1 already spans both tracks, such as an output's contact at the latch, which reaches from the n row to the p row. The placement then gives the net a list of runs, each with its role and its first and last place, for example ``Y = [["low", 0, 6], ["high", 6, 9]]``. Every place of the net must lie on one of its runs, and a run must end at a place of the net. The buffer, the and2 and the mux use this, so that each output reaches its outer contact on the low track and only the latch crossing uses the high track. The two outputs' outer contacts then rise equally far, which keeps their wire capacitance within 2.1 % in both rows (see "Output balance").
 
 Runs on met1
 ------------
@@ -207,30 +221,30 @@ A cell whose li1 tracks are all cut can join a gate net on met1. Its placement g
 
 The router reaches an li1 pin through an mcon whose met1 landing (L1M1_PR, 0.29 by 0.23 um, or turned) keeps 0.14 um from every other met1 of the cell. Over an li1 pin on a track, the met1 above and below must so leave a gap of at least 0.51 um. ``make check`` runs ``umtuck.access`` on every cell LEF of both rows, which finds such landings on the met1 tracks and fails a cell whose li1 pin has none.
 
-umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and breaks part the trees from the latch's contacts. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. The Y_N tree repeats the Y tree in the same order rather than mirroring it, so S has its pads in columns 1 and 17 and S_N in columns 7 and 23, and the two runs are equally long. S joins its pads on the low track and S_N on the high track, so S's risers fall and S_N's rise, and neither passes the other's run. A strap at the latch would cut both select runs, so the power clock has the role pc_top. Its PC contacts at both row ends climb in li1 to the top line, which spans the cell and takes the pull-ups' PC contact. Each select run then lies 0.34 um from one of PC's two met1 lines, and the clock's met1 is a mirror image of itself about the pad row. The climbing columns at the cell ends also couple PC to the neighbouring cell's pins, which no figure of a single cell shows.
+umt_pfal_mux2_1 needs this. Its Y tree sits left of the latch and its Y_N tree right of it, each a chain with PC contacts at both ends and its output in the middle, and each output's recovery device joins its tree's inner PC contact to the latch's contact of that output. An output's contact that rises across the other output's run must lie outside that run, and with one latch in the middle only this order keeps every such contact clear. Each select net then has a device in both trees, on both sides of the latch, and no li1 track is free across it. The Y_N tree repeats the Y tree in the same order rather than mirroring it, so S has its pads in columns 1 and 17 and S_N in columns 7 and 23, and the two runs are equally long. S joins its pads on the low track and S_N on the high track, so S's risers fall and S_N's rise, and neither passes the other's run. A strap at the latch would cut both select runs, so the power clock has the role pc_top. Its PC contacts at both row ends climb in li1 to the top line, which spans the cell and takes the pull-ups' PC contact. Each select run then lies 0.34 um from one of PC's two met1 lines, and the clock's met1 is a mirror image of itself about the pad row. The climbing columns at the cell ends also couple PC to the neighbouring cell's pins, which no figure of a single cell shows.
 
 Over the latch S and S_N leave a met1 gap of 0.54 um, from 0.92 to 1.46 um, so Y and Y_N each take a via on track 1.19 there. An earlier drawing put S_N 0.23 um high on track 1.19 and left only 0.45 um gaps, and OpenROAD found no access point for Y or Y_N (review finding E1). No met1 track crosses the whole mux. Tracks 0.51 and 1.87 are closed by PC, track 0.85 by S from column 1 to 17 and track 1.53 by S_N from column 7 to 23, and the four select landings on track 1.19 cut that track too. Track 0.85 is open only right of S's last landing and track 1.53 only left of S_N's first, so every wire that crosses the mux must take met2 or above.
 
 Met1 lines and a climbing clock
 -------------------------------
 
-umt_pfal_xor2_1 has the same latch and pull-ups as the buffer, and two trees of the same shape, each a chain of four devices with its PC contact in the middle and its output at both ends. Below, each tree device is shown by its gate net:
+umt_pfal_xor2_1 has the same latch and pull-ups as the buffer, and two trees of the same shape, each a chain of four devices with its PC contact in the middle and its output at both ends. Each output's recovery device ends the row on PC. Below, each tree device is shown by its gate net:
 
 .. code-block:: text
 
-   n:  Y  B_N  ~n1  A  PC  A_N  ~n2  B  Y  XMN1  VGND  XMN2  Y_N  B  ~n3  A  PC  A_N  ~n4  B_N  Y_N
-   p:                                   Y  XMP1  PC    XMP2  Y_N
+   n:  PC  XMR1  Y  B_N  ~n1  A  PC  A_N  ~n2  B  Y  XMN1  VGND  XMN2  Y_N  B  ~n3  A  PC  A_N  ~n4  B_N  Y_N  XMR2  PC
+   p:                                             Y  XMP1  PC    XMP2  Y_N
 
-The latch shares its output contacts with the trees, so no diffusion break is needed. Each input has a gate in both trees, and the Y_N tree repeats the order of the Y tree, so that B's pads at places 7 and 13 have no other landing between them. The four inputs join their pads on met1: A on met1_low, B on met1_pad, A_N on met1_high and B_N on met1_top. B_N's risers at places 1 and 19 cross track 1.53 outside A_N's run, which spans places 5 to 17. Y and Y_N cross the latch in li1 as in the buffer, Y on the high track and Y_N on the low track.
+The latch shares its output contacts with the trees, so no diffusion break is needed. Each input has a gate in both trees, and the Y_N tree repeats the order of the Y tree, so that B's pads at places 9 and 15 have no other landing between them. The four inputs join their pads on met1: A on met1_low, B on met1_pad, A_N on met1_high and B_N on met1_top. B_N's risers at places 3 and 21 cross track 1.53 outside A_N's run, which spans places 7 to 19. Y and Y_N cross the latch in li1 as in the buffer, Y on the high track and Y_N on the low track, and each recovery gate reaches its output's outer contact on the low track.
 
-The latch's output contacts are full-height li1 columns, so an output's outer contact cannot reach its latch contact in li1. The role met1_bottom joins n-row contacts on a met1 line on track 0.51, 0.23 um tall like the power clock's line there, and the line is the net's pin. Each contact carries an mcon on the line, and a contact that has no other run keeps its li1 below the low track, so other nets' met1 passes above it. The xor gives Y the runs ``[["met1_bottom", 0, 8], ["high", 8, 11]]`` and Y_N the runs ``[["low", 9, 12], ["met1_bottom", 12, 20]]``. A met1 line is refused if it takes a gate or a place that has no n-row contact of its net, if it overlaps another net's line, or if it overlaps the power clock's line on track 0.51.
+The latch's output contacts are full-height li1 columns, so an output's outer contact cannot reach its latch contact in li1. The role met1_bottom joins n-row contacts on a met1 line on track 0.51, 0.23 um tall like the power clock's line there, and the line is the net's pin. Each contact carries an mcon on the line, and a contact that has no other run keeps its li1 below the low track, so other nets' met1 passes above it. The xor gives Y the runs ``[["low", 1, 2], ["met1_bottom", 2, 10], ["high", 10, 13]]`` and Y_N the runs ``[["low", 11, 14], ["met1_bottom", 14, 22], ["low", 22, 23]]``. A met1 line is refused if it takes a gate or a place that has no n-row contact of its net, if it overlaps another net's line, or if it overlaps the power clock's line on track 0.51.
 
 Both lines close track 0.51, so the power clock has the role pc_climb. Every PC contact of the n row climbs in li1 to the clock's run (2.13 um in row238, 2.21 um in row272), which also takes the pull-up PC contact. A climb that would cross another net's li1 run is refused, as is a cell with no PC contact in row n or in row p. The pin is found as follows:
 
 * Where the run lies on a met1 track that keeps met1.spacing from the rail and from a run on track 1.87, one met1 pad of 0.37 by 0.23 um sits on the run over the middle pull-up contact. In row272 that is track 2.21, so the pad lies over the latch, alike to both trees.
-* Otherwise every climbing column gets such a pad on the first of the pad, high and low tracks that no met1 run passes there, and a column with none is refused. In row238 both pads lie on track 1.19, each between an A and an A_N landing. Each pad keeps 0.47 um in x from those landings, and both trees are equally wide.
+* Otherwise every climbing column gets such a pad on the first of the pad, high and low tracks that no met1 run passes there, and a column with none is refused. In row238 all four climbing columns get a pad on track 1.19. The two inner pads each lie between an A and an A_N landing, and the two outer ones beside a recovery gate, so both trees are equally wide.
 
-The figures below come from the area step and from signoff's run of ``umtuck.electrical.balance`` on the extracted netlists in the fresh-clone run of ``.ci/run`` at commit 9464d26. Row272 on the 0.005 um grid takes one site less than row238, because only row272's clock run lies on a free met1 track, so row238 pads both climbing columns.
+The figures below come from the area step and from signoff's run of ``umtuck.electrical.balance`` on the extracted netlists in the fresh-clone run of ``.ci/run`` at commit ba98710. Row272 on the 0.005 um grid takes one site less than row238, because only row272's clock run lies on a free met1 track, so row238 pads every climbing column.
 
 .. list-table::
    :header-rows: 1
@@ -239,30 +253,30 @@ The figures below come from the area step and from signoff's run of ``umtuck.ele
      - row238
      - row272
    * - sites
-     - 15
-     - 19
+     - 18
+     - 23
    * - sites on the 0.005 um grid
-     - 15
-     - 14
+     - 18
+     - 17
    * - wire mismatch of Y and Y_N
-     - 3.55 %
-     - 3.49 %
+     - 3.08 %
+     - 3.03 %
    * - clock-charge mismatch
-     - 0.66 %
-     - 2.91 %
+     - 0.68 %
+     - 2.41 %
    * - PC to A and to A_N
-     - 0.184 and 0.188 fF (2.03 %)
-     - 0.100 and 0.105 fF (5.11 %)
+     - 0.192 and 0.197 fF (2.53 %)
+     - 0.107 and 0.113 fF (5.47 %)
    * - PC to B and to B_N
-     - 0.018 and 0.125 fF (86.0 %)
-     - 0.016 and 0.171 fF (90.9 %)
+     - 0.018 and 0.207 fF (91.5 %)
+     - 0.016 and 0.234 fF (93.4 %)
 
-The B pair cannot be balanced in this placement. B_N's run on track 1.87 passes both climbing columns and lies beside the clock's run and pin, while B's run on track 1.19 spans only the latch and meets no li1 or met1 of PC. The pad track is the only one whose run may lie between B's pads at places 7 and 13, and the top track the only one whose risers at the row ends can cross track 1.53 outside A_N's run.
+The B pair cannot be balanced in this placement. B_N's run on track 1.87 passes the two inner climbing columns and lies beside the clock's run and pin, while B's run on track 1.19 spans only the latch and meets no li1 or met1 of PC. The pad track is the only one whose run may lie between B's pads at places 9 and 15, and the top track the only one whose risers near the row ends can cross track 1.53 outside A_N's run.
 
 Comparison buffers and static cells
 -----------------------------------
 
-umt_2n2n2p_buf_1 is placed as umt_pfal_buf_1, with VGND where the buffer's trees have PC. Its input devices end the n row on VGND, the cross-coupled nMOS share the VGND contact in the middle, and the pull-ups sit above them:
+umt_2n2n2p_buf_1 has no recovery devices. Its input devices end the n row on VGND, the cross-coupled nMOS share the VGND contact in the middle, and the pull-ups sit above them:
 
 .. code-block:: text
 

@@ -3,6 +3,8 @@ Sizing and the pull-up body tie
 
 A PFAL gate's recovered output keeps a residual, because the hvt pull-up's body sits on VPWR and the pull-up turns off about 0.8 V above a low PC. When the next value flips the outputs, that residual holds the latch nMOS of the rising output on, and the evaluation tree must overpower it while PC ramps. The data-change figure (see "Characterisation, Liberty and Verilog", section Data change) measures how fast that works, and its limit is 10 ns at tt and ss. The sizing study measures how the device sizes and the body tie move that figure and what they cost.
 
+The study's runs named below were made on the cells before their recovery devices, so that the residual they describe is the pull-up's threshold. The cells now carry a recovery nMOS from each output to PC, which takes the recovered rail down to an nMOS threshold and brings every cell to 8 ns or less at ss (see "Characterisation, Liberty and Verilog", section Data change). The sizes chosen here are the sizes drawn, and the study leaves the recovery devices as drawn in every variant.
+
 Running the study
 -----------------
 
@@ -92,7 +94,7 @@ The other sizings lose:
 - A longer latch nMOS gains 1 ns on today's subcircuits and nothing on top of the wider tree and pull-up, and only with the pull-up kept at 0.15 um, which a shared gate column cannot draw. With the pull-up at the same length, the extracted cells lose 4 to 12 ns.
 - The 0.68 um tree that row238 allows gains 1 ns on the and2 and mux subcircuits at ss, but row272, the source row, cannot draw it, and the library keeps one subcircuit for both rows.
 
-The series-tree cells still miss 10 ns at ss, and their rows stay on the pending list.
+Sizing alone left the series-tree cells above 10 ns at ss.
 
 The bodies on PC
 ----------------

@@ -36,7 +36,16 @@ make check
 
 `make views` copies the built LEFs to `lef/ROW/`, and the row238 Liberty and Verilog to `lib/row238/` and `verilog/row238/`, for commit.
 
-Within `signoff run`, each dual-rail cell's balance (whole wire, clock charge and inputs) is three spec rows on the figures that `python -m umtuck.electrical.balance` prints for the cell's extracted netlist, and a fourth on the input load that `python -m umtuck.electrical.input_load` simulates at each corner (see "Output balance"), and its shortest working power-clock ramp is a spec row on the data-change bench (`python -m umtuck.electrical.data_change`). The row238 configuration also judges the Liberty and Verilog views with signoff's logic, liberty and arcs checks, and plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
+Within `signoff run`, the project's own benches give each dual-rail cell these spec rows (NAME is the cell's name without umt_):
+
+| spec rows | bench | corners |
+|---|---|---|
+| balance_NAME, balance_clock_NAME, balance_inputs_NAME | `python -m umtuck.electrical.balance` on the extracted netlist: whole wire, clock charge and inputs (see "Output balance") | one netlist for all |
+| balance_load_NAME | `python -m umtuck.electrical.input_load`, the input load | tt and ss |
+| data_change_NAME | `python -m umtuck.electrical.data_change`, the shortest working power-clock ramp | tt and ss |
+| data_change_range_NAME | the same bench against the first block's 25 ns phase, in the row238 configuration | ss and 1.6 V at 25 and 60 C |
+
+The row238 configuration also judges the Liberty and Verilog views with signoff's logic, liberty and arcs checks, and plants the faults in `tests/faults/` in a copy of the project and checks whether each is caught. A fault that is not caught stands in `signoff/pending` as a listed miss.
 
 `make sizing-study` runs the study of device sizes and the pull-up body tie against the data-change figure, outside `make check` (6 min 34 s on 8 cores at commit b12c734), and writes the tables of `doc/sizing_results.rst` (see "Sizing and the pull-up body tie"). `make sizing-buffers` runs the 2N-2N2P and ECRL buffers through four of its variants into `doc/sizing_buffers.rst` (about 30 s on 8 cores). `python -m umtuck.electrical.cycle_energy --netlists build/row238/extracted CELL ...` prints a dual-rail cell's energy per repeated and per flipped cycle at a 25 ns phase with 20 fF.
 
