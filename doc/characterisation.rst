@@ -100,7 +100,7 @@ The sign-off does not simulate constraints of a cell that has ``vectors``, so th
 
 The cell evaluates right when, at the end of PC's ramp and in the middle of the hold phase, the rail that should be high is at 80 % of the PC peak or more and its twin at 20 % or less. PC and P are straight ramps with the index as their 20 to 80 % transition, and both outputs carry 20 fF. Each probe starts at the end of the previous hold phase, with the cell holding the opposite value, and runs through recover, wait, evaluate and half the hold phase. So the twin enters evaluate with the residual that a pipeline leaves on it, and a late P must overcome it. Every state of the other pairs in which the output depends on P is measured, and the largest figure is kept.
 
-Each figure is found by 12 steps of bisection inside a bracket set in ramps (setup from minus one to one ramp, hold from minus one to two), and two more probes above the figure must pass too. A bracket end that does not behave, a probe that ngspice did not print, and a probe that the Python judge reads otherwise than the deck, each stop the run. The one exception is a hold that still reads right at the failing end. An ECRL or 2N-2N2P latch that saw P during its wait can still evaluate right when P falls a ramp before PC rises, because P's device has pulled the twin down. Such a hold is given as the failing end (minus one ramp), which is an upper bound of the true figure and so the safe one. The 2N-2N2P buffer gives it at a 50 ns transition at tt. The time step is the ramp over 50. The Verilog models carry setup and hold in ``$setuphold``, which takes a negative limit where ``$setup`` and ``$hold`` do not.
+Each figure is found by 12 steps of bisection inside a bracket set in ramps (setup from minus one to one ramp, hold from minus one to two), and two more probes above the figure must pass too. A probe above the figure that reads wrong starts the 12 steps again between it and the passing end, at most three times, because a cell can read right and wrong by turns near its edge, and the latest edge is the safe figure. The mux does so at tt with a 50 ns transition: in a sweep of A0's fall in 0.5 ns steps, with A1 and S low, on the extracted row238 mux of commit ba98710, A0 falling from 1.5 ns before to 1 ns after PC's mid-rise reads wrong, 2 to 3.5 ns before it reads right, and 4 ns before it or earlier wrong again. A bracket end that does not behave, a probe that ngspice did not print, and a probe that the Python judge reads otherwise than the deck, each stop the run. The one exception is a hold that still reads right at the failing end. An ECRL or 2N-2N2P latch that saw P during its wait can still evaluate right when P falls a ramp before PC rises, because P's device has pulled the twin down. Such a hold is given as the failing end (minus one ramp), which is an upper bound of the true figure and so the safe one. The 2N-2N2P buffer gives it at a 50 ns transition at tt. The time step is the ramp over 50. The Verilog models carry setup and hold in ``$setuphold``, which takes a negative limit where ``$setup`` and ``$hold`` do not.
 
 Timing a four-phase block
 -------------------------

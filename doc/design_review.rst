@@ -568,3 +568,23 @@ The sizing study, the energy per cycle, the body tie on PC in simulation, the wi
      - tests/test_sizing.py (the tables name the run and each refusal)
 
 The reviewer found nothing in these: the energy second opinion (12.614 against 12.633 fJ repeated, 33.12 against 33.13 fJ flipped), the committed tests of the affected parts, the guide's figures against the study's output apart from J7, equal gate area on both rails of each pair, row272's input-load row with the wider devices, and the refusal of a gate column of two lengths in either order. It also ran a 0.65 um latch nMOS on the and2 subcircuit at ss with the wider tree and pull-ups, which gave 11 ns as the 0.52 um latch does.
+
+Review of the recovery devices
+------------------------------
+
+The data_change_range rows found the case below on the cells of commit 19ddd5a. The fix had a review by a reviewer who read only the specification and the plan and simulated the cells' netlists with the new devices, and its open findings stand on the pending list (data-change-cold, data-change-mismatch, data-change-fanout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - At ss, 1.6 V, 25 C the recovered rail kept the hvt threshold, 0.92 V, above what the tree lifts; series-tree cells failed 25 ns.
+     - breaks a requirement
+     - Recovery nMOS, output to PC.
+     - data_change_range rows; fault buffer_no_recovery

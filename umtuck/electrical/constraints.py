@@ -363,7 +363,6 @@ def bisect_above(search, probe_at, low, high, ramp):
                                   f" {high * 1e9:.4g} ns, so right and wrong alternate near the edge"
                                   f" {RESTARTS + 1} times ({levels(wrong)})")
         low, high = wrong["x"], passing_end
-    return high
 
 
 def gather(found, figures, transitions):

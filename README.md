@@ -55,22 +55,22 @@ The Verilog models are read from the Liberty with liberty-parser from PyPI, whic
 
 ## CI time
 
-`.ci/run` prints each step's time. These are the times of fresh-clone runs of `.ci/run` with an empty HOME at commit f560ae0, on all eight cores of this machine and on two of them (`taskset -c 0,1`), beside the budget of "umtuck architecture", section Tests and budgets. CI must end within 60 minutes.
+`.ci/run` prints each step's time. These are the times of fresh-clone runs of `.ci/run` with an empty HOME at commit f67bb75, on all eight cores of this machine and on two of them (`taskset -c 0,1`), beside the budget of "umtuck architecture", section Tests and budgets. CI must end within 60 minutes.
 
 | step | budget | 8 cores | 2 cores |
 |---|---|---|---|
-| installs | 2 min | 29 s | 34 s |
-| pytest | 2 min | 43 s | 46 s |
-| library, own-rules, area, access | 1 min | 14 s | 14 s |
-| extract | 1 min | 3 s | 9 s |
-| characterise and liberty (row238) | 10 min | 113 s | 359 s |
+| installs | 2 min | 31 s | 22 s |
+| pytest | 2 min | 47 s | 31 s |
+| library, own-rules, area, access | 1 min | 16 s | 10 s |
+| extract | 1 min | 5 s | 8 s |
+| characterise and liberty (row238) | 10 min | 148 s | 364 s |
 | characterise row272 and the kit's cells | 8 min | not built | not built |
-| clock-charge and second opinions | 2 min | 19 s | 20 s |
+| clock-charge and second opinions | 2 min | 19 s | 18 s |
 | energy and spread benches | 3 min | not built | not built |
-| block | 2 min | 6 s | 8 s |
+| block | 2 min | 7 s | 8 s |
 | proof block, extracted and simulated | 4 min | not built | not built |
-| signoff, both configurations | 15 min | 191 s | 406 s |
-| total | 50 min | 418 s | 896 s |
+| signoff, both configurations | 15 min | 222 s | 478 s |
+| total | 50 min | 495 s | 939 s |
 
 ## Sign-off
 
