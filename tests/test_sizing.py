@@ -50,12 +50,12 @@ def test_each_class_takes_its_size(root):
     assert resized.count(" w=") == text.count(" w=")
 
 
-@pytest.mark.parametrize("drain, gate, kind", [("Y", "Y", "recovery"), ("Y_N", "Y_N", "recovery"),
-                                               ("Y_N", "Y", "latch"), ("Y", "Y_N", "latch"), ("n1", "A", "tree"),
-                                               ("A", "A", "tree")])
-def test_a_recovery_device_is_an_output_diode(drain, gate, kind):
-    found = sizing.device_class("sky130_fd_pr__nfet_01v8", gate, drain)
-    print(f"{drain} {gate}: {found}")
+@pytest.mark.parametrize("drain, gate, source_net, kind", [
+    ("Y", "Y", "PC", "recovery"), ("PC", "Y", "Y", "recovery"), ("Y_N", "Y_N", "PC", "recovery"),
+    ("Y_N", "Y", "VGND", "latch"), ("Y", "Y_N", "VGND", "latch"), ("n1", "A", "PC", "tree"), ("A", "A", "PC", "tree")])
+def test_a_recovery_device_is_an_output_diode(drain, gate, source_net, kind):
+    found = sizing.device_class("sky130_fd_pr__nfet_01v8", gate, drain, source_net)
+    print(f"{drain} {gate} {source_net}: {found}")
     assert found == kind
 
 

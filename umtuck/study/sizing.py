@@ -84,12 +84,13 @@ def load(path=STUDY):
     return variants
 
 
-def device_class(model, gate, drain):
-    """tree, latch, pull or recovery for a device of a dual-rail cell."""
+def device_class(model, gate, drain, source_net):
+    """tree, latch, pull or recovery for a device of a dual-rail cell; a recovery device's gate is one of its
+    own terminals, in either order."""
     if "pfet" in model:
         return "pull"
     if gate in (logic.OUTPUT, logic.TWIN):
-        return "recovery" if drain == gate else "latch"
+        return "recovery" if gate in (drain, source_net) else "latch"
     return "tree"
 
 
@@ -103,7 +104,7 @@ def resize(text, variant, path="subcircuit", without=()):
             if not match:
                 raise StudyError(f"{path}:{number}: device line not read: {line.strip()}")
             name, drain, gate, source_net, body, model = match.groups()[:6]
-            kind = device_class(model, gate, drain)
+            kind = device_class(model, gate, drain, source_net)
             found.add(kind)
 
             # keep the recovery devices as drawn, since no variant sizes them
