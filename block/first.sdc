@@ -13,10 +13,10 @@ for {set index 0} {$index < $phases} {incr index} {
 # 20 to 80 % transition of a straight ramp of one phase
 set_clock_transition [expr {0.6 * $phase}] [all_clocks]
 
-# Static inputs may change only in phases 2 and 3, while the phase-0 gates that
-# read them recover and wait.
+# Static inputs may change only in phase 3, while the phase-0 gates that read
+# them wait.
 set static_inputs [all_inputs -no_clocks]
-set_input_delay -clock PC2 -min [expr {-0.5 * $phase}] $static_inputs
+set_input_delay -clock PC2 -min [expr {0.5 * $phase}] $static_inputs
 set_input_delay -clock PC2 -max [expr {1.5 * $phase}] $static_inputs
 
 # Each output is read outside the block by a dual-rail gate on the phase after

@@ -12,8 +12,8 @@ PHASE_NS = 25.0
 # What the block's outputs, which PC3 drives, show in each phase of the cycle.
 # They are judged at the end of evaluate and through hold, and not while PC3
 # falls. While PC3 is low the rail that was low reads 0, but the one that was
-# high keeps a residual near the pull-up threshold, because its gate's inputs
-# fell during its hold, so that rail is not judged.
+# high keeps a residual near a threshold, because its gate's inputs fell during
+# its hold, so that rail is not judged.
 OUTPUT_STATE = ("hold", "recover", "wait", "evaluate")
 
 
@@ -63,8 +63,8 @@ def outputs(vector, phase):
 def sequence(applied):
     """Output rails in every phase of a run that applies one vector a cycle.
 
-    Each vector holds through phases 0 and 1 of its cycle and may change in
-    phases 2 and 3. Its result shows from phase 3 of that cycle to phase 2
+    Each vector holds through phases 0 to 2 of its cycle, and the next may be
+    applied in phase 3. Its result shows from phase 3 of that cycle to phase 2
     of the next; before PC3 first evaluates both rails read 0.
     """
     steps = []

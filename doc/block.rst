@@ -51,9 +51,9 @@ The block computes y = s ? (c & d) : (a & b & c & d), x = m1 & !(c & d) and f = 
      - low
      - the rail that was low reads 0; the rail that was high is not judged
 
-In phase 2 the rail that was high keeps a residual near the pull-up threshold (about 0.8 V), because the inputs of the phase-3 gates fell while PC3 held. The 2N-2N2P and ECRL buffers keep that residual whatever their inputs do, until an input of the next value pulls the rail down, so the same rule serves them. The static inputs must hold while PC0 evaluates and holds (phases 0 and 1) and may change in phases 2 and 3. Their result shows from phase 3 of the same cycle, and before PC3 first evaluates every output reads 0.
+In phase 2 the rail that was high keeps a residual, because the inputs of the phase-3 gates fell while PC3 held. A PFAL gate's recovery devices take it down to an nMOS threshold above PC (0.71 V for umt_pfal_mux2_1 at tt with 20 fF on each output and a 25 ns ramp, in a run of the data-change bench on the extracted cells of commit 0bbb189). The 2N-2N2P and ECRL buffers keep the pull-up's threshold whatever their inputs do, until an input of the next value pulls the rail down, so the same rule serves them. The static inputs must hold while PC0 evaluates, holds and recovers (phases 0 to 2) and may change in phase 3. Their result shows from phase 3 of the same cycle, and before PC3 first evaluates every output reads 0.
 
-The tests run block/first.v on the committed Verilog models of ``verilog/row238`` with iverilog, with four power clocks 25 ns apart that start low, and apply every input vector in turn, one a cycle. Every output rail must equal the model in phases 3 and 0 of its cycle. The same bench with the xor2's A and A_N pins swapped must report x as wrong. The models carry the cells' functions but not their analogue behaviour, so this run checks the netlist and the views, not the transistors.
+The tests run block/first.v on the committed Verilog models of ``verilog/row238`` with iverilog, with four power clocks 25 ns apart that start low, and apply every input vector in turn, one a cycle, each in phase 3 of the cycle before its own. Every output rail must equal the model in phases 3 and 0 of its cycle. The same bench with the xor2's A and A_N pins swapped must report x as wrong. The models carry the cells' functions but not their analogue behaviour, so this run checks the netlist and the views, not the transistors.
 
 Flow
 ----
@@ -147,4 +147,4 @@ What is not built yet
 
 The plan also simulates the extracted block at transistor level with four trapezoidal power clocks against the model, and reads the block's extraction for each dual-rail instance's coupling to the other three clocks. Neither is built, and both stand in signoff/pending (block-simulation, block-balance). ``signoff extract`` does not take the block, which is not a library cell, so the simulation needs its own extraction. The block is timed with OpenSTA on the committed Liberty (see "Timing a four-phase block" in "Characterisation, Liberty and Verilog").
 
-The router does not keep the two rails of a pair alike. In the review of this block an extraction with OpenRCX (the kit's rule file, not signoff's extraction, so the figures are indicative) gave routed capacitances of 0.79 against 1.56 fF on ab and ab_n and 1.73 against 3.52 fF on m1 and m1_n, and y coupled 1.55 fF to PC3 where y_n coupled 0.14 fF. Such differences are larger than the 5 % balance of a cell, and the block-balance row holds them.
+The router does not keep the two rails of a pair alike. In the review of this block an extraction with OpenRCX (the kit's rule file, not signoff's extraction, so the figures are indicative) gave routed capacitances of 0.79 against 1.56 fF on ab and ab_n and 1.73 against 3.52 fF on m1 and m1_n, and y coupled 1.55 fF to PC3 where y_n coupled 0.14 fF. Such differences are larger than the 5 % balance of a cell, and the block-balance row holds them. With the review's coupling of y to PC3, a transistor run of the block evaluated y wrong at ss when y carried a light load (1 fF or less on each output rail), so such a difference can break the block's function, not only its balance. That run was made outside the project's benches and is not repeated here, and the block-balance and block-simulation rows keep it.

@@ -22,6 +22,8 @@ The dense library is characterised with the project's own ngspice runs on the ne
      - 100 C
      - lib/row238/umt_row238__ss_100C_1v60.lib
 
+The library is built for a supply and PC peak of 1.6 to 1.8 V and a temperature of 25 to 100 C, the span of the two corners, and is not for use below 25 C. There the PFAL cells lose their margin to the first block's 25 ns phase and then fail it, because the residual that a new value must overpower grows as the die cools. In runs of the data-change bench at 1.6 V on the extracted row238 cells of commit 0bbb189, each with a header of the point's models, temperature and supply and ``--ramps 10 15 20 25 30``, the mux2, xor2 and ao21 needed 25 ns at 0 C with the ss or fs models (they failed at 20 ns), and at -40 C every PFAL cell failed at 25 ns with either (the buffer with ss passed at 30 ns, and no other of these runs passed at any ramp). The 2N-2N2P and ECRL buffers passed at 10 ns in all of these runs, and at 1.8 V every dual-rail cell passed at 10 ns at ss and 0 C and at tt and -40 C.
+
 The corners are read from the locked limits file, so the characteriser and the sign-off always agree on them. The models are the kit's ``libs.tech/combined`` sections, written out as their ``.include`` lines, because ngspice reads a ``.lib`` call about twenty times slower than the same files included directly.
 
 Running it
@@ -76,7 +78,11 @@ The tables are indexed by PC's 20 to 80 % transition and by the output load, and
 
 The block's phase time is 25 ns, a PC transition of 15 ns, and a test holds it inside every dual-rail table at both corners.
 
-Pin capacitance is charge over swing. A dual-rail cell's inputs are driven as in a pipeline: for every legal vector the high rails rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each rail's capacitance is the mean of its rises and falls over the vectors that raise it. A static cell's input is swept with the other inputs low. PC's capacitance is its largest charge over swing, over its rise and hold, with the lightest table load on each output. It is read at the shortest table transition for every input vector, once after a cycle of the same vector and once after a cycle that raised the other output. An ECRL or 2N-2N2P latch draws a crowbar current from PC while it flips, and that charge grows as the ramp shortens, so the flipped rise at the fastest ramp sets the figure. The sign-off measures it on a flipped rise with a 0.08 ns edge and compares within a factor of 1.35. At tt the extracted 2N-2N2P buffer gives 7.17 fF against the sign-off's 6.13 fF, the ECRL buffer 4.82 against 4.44 fF and the PFAL buffer 7.59 against 7.48 fF, in the sign-off run of the fresh-clone run named under Results. PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. Their sum is what the cell dissipates in a cycle that repeats its value. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
+Pin capacitance is charge over swing. A dual-rail cell's inputs are driven as in a pipeline: for every legal vector the high rails rise together while PC is low, and fall together while PC is high and the latch holds the vector's value, which ``.nodeset`` sets. Each rail's capacitance is the mean of its rises and falls over the vectors that raise it. A static cell's input is swept with the other inputs low.
+
+PC's capacitance is its largest charge over swing, over its rise and hold, with the lightest table load on each output and the inputs held at the vector's static levels. It is read at the shortest table transition for every input vector, once after a cycle of the same vector and once after a cycle that raised the other output. An ECRL or 2N-2N2P latch draws a crowbar current from PC while it flips, and that charge grows as the ramp shortens, so the flipped rise at the fastest ramp sets the figure. The sign-off measures it on a flipped rise with a 0.08 ns edge and compares within a factor of 1.35. At tt the extracted 2N-2N2P buffer gives 7.17 fF against the sign-off's 6.13 fF, the ECRL buffer 4.82 against 4.44 fF and the PFAL buffer 7.59 against 7.48 fF, in the sign-off run of the fresh-clone run named under Results.
+
+PC's energy is written as internal power of the PC pin over PC's transition, with the outputs unloaded and the inputs held at the vector's static levels, from the DC state with both outputs at 0 V: the rise power is the energy that PC delivers over its rise and hold, and the fall power is the energy that it takes back as it falls, which is negative. In a pipeline the inputs fall while the gate holds and the old output keeps its residual, so a gate there can draw more PC charge than these figures. Nor is the sum of the rise and fall power what a cycle dissipates: a PFAL gate in a pipeline can dissipate more, and a 2N-2N2P buffer that repeats its value less, because it does not charge its kept residual again. In runs of the cycle-energy bench (``umtuck.electrical.cycle_energy``) at tt with a 25 ns phase and 1 aF on each output, on the extracted cells of commit 0bbb189, a repeated cycle drew 3.08 fJ for umt_pfal_buf_1, 0.45 fJ for umt_2n2n2p_buf_1 and 0.66 fJ for umt_ecrl_buf_1, where the tt Liberty's rise and fall power, interpolated at a 15 ns transition, sum to 0.34, 1.18 and 0.65 fJ. Note that a power tool adds a net's switching energy on top of internal power, which overstates an adiabatic net. The energy study, with 20 fF loads and pipelined data, is a part of its own.
 
 Leakage is the power that every source delivers at the DC operating point, for each input vector with PC low and with PC high. With PC high the latch has two stable states, so the outputs are set to the state's levels by ``.nodeset`` and read back, and a state that lands elsewhere stops the run.
 
@@ -126,7 +132,9 @@ A four-phase block is timed with one clock on each power clock port. Every clock
      - 75 ns
      - 125 ns
 
-The static inputs may change only in phases 2 and 3, while the phase-0 gates that read them recover and wait, so their input delay against PC2 runs from -12.5 to 37.5 ns. Each output is read outside the block by a dual-rail gate on the phase after its driver's, and its output delay against that phase's clock is the reader's setup (5 ns) and minus its hold (25 ns). These are the largest of any dual-rail input in either library, and a test holds them there. The file finds the phase of each output's driver itself, so it still serves as gates and phases are added, and it stops with an error on an output that a static gate drives.
+The static inputs may change only in phase 3, while the phase-0 gates that read them wait, so their input delay against PC2 runs from 12.5 to 37.5 ns. A gate still evaluates while its PC falls, so an input rail that rises in its gate's recover flips it, and a 2N-2N2P or ECRL gate that reads it and holds is pulled over, which no timing check sees.
+
+Each output is read outside the block by a dual-rail gate on the phase after its driver's, and its output delay against that phase's clock is the reader's setup (5 ns) and minus its hold (25 ns). These are the largest of any dual-rail input in either library, and a test holds them there. The file finds the phase of each output's driver itself, so it still serves as gates and phases are added, and it stops with an error on an output that a static gate drives.
 
 Every pin of a dual-rail cell carries a max_transition that its own tables cover. Static cells keep the library's 1.5 ns default.
 
@@ -148,11 +156,11 @@ Every pin of a dual-rail cell carries a max_transition that its own tables cover
 
 OpenSTA checks no slew on a pin of an ideal clock, so the runner lists each PC pin with its clock's transition and holds it to the pin's max_transition itself. Note that max_transition bounds only the slow end. A phase shorter than a cell's data-change figure evaluates wrong, and no timing check can see it, so keep the phase inside every dual-rail table (a test holds the first block's phase there).
 
-OpenSTA times hold only where an input falls, which in this model is at the static inputs. The rails of a dual-rail gate fall with its PC through clear and preset, which carry no arc, so the hold of a gate on the gate of the phase before is not timed. The data-change bench judges that case at every ramp it tries, and the pending list holds the row timing-hold-chain.
+OpenSTA times hold only where an input falls, which in this model is at the static inputs. The rails of a dual-rail gate fall with its PC through clear and preset, which carry no arc, so the hold of a gate on the gate of the phase before is not timed. The data-change bench judges that hold at every ramp it tries, but only for inputs that rise and fall in their pipelined phases, not for a rail that rises in its driver's recover, and the pending list holds the row timing-hold-chain.
 
 ``make timing`` runs block/timing.py on the committed Liberty of both corners with block/first.v and block/first.sdc. You can run it on your own block as ``.venv/bin/python block/timing.py --liberty LIB --netlist BLOCK.v --top TOP --sdc BLOCK.sdc``, with one ``--liberty`` a corner and further ``--sdc`` files read in the order given. For each corner it prints the worst setup and hold slack, the worst max-slew and max-capacitance pin and the clock pins' margin, and writes the paths and violators to build/timing/CORNER. It exits with 1 on any violation or unconstrained port, and with 2 when a file is missing, OpenSTA stops with an error, or a line of the report is not understood.
 
-.. list-table:: The first block in ``make timing`` on the Liberty of the fresh-clone run at commit ba98710
+.. list-table:: The first block in ``make timing`` on the Liberty of the fresh-clone run at commit ba98710, with the static inputs' window of phase 3
    :header-rows: 1
 
    * - corner
@@ -162,12 +170,12 @@ OpenSTA times hold only where an input falls, which in this model is at the stat
      - largest load
    * - tt
      - 13.729 ns (b to p0_and_ab)
-     - 35.308 ns (a to p0_and_ab)
+     - 50.209 ns (p3_ao to f)
      - 1.449 ns (buf_s/X, 0.051 ns against 1.5 ns)
      - 0.00479 pF against 0.02 pF (p2_buf_m/Y_N)
    * - ss
      - 12.173 ns (b to p0_and_ab)
-     - 32.327 ns (a to p0_and_ab)
+     - 50.641 ns (p3_ao to f)
      - 1.422 ns (buf_s/X, 0.078 ns against 1.5 ns)
      - 0.00472 pF against 0.02 pF (p2_buf_m/Y_N)
 

@@ -280,7 +280,7 @@ The first routed block ("The first block") had a review by a reviewer who read t
    * - G6
      - The model had both outputs at 0 while PC3 is low, but the rail that was high keeps a residual near 0.8 V because p3_mux's inputs fell during its hold. The model also had no sequence of vectors or input window.
      - costs a later redesign
-     - The model leaves the high rail unjudged while PC3 is low, and ``sequence`` gives the outputs of one vector a cycle with the input window of phases 0 and 1.
+     - The model leaves the high rail unjudged while PC3 is low, and ``sequence`` gives the outputs of one vector a cycle with the input window of phases 0 to 2 (phases 0 and 1 before K1).
      - tests/test_block.py (outputs and a two-vector sequence worked by hand); the block's simulation is pending (block-simulation)
    * - G7
      - The route's time moved from 13 s to 144 s with the utilization and the placement density, on one thread.
@@ -339,7 +339,7 @@ The first cells' extracted netlists showed that the whole-wire figure misses the
      - A ratio alone can be diluted, since matched dummy wire on both outputs lowers it without changing the difference.
      - breaks a requirement
      - Each figure is printed as a ratio and as a difference in aF, and no dummy wire is added to an output only to lower a ratio. A dense cell whose spread is worse than its source's is a listed miss.
-     - ``umtuck.electrical.balance`` prints wire_, clock_ and inputs_difference_af beside each mismatch (tests/test_balance.py); no cell has dummy wire. The spread comparison is pending (spread).
+     - ``umtuck.electrical.balance`` prints ``wire_``, ``clock_`` and ``inputs_difference_af`` beside each mismatch (tests/test_balance.py); no cell has dummy wire. The spread comparison is pending (spread).
 
 
 Review of the measured cells
@@ -588,3 +588,23 @@ The data_change_range rows found the case below on the cells of commit 19ddd5a. 
      - breaks a requirement
      - Recovery nMOS, output to PC.
      - data_change_range rows; fault buffer_no_recovery
+
+Review of the static-input window
+---------------------------------
+
+The finding below changed the first block's input window. It was found with a transistor run of the block outside the project's benches, which is not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - Static inputs changing early in phase 2 flip p0_and_cd in its recover, and p1_buf_cd, holding, is pulled over; OpenSTA met every hold.
+     - breaks a requirement
+     - Inputs change in phase 3 only.
+     - block/first.sdc; pending block-simulation

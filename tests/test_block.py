@@ -288,7 +288,7 @@ def model_bench(model, vectors):
              "    initial begin",
              "        PC0 = 0; PC1 = 0; PC2 = 0; PC3 = 0;"]
 
-    # apply each vector in phase 2 of the cycle before its own, and judge it in phases 3 and 0; the clocks
+    # apply each vector in phase 3 of the cycle before its own, and judge it in phases 3 and 0; the clocks
     # start low for one phase, so that every gate has followed its inputs once
     lines.append("        " + " ".join(f"{name} = {vectors[0][name]};" for name in model.INPUTS))
     lines.append(f"        #{2 * PHASE};")
@@ -296,7 +296,7 @@ def model_bench(model, vectors):
         for phase in range(4):
             clocks = " ".join(f"PC{stage} = {int((phase - stage) % 4 in (0, 1))};" for stage in range(4))
             lines.append(f"        {clocks}")
-            if phase == 2 and cycle + 1 < len(vectors):
+            if phase == 3 and cycle + 1 < len(vectors):
                 lines.append("        " + " ".join(f"{name} = {vectors[cycle + 1][name]};" for name in model.INPUTS))
             lines.append(f"        #{PHASE};")
             source = cycle if phase == 3 else cycle - 1
