@@ -158,8 +158,8 @@ def test_wrong_window_above_the_edge_gives_its_top():
 
 def test_wrong_checks_past_every_restart_are_an_error():
     found = search()
-    checks = [constraints.PROBES + offset + round * (constraints.STEPS + len(constraints.CHECKS))
-              for round in range(constraints.RESTARTS + 1) for offset in (0,)]
+    checks = [constraints.PROBES + restart * (constraints.STEPS + len(constraints.CHECKS))
+              for restart in range(constraints.RESTARTS + 1)]
     results = probes(found, 1e-9, wrong=checks)
     with pytest.raises(constraints.ConstraintError, match="right and wrong alternate near the edge 4 times"):
         constraints.replay(found, results, PEAK)

@@ -72,6 +72,7 @@ def build(cell, routing, template, rules):
     # space shapes on one layer in different columns
     spacing = {"li1": ("li.spacing", value("li.spacing")), "poly": ("poly.spacing", value("poly.spacing")),
                "met1": ("met1.spacing", value("met1.spacing"))}
+    run_half = value("li.width") / 2
     features = routing.features
     for first in features:
         rule, space = spacing[first.layer]
@@ -84,7 +85,7 @@ def build(cell, routing, template, rules):
             same = first.layer in ("li1", "met1") and first.net == second.net
             for one in first.rects:
                 for two in second.rects:
-                    if same and not _notch(routing, first, second, one, two, value("li.width") / 2):
+                    if same and not _notch(routing, first, second, one, two, run_half):
                         continue
                     if one.y0 < two.y1 + space - EPSILON and two.y0 < one.y1 + space - EPSILON:
                         constrain(graph, first.place, second.place, one.half + space + two.half, name(rule))
