@@ -154,7 +154,7 @@ Every pin of a dual-rail cell carries a max_transition that its own tables cover
      - the largest value of its rise_transition table
      - 50.2341 and 50.2343 ns
 
-OpenSTA checks no slew on a pin of an ideal clock, so the runner lists each PC pin with its clock's transition and holds it to the pin's max_transition itself. Note that max_transition bounds only the slow end. A phase shorter than a cell's data-change figure evaluates wrong, and no timing check can see it, so keep the phase inside every dual-rail table (a test holds the first block's phase there).
+OpenSTA checks no slew on a pin of an ideal clock, so the runner lists each PC pin with its clock's transition and holds it to the pin's max_transition itself. Note that max_transition bounds only the slow end. A phase shorter than a cell's data-change figure evaluates wrong, and no timing check can see it, so keep the phase at or above every cell's figure at ss, 1.6 V and 25 C in the table of section Results (16 ns for the xor2 and the ao21), which lies above the first transition of the ss tables.
 
 OpenSTA times hold only where an input falls, which in this model is at the static inputs. The rails of a dual-rail gate fall with its PC through clear and preset, which carry no arc, so the hold of a gate on the gate of the phase before is not timed. The data-change bench judges that hold at every ramp it tries, but only for inputs that rise and fall in their pipelined phases, not for a rail that rises in its driver's recover, and the pending list holds the row timing-hold-chain.
 
