@@ -87,20 +87,21 @@ def test_cycle_is_refused(row238):
 
 # shapes of one net
 
-def notch_case(pad_top, run_y=0.85):
+def notch_case(pad_top, run_y=0.85, pad_bottom=0.765):
     """A pad and a contact of Y in neighbouring columns, joined by a run of Y."""
     routing = tracks.Routing()
     routing.trunks["Y"] = [tracks.Trunk(net="Y", y=run_y, first=1, last=2)]
-    pad = tracks.Feature(place=1, net="Y", layer="li1", kind="pad", rects=[tracks.Rect(0.085, 0.765, pad_top)])
+    pad = tracks.Feature(place=1, net="Y", layer="li1", kind="pad", rects=[tracks.Rect(0.085, pad_bottom, pad_top)])
     contact = tracks.Feature(place=2, net="Y", layer="li1", kind="contact", rects=[tracks.Rect(0.085, 0.255, 1.875)])
     return routing, pad, contact
 
 
-@pytest.mark.parametrize("pad_top, faces", [(0.935, False), (0.94, True), (1.355, True)])
-def test_shapes_of_one_net_are_spaced_only_beyond_their_run(pad_top, faces):
-    routing, pad, contact = notch_case(pad_top)
+@pytest.mark.parametrize("pad_bottom, pad_top, faces", [(0.765, 0.935, False), (0.765, 0.94, True),
+                                                        (0.765, 1.355, True), (0.76, 0.935, True)])
+def test_shapes_of_one_net_are_spaced_only_beyond_their_run(pad_bottom, pad_top, faces):
+    routing, pad, contact = notch_case(pad_top, pad_bottom=pad_bottom)
     found = compact._notch(routing, pad, contact, pad.rects[0], contact.rects[0], 0.085)
-    print(f"pad up to {pad_top} um over a run up to 0.935 um: notch {found}")
+    print(f"pad from {pad_bottom} to {pad_top} um beside a run from 0.765 to 0.935 um: notch {found}")
     assert found is faces
     assert compact._notch(routing, contact, pad, contact.rects[0], pad.rects[0], 0.085) is faces
 

@@ -50,6 +50,14 @@ def test_each_class_takes_its_size(root):
     assert resized.count(" w=") == text.count(" w=")
 
 
+def test_a_variant_without_a_class_size_fails(root):
+    # only the recovery devices are kept as drawn; a tree device with no size of its own is an error
+    text = (root / "cells/umt_pfal_buf_1/umt_pfal_buf_1.spice").read_text()
+    partial = sizing.Variant("partial", "", {"latch": (0.42, 0.2), "pull": (0.58, 0.2)})
+    with pytest.raises(KeyError, match="tree"):
+        sizing.resize(text, partial)
+
+
 @pytest.mark.parametrize("drain, gate, source_net, kind", [
     ("Y", "Y", "PC", "recovery"), ("PC", "Y", "Y", "recovery"), ("Y_N", "Y_N", "PC", "recovery"),
     ("Y_N", "Y", "VGND", "latch"), ("Y", "Y_N", "VGND", "latch"), ("n1", "A", "PC", "tree"), ("A", "A", "PC", "tree")])

@@ -95,8 +95,8 @@ def device_class(model, gate, drain, source_net):
 
 
 def resize(text, variant, path="subcircuit", without=()):
-    """A source subcircuit with every device set to its class's size in the variant; every class but those
-    the cell lacks by design must be found."""
+    """A source subcircuit with every device but the recovery devices set to its class's size in the variant;
+    every class but those the cell lacks by design must be found."""
     lines, found = [], set()
     for number, line in enumerate(text.splitlines(), 1):
         if line[:1].upper() in ("X", "M"):
@@ -108,7 +108,7 @@ def resize(text, variant, path="subcircuit", without=()):
             found.add(kind)
 
             # keep the recovery devices as drawn, since no variant sizes them
-            if kind in variant.sizes:
+            if kind != "recovery":
                 width, length = variant.sizes[kind]
                 line = f"{name} {drain} {gate} {source_net} {body} {model} w={width:g} l={length:g}"
         lines.append(line)
